@@ -1,0 +1,1 @@
+"""Ophelin sizes and lays out the lognotch filter on sky130."""
