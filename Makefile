@@ -1,0 +1,46 @@
+PYTHON ?= python3
+VENV := .venv
+HDL21 := .venv-hdl21
+CELLS := lossy_integrator
+NETLISTS := $(CELLS:%=build/netlist/%.spice)
+LAYOUTS := $(CELLS:%=build/gds/%.gds)
+
+.PHONY: all venvs netlist layout test signoff check clean
+
+all: venvs netlist layout
+
+venvs: $(VENV)/.done $(HDL21)/.done
+
+$(VENV)/.done: pyproject.toml
+	$(PYTHON) -m venv $(VENV)
+	$(VENV)/bin/pip install -q -e '.[test]'
+	touch $@
+
+$(HDL21)/.done: generators/requirements.txt
+	$(PYTHON) -m venv $(HDL21)
+	$(HDL21)/bin/pip install -q -r generators/requirements.txt
+	touch $@
+
+netlist: $(NETLISTS)
+
+build/netlist/%.spice: generators/%.py designs/%.toml ophelin/netlist.py $(VENV)/.done $(HDL21)/.done
+	$(VENV)/bin/ophelin netlist $*
+
+layout: $(LAYOUTS)
+
+build/gds/%.gds: build/netlist/%.spice ophelin/layout.py $(VENV)/.done
+	$(VENV)/bin/ophelin layout $*
+
+test: all
+	$(VENV)/bin/python -m pytest -q
+
+signoff: all
+	signoff run signoff/lognotch.toml
+
+# pending is printed whatever the verdict, and the verdict sets the exit status
+check: test
+	@signoff run signoff/lognotch.toml; status=$$?; \
+	echo "signoff/pending:"; cat signoff/pending; exit $$status
+
+clean:
+	rm -rf build

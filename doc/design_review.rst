@@ -1,0 +1,99 @@
+Design review
+=============
+
+This table holds the findings of the design review of the lognotch plan (R1 to R12) and the findings that the project added as the design moved on (P1 onward). P1 and P2 came from ngspice runs of the integrator cell with the kit's combined models, and P3 to P5 from the cases of issue 6, a second review of the plan. Each row gives the failing case, its severity, the fix and the test or run that covers it. A finding that no test covers yet names the build step that will cover it. Every later change of the lognotch architecture gets a row here.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 9 28 28
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - coverage
+   * - R1
+     - Every loop input is a PMOS diode, whose current must be drawn out of its node, but positive terms were pushed in. Integrator 1 then had no operating point.
+     - serious
+     - Positive terms reach a loop input through an NMOS mirror that sinks a copy, and negative terms are PMOS copies (the lognotch architecture, "Signal flow").
+     - The integrator draws its input out of node a through an NMOS mirror from IIN. Covered by row ``integrator_input`` (V(vr) - V(a) between 0.5 V and 1.2 V at all seven corners, after extraction) and by ``tests/test_integrator.py`` (the simulated pole at tt). Scaler and lognotch not covered yet (steps 2 and 6).
+   * - R2
+     - The residual formula left out the DC gain and excess phase of the integrators. A gain of 0.991 alone limits the depth to 29 dB.
+     - serious
+     - The formula gains 4 e_g1 and 4 (phi_1 + phi_2). The gain budget is 0.25 % and the phase budget 0.14 degrees after correction (the lognotch architecture, "Notch depth and its sensitivities").
+     - For the cell, covered by rows ``integrator_gain`` (within 0.25 %) and ``integrator_phase`` (stretch row, 1.0 degree), fitted from the magnitude. Ophelin's sensitivity test against the formula not covered yet (step 5).
+   * - R3
+     - Bias currents formed as differences multiply mirror errors by 2 and 2.5. Devices large enough for the mismatch put 20 pF or more on node E and cost 5 dB to 16 dB of depth.
+     - serious
+     - Weights found numerically from the netlist, large bias units, moderate loop devices, a lightly loaded node E, a correction bank on k1 and a1, and C_int up to 250 pF (the lognotch architecture, "Parasitic capacitance").
+     - Not covered yet. Ophelin's weight test (step 5), ``depth`` and ``depth_mc`` on the schematic at every corner (step 6), and the locked rows after extraction (step 7).
+   * - R4
+     - A k scaler of four equal devices has a small-signal gain of 1.471 (1.9 % low) although its DC ratio is exact, because n rises with current density.
+     - serious
+     - All four loop devices run at one current density, and Ophelin measures each scaler's small-signal gain and corrects the rest (the lognotch architecture, "Translinear scaler").
+     - Not covered yet (step 2, the ``tl_scaler`` gain rows).
+   * - R5
+     - The MIM corners move f0 to 44.8 Hz and 56.2 Hz with an untrimmed reference, leaving about 8 dB at 50 Hz.
+     - serious
+     - The locked rows hold at nominal MIM, and the datasheet specifies a one-time trim of I_REF at 27 C (the lognotch architecture, "Bias").
+     - Not covered yet (step 9, the crossing runs with the one-time trim).
+   * - R6
+     - At ss, 0 C and 3.0 V an output cascode reaches only about 0.98 V, so the 1.5 V of the pin table is out of reach.
+     - moderate
+     - IOUT compliance is 0.4 V to 0.9 V, the benches sense at 0.7 V and the cascodes are wide-swing (the lognotch architecture, "Pins").
+     - For the cell, covered by rows ``integrator_pole_iout`` and ``integrator_gain_iout`` (IOUT at 0.4 V and 0.9 V at every corner) and ``integrator_pole_low_supply`` and ``integrator_gain_low_supply`` (ss, 0 C, 3.0 V). Lognotch not covered yet (steps 6 and 9).
+   * - R7
+     - Two planted faults can miss the depth row. An a2 bias of 0.55 I_f keeps 94 dB of depth, and a k2 mirror error is caught only because the bench reports the sweep edge as the notch.
+     - moderate
+     - Faults aimed at the rows that k2 and a2 move, and a least gain at a sweep edge fails the measure (the lognotch architecture, "Sign-off").
+     - Not covered yet (step 6, the ``[[fault]]`` entries).
+   * - R8
+     - A singular A (for example [[0]]) makes the DC operating point raise a numerical error, and the checker crashes without naming a term.
+     - moderate
+     - Sign tests first, then a singular or ill-conditioned A is refused with "no DC operating point" (the lognotch architecture, "Ophelin").
+     - Not covered yet (step 3).
+   * - R9
+     - The kit's white drain noise in weak inversion is 0.57 to 0.60 of sqrt(2 q I), so a 2qI sum cannot match .noise within 20 %.
+     - moderate
+     - Densities come from a .noise run on a unit device of each type and size class, and 2qI stays as an upper bound (the lognotch architecture, "Ophelin").
+     - Not covered yet (step 5).
+   * - R10
+     - The study read the pole at the 0.707 crossing, which gives half the excess phase of a fit from the magnitude (0.5 degree against 1.0 degree).
+     - moderate
+     - The plan quotes the fitted figures (the lognotch architecture, "Parasitic capacitance").
+     - Covered by row ``integrator_phase``, whose pole is fitted from the magnitude.
+   * - R11
+     - The CI budget was stated for 8 cores, which says nothing about a 2-core machine.
+     - moderate
+     - The budget is the whole ``.ci/run`` below 60 minutes on 2 cores, measured on 8 cores and on 2 (the lognotch architecture, "Budgets").
+     - The closing note of each step gives the wall time of ``.ci/run`` on 8 cores and under ``taskset -c 0,1``. This is not a gate.
+   * - R12
+     - Off-state leakage was stated without junction areas. With drawn areas an off NMOS leaks up to 7.9 pA at 70 C, which cancels in a unit mirror.
+     - moderate
+     - The device table gives the drawn-area figures (the lognotch architecture, "Device facts").
+     - The hot corners ``tt_hot``, ``ss_hot`` and ``ff_hot`` are in every row.
+   * - P1
+     - With plain loop diodes and replica-biased cascodes on M3 and M4, the operating point matched within 3 mV but the integrator gain was 0.987 at tt. The PMOS output conductance turns the signal swing of each V_SG and cascode source into a gain error of about lambda UT (2n + n_c).
+     - serious (weight 4 in the residual)
+     - Each of the four loop devices has its own cascode, and the four share one gate vb set by a series stack of three long PMOS below the rail. D1 and M4 (u and y, equal at low frequency) then see equal source-drain voltages at every instant, as do D2 and M3 (I_f and i3, equal at DC), about 0.15 V to 0.25 V. Simulated gain within 0.12 % at tt, ss and ff, 0 C to 70 C.
+     - Covered by row ``integrator_gain``.
+   * - P2
+     - The kit's combined model of cap_mim_m3_1 ignores mult, so one instance with mult=28 simulated as 1.8 pF and put the pole at 1.28 kHz.
+     - serious
+     - The integrating capacitor is 28 repeated instances, as for every multiplied device of the project.
+     - Covered by row ``integrator_pole``.
+   * - P3
+     - The IREF pin had opposite current directions in the pin table and in the bias section. A user who sinks current from the pin leaves the filter dead.
+     - serious
+     - IREF is sourced into the pin by the reference block and feeds an NMOS diode. The cell bench drives it so and the cell reference page states it. The lognotch symbol and datasheet will state the same (step 8).
+     - For the cell, covered by the cell bench (the integrator rows). Symbol and datasheet not covered yet (step 8).
+   * - P4
+     - Mismatch of the notch frequency is neither sized for nor measured. With sigma(f0) near 3 % a third of chips miss 48.5 Hz to 51.5 Hz, yet every row passes.
+     - serious
+     - The change of f0 joins the sizing weights (step 5), and a project Monte Carlo row holds f0 within 48.5 Hz to 51.5 Hz on the same 40 samples, with no trim per sample (step 6).
+     - Not covered yet (steps 5 and 6). Listed in ``signoff/pending``.
+   * - P5
+     - The IOUT range of 0.4 V to 0.9 V was never simulated, as every bench held IOUT at 0.7 V. A plain NMOS cascode sinking a x1 would leave saturation at 0.4 V, and a 10 % drop of a x1 leaves 20 dB of depth.
+     - moderate
+     - For the cell, the rows of R6. For lognotch, ac rows with IOUT at 0.4 V and 0.9 V at the locked corners and at ss, 0 C, 3.0 V (step 6).
+     - For the cell, covered by the rows of R6. Lognotch not covered yet (step 6). Listed in ``signoff/pending``.

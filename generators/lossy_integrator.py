@@ -1,0 +1,133 @@
+"""Hdl21 generator of the lossy_integrator cell.
+
+Runs in .venv-hdl21: python generators/lossy_integrator.py DESIGN OUTPUT
+"""
+
+import sys
+import tomllib
+
+import hdl21 as h
+import sky130_hdl21 as sky130
+
+PMOS = sky130.primitives.PMOS_5p5V_D10_STD
+NMOS = sky130.primitives.NMOS_5p5V_D10_STD
+
+
+# the kit's combined model of cap_mim_m3_1 takes w, l and mult but no mf,
+# which sky130-hdl21's MIM_M3 always writes, so the capacitor is declared here
+@h.paramclass
+class MimParams:
+    w = h.Param(dtype=h.Scalar, desc="width in um")
+    l = h.Param(dtype=h.Scalar, desc="length in um")
+
+
+Mim = h.ExternalModule(
+    name="sky130_fd_pr__cap_mim_m3_1",
+    port_list=[h.Port(name="c0"), h.Port(name="c1")],
+    paramtype=MimParams,
+    desc="MIM capacitor, c0 is the top plate",
+)
+
+
+class Cell:
+    def __init__(self, name, ports):
+        self.module = h.Module(name=name)
+        self.nets = {}
+        for port in ports:
+            self.nets[port] = self.module.add(h.Port(name=port))
+
+    def net(self, name):
+        if name not in self.nets:
+            self.nets[name] = self.module.add(h.Signal(name=name))
+        return self.nets[name]
+
+    def mos(self, name, kind, drain, gate, source, bulk, w, l):
+        device = kind(sky130.Sky130MosParams(w=w, l=l))
+        instance = device(d=self.net(drain), g=self.net(gate), s=self.net(source), b=self.net(bulk))
+        self.module.add(instance, name=name)
+
+    def units(self, name, kind, drain, gate, source, bulk, size):
+        for index in range(size["units"]):
+            self.mos(f"{name}{chr(ord('A') + index)}", kind, drain, gate, source, bulk, size["w"], size["l"])
+
+    def cap(self, name, top, bottom, w, l):
+        self.module.add(Mim(MimParams(w=w, l=l))(c0=self.net(top), c1=self.net(bottom)), name=name)
+
+
+def lossy_integrator(design):
+    cell = Cell("lossy_integrator", ["VDD", "VSS", "IREF", "IIN", "IOUT"])
+    nunit, pcas, ncas = design["nmos_unit"], design["pmos_cascode"], design["nmos_cascode"]
+    punit, loop, lcas = design["pmos_unit"], design["loop"], design["loop_cascode"]
+    nwide = {"w": nunit["w"] * nunit["units"], "l": nunit["l"]}
+    pwide = {"w": punit["w"] * punit["units"], "l": punit["l"]}
+
+    # nmos reference bank on IREF
+    cell.units("NREF", NMOS, "nr", "IREF", "VSS", "VSS", nunit)
+    cell.units("NE", NMOS, "ne", "IREF", "VSS", "VSS", nunit)
+    cell.units("NP", NMOS, "np", "IREF", "VSS", "VSS", nunit)
+    for index in range(design["cascode_bias"]["sinks"]):
+        cell.mos(f"NVB{index + 1}", NMOS, "vb", "IREF", "VSS", "VSS", **nwide)
+    cell.mos("NBP", NMOS, "vcp", "IREF", "VSS", "VSS", **nwide)
+
+    # input mirror
+    cell.units("NIN", NMOS, "ni", "IIN", "VSS", "VSS", nunit)
+    cell.units("NO", NMOS, "no", "IIN", "VSS", "VSS", nunit)
+
+    # nmos cascodes and their gate bias
+    for name, drain, source in [("NREFC", "IREF", "nr"), ("NEC", "e", "ne"), ("NPC", "gp", "np"),
+                                ("NINC", "IIN", "ni"), ("NOC", "a", "no")]:
+        cell.mos(name, NMOS, drain, "vcn", source, "VSS", ncas["w"], ncas["l"])
+    bias = design["nmos_cascode_bias"]
+    cell.mos("NBN", NMOS, "vcn", "vcn", "VSS", "VSS", bias["w"], bias["l"])
+
+    # pmos bank on VDD
+    cell.units("PREF", PMOS, "pr", "gp", "VDD", "VDD", punit)
+    cell.units("PS1", PMOS, "ps1", "gp", "VDD", "VDD", punit)
+    cell.units("PS2", PMOS, "ps2", "gp", "VDD", "VDD", punit)
+    cell.mos("PBN", PMOS, "vcn", "gp", "VDD", "VDD", **pwide)
+    for name, drain, source in [("PREFC", "gp", "pr"), ("PS1C", "c", "ps1"), ("PS2C", "c", "ps2")]:
+        cell.mos(name, PMOS, drain, "vcp", source, "VDD", pcas["w"], pcas["l"])
+    bias = design["pmos_cascode_bias"]
+    cell.mos("PBP", PMOS, "vcp", "vcp", "VDD", "VDD", bias["w"], bias["l"])
+
+    # rail
+    rail = design["rail"]
+    for index in range(rail["units"]):
+        cell.mos(f"R{index + 1}", PMOS, "vr", "vr", "VDD", "VDD", rail["w"], rail["l"])
+
+    # translinear loop
+    cell.units("D1", PMOS, "d1", "a", "vr", "vr", loop)
+    cell.units("M4", PMOS, "d4", "e", "vr", "vr", loop)
+    cell.units("M3", PMOS, "d3", "a", "c", "c", loop)
+    cell.units("D2", PMOS, "d2", "e", "c", "c", loop)
+
+    # loop cascodes on one gate
+    for name, drain, source in [("D1C", "a", "d1"), ("M3C", "VSS", "d3"), ("D2C", "e", "d2"), ("M4C", "IOUT", "d4")]:
+        cell.mos(name, PMOS, drain, "vb", source, "vr", lcas["w"], lcas["l"])
+
+    # cascode gate, a stack of long devices below the rail
+    stack = design["cascode_bias"]
+    nodes = ["vr"] + [f"vb{index + 1}" for index in range(stack["stack"] - 1)] + ["vb"]
+    for index in range(stack["stack"]):
+        cell.mos(f"VB{index + 1}", PMOS, nodes[index + 1], "vb", nodes[index], "vr", stack["w"], stack["l"])
+
+    # integrating capacitor, top plate on c
+    capacitor = design["capacitor"]
+    for index in range(capacitor["units"]):
+        cell.cap(f"C{index}", "c", "vr", capacitor["w"], capacitor["l"])
+    return cell.module
+
+
+def main(argv):
+    if len(argv) != 3:
+        sys.exit("usage: lossy_integrator.py DESIGN OUTPUT")
+    with open(argv[1], "rb") as file:
+        design = tomllib.load(file)
+    module = lossy_integrator(design)
+    with open(argv[2], "w") as file:
+        file.write(f"* generated by generators/lossy_integrator.py from {argv[1]}; do not edit\n")
+        h.netlist(module, file, fmt="spice")
+
+
+if __name__ == "__main__":
+    main(sys.argv)

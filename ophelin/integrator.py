@@ -1,0 +1,156 @@
+import math
+import re
+import sys
+import tomllib
+from dataclasses import dataclass
+
+from ophelin import devices, spice
+
+DESIGN = spice.ROOT / "designs" / "lossy_integrator.toml"
+
+# kit parameter prefix of each capacitor model
+CAPACITORS = {"cap_mim_m3_1": "sw_cap_mim"}
+
+KEYS = {
+    "target": ("f0", "temp"),
+    "kit": ("name", "corner"),
+    "capacitor": ("device", "w", "l", "units"),
+    "loop": ("device", "w", "l", "units", "vsd"),
+}
+
+SEED_N = 2.0
+
+
+class DesignError(RuntimeError):
+    pass
+
+
+@dataclass(frozen=True)
+class Design:
+    f0: float
+    temp: float
+    kit: str
+    corner: str
+    cap_device: str
+    cap_w: float
+    cap_l: float
+    cap_units: int
+    loop_device: str
+    loop_w: float
+    loop_l: float
+    loop_units: int
+    loop_vsd: float
+
+
+@dataclass(frozen=True)
+class HandCalculation:
+    c_int: float
+    n: float
+    ut: float
+    i_f: float
+    pole_hz: float
+    slope_runs: tuple
+
+
+def read_design(path=DESIGN):
+    try:
+        with open(path, "rb") as stream:
+            table = tomllib.load(stream)
+    except FileNotFoundError:
+        raise DesignError(f"design file {path} does not exist") from None
+    except tomllib.TOMLDecodeError as error:
+        raise DesignError(f"design file {path} is not valid TOML: {error}") from None
+
+    missing = [
+        f"{section}.{key}"
+        for section, keys in KEYS.items()
+        for key in keys
+        if not isinstance(table.get(section), dict) or key not in table[section]
+    ]
+    if missing:
+        raise DesignError(f"design file {path} lacks {', '.join(missing)}")
+
+    target, kit, capacitor, loop = (table[section] for section in KEYS)
+    try:
+        return Design(
+            f0=float(target["f0"]),
+            temp=float(target["temp"]),
+            kit=str(kit["name"]),
+            corner=str(kit["corner"]),
+            cap_device=str(capacitor["device"]),
+            cap_w=float(capacitor["w"]),
+            cap_l=float(capacitor["l"]),
+            cap_units=int(capacitor["units"]),
+            loop_device=str(loop["device"]),
+            loop_w=float(loop["w"]),
+            loop_l=float(loop["l"]),
+            loop_units=int(loop["units"]),
+            loop_vsd=float(loop["vsd"]),
+        )
+    except (TypeError, ValueError) as error:
+        raise DesignError(f"design file {path} holds a value of the wrong type: {error}") from None
+
+
+def kit_parameter(text, name, source):
+    number = spice.NUMBER
+    pattern = rf"^\.param\s+{name}\s*=\s*\{{\s*({number})\s*\+\s*corner_factor\s*\*\s*({number})\s*\}}"
+    match = re.search(pattern, text, re.MULTILINE)
+    if not match:
+        raise spice.KitError(f"{name} not found in {source}")
+    # corner_factor is 1 in every section of the library
+    return float(match.group(1)) + float(match.group(2))
+
+
+def mim_capacitance(kit, device, w, l, count):
+    if device not in CAPACITORS:
+        raise DesignError(f"capacitor {device} is not one of {', '.join(CAPACITORS)}")
+    source = spice.kit_file(kit, "libs.tech/combined/continuous/parameters_cap_nom.spice")
+    text = source.read_text()
+    density = kit_parameter(text, CAPACITORS[device] + "_ca", source)
+    shrink = kit_parameter(text, CAPACITORS[device] + "_dw", source)
+    return count * density * (w + shrink * 1e6) * (l + shrink * 1e6)
+
+
+def hand_calculation(design, cache=devices.CACHE):
+    c_int = mim_capacitance(design.kit, design.cap_device, design.cap_w, design.cap_l, design.cap_units)
+    ut = devices.thermal_voltage(design.temp)
+    w0 = 2 * math.pi * design.f0
+
+    # I_f sets the current density and so n, so n is found again at each new I_f
+    n = SEED_N
+    runs = []
+    for _ in range(4):
+        i_f = w0 * c_int * n * ut
+        update = devices.slope_factor(
+            design.loop_w, design.loop_l, i_f, design.temp, design.corner,
+            units=design.loop_units, vsd=design.loop_vsd, kit=design.kit,
+            device=design.loop_device, cache=cache,
+        )
+        runs.append((i_f, update))
+        converged = abs(update - n) < 5e-3 * n
+        n = update
+        if converged:
+            break
+    else:
+        raise DesignError(f"slope factor did not settle: {runs}")
+
+    i_f = w0 * c_int * n * ut
+    pole_hz = i_f / (2 * math.pi * c_int * n * ut)
+    return HandCalculation(c_int, n, ut, i_f, pole_hz, tuple(runs))
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    design = read_design(argv[0] if argv else DESIGN)
+    hand = hand_calculation(design)
+    for current, n in hand.slope_runs:
+        print(f"slope run at {current:.4e} A = {n:.5f}")
+    print(f"c_int = {hand.c_int:.5e}")
+    print(f"n = {hand.n:.5f}")
+    print(f"ut = {hand.ut:.6e}")
+    print(f"i_f = {hand.i_f:.5e}")
+    print(f"pole_hz = {hand.pole_hz:.4f}")
+
+
+if __name__ == "__main__":
+    main()

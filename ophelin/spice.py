@@ -1,0 +1,141 @@
+import os
+import re
+import shutil
+import subprocess
+import tempfile
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+RUNS = ROOT / "build" / "runs"
+
+OPTIONS = "gmin=1e-15 abstol=1e-16 reltol=1e-5"
+TIMEOUT = 600.0
+
+# the kit's combined models need the hsa compatibility mode
+SPICEINIT = """set num_threads=1
+set ngbehavior=hsa
+set ng_nomodcheck
+set norefvalue
+set numdgt=10
+"""
+
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+FIGURE = re.compile(rf"^\s*([A-Za-z_][\w.]*)\s*=\s*({NUMBER})\s*$")
+FAILURE = re.compile(
+    r"^\s*error\b|failed!|checkvalid|interrupted|aborted|no simulations run"
+    r"|not a valid|can't find model|timestep too small|singular matrix",
+    re.IGNORECASE,
+)
+SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6,
+         "n": 1e-9, "p": 1e-12, "f": 1e-15}
+
+
+class SpiceError(RuntimeError):
+    pass
+
+
+class KitError(RuntimeError):
+    pass
+
+
+def kit_file(kit, relative):
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise KitError("PDK_ROOT is not set, so the kit's model files cannot be found")
+    path = Path(root) / kit / relative
+    if not path.is_file():
+        raise KitError(f"kit file {path} does not exist (kit {kit!r} under PDK_ROOT={root})")
+    return path
+
+
+def model_library(kit, corner):
+    library = kit_file(kit, "libs.tech/combined/sky130.lib.spice")
+    sections = re.findall(r"^\.lib\s+(\S+)\s*$", library.read_text(), re.MULTILINE)
+    if corner not in sections:
+        raise KitError(f"corner {corner!r} is not a section of {library}")
+    return f".lib {library} {corner}"
+
+
+def value(text):
+    match = re.fullmatch(rf"({NUMBER})(meg|[tgkmunpf])?[a-z]*", text.strip().lower())
+    if not match:
+        raise ValueError(f"not a SPICE number: {text!r}")
+    return float(match.group(1)) * SCALE.get(match.group(2), 1.0)
+
+
+def deck_params(text):
+    params = {}
+    for line in text.splitlines():
+        if line.lower().startswith(".param"):
+            for name, setting in re.findall(r"(\w+)\s*=\s*(\S+)", line[6:]):
+                params[name] = setting
+    return params
+
+
+def parse_figures(log):
+    figures = {}
+    for line in log.splitlines():
+        match = FIGURE.match(line)
+        if match:
+            figures[match.group(1)] = float(match.group(2))
+    return figures
+
+
+def run(deck, folder=None, need=(), timeout=TIMEOUT):
+    ngspice = shutil.which("ngspice")
+    if ngspice is None:
+        raise SpiceError("ngspice not found on PATH")
+
+    if folder is None:
+        RUNS.mkdir(parents=True, exist_ok=True)
+        folder = tempfile.mkdtemp(prefix="run-", dir=RUNS)
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text(SPICEINIT)
+    (folder / "run.sp").write_text(deck)
+
+    environment = os.environ | {"OMP_NUM_THREADS": "1"}
+    try:
+        result = subprocess.run(
+            [ngspice, "-b", "run.sp"], cwd=folder, env=environment,
+            stdin=subprocess.DEVNULL, capture_output=True, text=True, timeout=timeout,
+        )
+    except subprocess.TimeoutExpired:
+        raise SpiceError(f"ngspice did not finish within {timeout:g} s in {folder}") from None
+
+    log = result.stdout + result.stderr
+    (folder / "run.log").write_text(log)
+
+    problems = [line.strip() for line in log.splitlines() if FAILURE.search(line)]
+    if result.returncode != 0 or problems:
+        detail = "; ".join(problems[:5]) or f"exit status {result.returncode}"
+        raise SpiceError(f"ngspice failed in {folder}: {detail}")
+
+    figures = parse_figures(result.stdout)
+    missing = [name for name in need if name not in figures]
+    if missing:
+        raise SpiceError(f"ngspice printed no {', '.join(missing)} in {folder}/run.log")
+    return figures
+
+
+def cell_deck(bench, netlist, kit="sky130A", corner="tt", temp=27.0, vdd=3.3,
+              params=None, options=OPTIONS):
+    lines = Path(bench).read_text().splitlines()
+    body = lines[1:]
+    while body and not body[-1].strip():
+        body.pop()
+    if body and body[-1].strip().lower() == ".end":
+        body.pop()
+
+    # overrides follow the body, because the last .param of a name wins
+    overrides = {"vdd": vdd} | (params or {})
+    header = [
+        f"* {Path(bench).stem} at {corner}, {vdd:g} V, {temp:g} C",
+        model_library(kit, corner),
+        f".option {options}",
+        f".temp {temp:g}",
+        f".param vdd={vdd:g}",
+        f".include {Path(netlist).resolve()}",
+    ]
+    tail = [f".param {name}={setting}" for name, setting in overrides.items()]
+    return "\n".join(header + body + tail + [".end"]) + "\n"

@@ -1,0 +1,8 @@
+transient far longer than its time limit
+v1 a 0 sin(0 1 1k)
+r1 a b 1k
+c1 b 0 1u
+.control
+tran 1n 10 0 1n
+.endc
+.end

@@ -1,0 +1,4 @@
+import sys
+
+# exits cleanly and writes nothing
+sys.exit(0)

@@ -1,0 +1,53 @@
+import sys
+from pathlib import Path
+
+import pytest
+
+from ophelin.netlist import NetlistError, check, generate
+
+CASES = Path(__file__).parent / "cases"
+ROOT = Path(__file__).resolve().parent.parent
+
+
+def run(tmp_path, generator):
+    output = tmp_path / "lossy_integrator.spice"
+    output.write_text("stale\n")
+    generate("lossy_integrator", output=output, python=sys.executable, generator=CASES / generator)
+    return output
+
+
+def test_missing_generator_output_fails(tmp_path):
+    with pytest.raises(NetlistError, match="wrote no netlist"):
+        run(tmp_path, "silent_generator.py")
+    assert not (tmp_path / "lossy_integrator.spice").exists()
+
+
+def test_generator_error_is_reported(tmp_path):
+    with pytest.raises(NetlistError, match="nokit_pfet"):
+        run(tmp_path, "failing_generator.py")
+
+
+def test_swapped_ports_fail(tmp_path):
+    with pytest.raises(NetlistError, match="ports of lossy_integrator"):
+        run(tmp_path, "wrong_ports_generator.py")
+
+
+def test_missing_venv_fails(tmp_path):
+    with pytest.raises(NetlistError, match="Hdl21 venv"):
+        generate("lossy_integrator", output=tmp_path / "x.spice", python=tmp_path / "none" / "python")
+
+
+def test_unknown_cell_fails():
+    with pytest.raises(NetlistError, match="no generator"):
+        generate("nokit_cell")
+
+
+def test_built_netlist_has_every_device():
+    path = ROOT / "build" / "netlist" / "lossy_integrator.spice"
+    if not path.exists():
+        pytest.fail(f"{path} missing; run make first")
+    check(path, "lossy_integrator")
+    text = path.read_text().lower()
+    assert text.count("sky130_fd_pr__cap_mim_m3_1") == 28
+    assert "mf=" not in text
+    assert text.count("sky130_fd_pr__pfet_g5v0d10v5") + text.count("sky130_fd_pr__nfet_g5v0d10v5") == 47
