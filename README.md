@@ -1,0 +1,34 @@
+# Ophelin
+
+Ophelin is the Python tool that designs lognotch, a current-mode, log-domain, Class A notch filter that removes 50 Hz or 60 Hz mains pickup from an ECG channel. The filter is built on the sky130 PDK from nfet_g5v0d10v5, pfet_g5v0d10v5 and cap_mim_m3_1 at 3.3 V, as two lossy integrators in a Kerwin-Huelsman-Newcomb arrangement with translinear scalers. Its specification is signoff/lognotch.limits.toml, a copy of the locked file.
+
+The first cell built is lossy_integrator, the weak-inversion PMOS translinear lossy integrator (doc/lossy_integrator.rst). Its schematic comes from an Hdl21 generator (generators/), its layout from a Python script that writes Magic Tcl (ophelin/layout.py, doc/layout.rst), and its bench is benches/integrator_ac.sp.
+
+## Commands
+
+| command | what it does |
+|---|---|
+| `make` | sets up .venv (Ophelin and pytest) and .venv-hdl21 (Hdl21 and sky130-hdl21), then builds every netlist into build/netlist/ and every layout into build/gds/ |
+| `make check` | runs the tests, then `signoff run signoff/lognotch.toml` whole, then prints signoff/pending; it fails when the tests or sign-off fail |
+
+`.ci/run` installs what it uses and calls `make check`.
+
+## Tools
+
+The project needs ngspice, Magic, Netgen and KLayout on the PATH, the sky130A kit under $PDK_ROOT, Python 3.11, and `signoff`, the sign-off command of the machine. Only a last line of SIGNOFF PASS from `signoff run` means signed off. SIGNOFF OPEN means that everything that failed is on signoff/pending, which lists every unmet figure and every row, cell and fault of the specification not yet built.
+
+## Hdl21 and the kit
+
+sky130-hdl21 writes an mf parameter on every cap_mim_m3_1, which the kit's combined model does not take. The generator therefore declares the MIM capacitor as its own external module with w and l only. The kit's model also ignores mult on the MIM, so every multiplied device is written as repeated instances.
+
+## Layout
+
+| folder | contents |
+|---|---|
+| ophelin/ | the tool: netlist, devices, spice, integrator, layout, cli |
+| generators/ | Hdl21 generators, run in .venv-hdl21 |
+| designs/ | design and size files |
+| benches/ | ngspice decks for sign-off |
+| signoff/ | lognotch.toml, the locked lognotch.limits.toml, pending |
+| doc/ | cell reference pages and the design review table |
+| tests/ | pytest files, tests/cases/ for own inputs |
