@@ -1,7 +1,7 @@
 Design review
 =============
 
-This table holds the findings of the design review of the lognotch plan (R1 to R12) and the findings that the project added as the design moved on (P1 onward). P1 and P2 came from ngspice runs of the integrator cell with the kit's combined models, and P3 to P5 from the cases of issue 6, a second review of the plan. Each row gives the failing case, its severity, the fix and the test or run that covers it. A finding that no test covers yet names the build step that will cover it. Every later change of the lognotch architecture gets a row here.
+This table holds the findings of the design review of the lognotch plan (R1 to R12) and the findings that the project added as the design moved on (P1 onward). P1 and P2 came from ngspice runs of the integrator cell with the kit's combined models, P3 to P5 from the cases of issue 6, a second review of the plan, and P6 and P7 from the first sign-off runs of the integrator layout. Each row gives the failing case, its severity, the fix and the test or run that covers it. A finding that no test covers yet names the build step that will cover it. Every later change of the lognotch architecture gets a row here.
 
 .. list-table::
    :header-rows: 1
@@ -97,3 +97,13 @@ This table holds the findings of the design review of the lognotch plan (R1 to R
      - moderate
      - For the cell, the rows of R6. For lognotch, ac rows with IOUT at 0.4 V and 0.9 V at the locked corners and at ss, 0 C, 3.0 V (step 6).
      - For the cell, covered by the rows of R6. Lognotch not covered yet (step 6). Listed in ``signoff/pending``.
+   * - P6
+     - Magic's sky130A extraction counts metal4 over metal3 inside each MIM unit as wiring capacitance in parallel with the device, 79 fF for a 30 um unit with the generator's full top contact. Over the 28 units of C_int this lowered the extracted pole to 47.8 Hz at every corner, outside 48.5 Hz to 51.5 Hz.
+     - serious
+     - The top plate is contacted by a strip covering 12 % of its width, which leaves 13 fF a unit (doc/layout.rst). The capm plate lies between the two metals, so the strip also removes any real coupling that the full contact had.
+     - ``benches/mim_overlap.tcl`` and the rows ``integrator_pole``, ``integrator_pole_iout`` and ``integrator_pole_low_supply`` after extraction.
+   * - P7
+     - The cascodes sat on length edges of the kit's binned models (2 um and 4 um) and the bias copies on the nfet width edge (5 um). The schematic and the extracted netlist then took different bins, and the DC gain at ss and 0 C was 1.0003 on the schematic and 0.9983 after extraction, from identical connectivity.
+     - moderate
+     - Every size lies inside a bin (cascodes of 10/5, 5/2.5 and 4/2.5, bias copies as pairs of 2.5/10 units), and ``ophelin netlist`` refuses a device within 5 nm of a bin edge.
+     - ``tests/test_netlist.py`` (sizes just on and just inside an edge of length and width) and the row ``integrator_gain`` after extraction.

@@ -50,9 +50,9 @@ Pins
      - State current y = I_f + i_out, sourced out of the pin into a load
        held between 0.4 V and 0.9 V.
 
-The pin voltages come from an ngspice operating point of the cell under the
-bias of the bench, run with ``ophelin.spice`` at tt and 27 C (0.61 V at ss and
-0 C, 0.43 V at ff and 70 C).
+The pin voltages come from ``ophelin sim benches/integrator_op.sp`` at tt and
+27 C (0.61 V at ss and 0 C, 0.43 V at ff and 70 C, with ``--corner`` and
+``--temp``).
 
 Circuit
 -------
@@ -115,7 +115,7 @@ is made by XR1 and XR2, two diode-connected pfet_g5v0d10v5 of 10/10 in
 parallel, which carry the currents of D1, M4 and the vb stack (4 I_f) and hold
 vr 0.84 V below VDD at tt and 27 C (0.94 V at ss and 0 C, 0.71 V at ff and
 70 C). The loop equation does not depend on the rail, because D1 and M4 share
-it. At DC V(c) equals V(vr) within 30 uV at every corner, so the 2 I_f source
+it. At DC V(c) equals V(vr) within 10 uV at every corner, so the 2 I_f source
 at node c keeps the full rail drop as headroom.
 
 Cascodes and the vb stack
@@ -123,7 +123,7 @@ Cascodes and the vb stack
 
 The thick PMOS has a large output conductance in weak inversion, so every loop
 device must see the source-drain voltage of its partner. Each loop device has
-a 10/4 cascode, and all four cascode gates sit on vb. The vb stack is three
+a 10/5 cascode, and all four cascode gates sit on vb. The vb stack is three
 diode-connected 0.5/20 devices in series below vr (XVB1 to XVB3), biased at
 2 I_f by XNVB1 and XNVB2, and it puts vb about 1.0 V below vr. Every loop
 device then runs at the following source-drain voltages.
@@ -137,33 +137,32 @@ device then runs at the following source-drain voltages.
      - D2
      - M4
    * - tt, 27 C
-     - 184.3 mV
-     - 187.5 mV
-     - 184.3 mV
-     - 186.2 mV
+     - 173.6 mV
+     - 177.7 mV
+     - 173.6 mV
+     - 176.1 mV
    * - ss, 0 C
-     - 161.7 mV
-     - 164.5 mV
-     - 161.7 mV
-     - 163.2 mV
+     - 150.1 mV
+     - 153.7 mV
+     - 150.2 mV
+     - 152.1 mV
    * - ff, 70 C
-     - 219.2 mV
-     - 223.1 mV
-     - 219.2 mV
-     - 221.8 mV
+     - 209.0 mV
+     - 213.9 mV
+     - 209.0 mV
+     - 212.2 mV
 
-These come from the same ngspice operating point as the pin voltages. The
-spread is below 4 mV at each corner, inside the 10 mV budget for the drain
-match.
+These come from the same runs as the pin voltages. The spread is below 5 mV
+at each corner, inside the 10 mV budget for the drain match.
 
 Bias mirrors
 ~~~~~~~~~~~~
 
 IREF enters a wide-swing cascoded NMOS diode. The bottom device of the
 reference is two nfet_g5v0d10v5 units of 2.5/10 (XNREFA, XNREFB), and its gate
-is tied to the drain of its 5/2 cascode XNREFC, whose gate is vcn. The
+is tied to the drain of its 4/2.5 cascode XNREFC, whose gate is vcn. The
 copies that feed the loop repeat that pair of units and that cascode, and the
-copies that only bias the cell (XNVB1, XNVB2, XNBP) are single 5/10 devices
+copies that only bias the cell (XNVB1A to XNBPB) repeat the pair of units
 without a cascode. IIN enters a second diode of the same form as the
 reference, whose copy sinks u from node a.
 
@@ -183,11 +182,11 @@ reference, whose copy sinks u from node a.
      - gp
      - I_f, sunk (the PMOS reference)
    * - NMOS, from IREF
-     - XNVB1, XNVB2
+     - XNVB1A, XNVB1B, XNVB2A, XNVB2B
      - vb
      - 2 I_f, sunk (the vb stack)
    * - NMOS, from IREF
-     - XNBP
+     - XNBPA, XNBPB
      - vcp
      - I_f, sunk (the PMOS cascode bias)
    * - NMOS, from IIN
@@ -204,11 +203,25 @@ reference, whose copy sinks u from node a.
      - I_f, sourced (the NMOS cascode bias)
 
 The PMOS bank is the mirror image of the NMOS bank, with its reference diode
-at gp (XPREFA, XPREFB, cascode XPREFC), its cascode gates on vcp and its bias
-copy XPBN a single 5/10 device. The
+at gp (XPREFA, XPREFB, 5/2.5 cascode XPREFC), its cascode gates on vcp and
+its bias copy XPBN a single 5/10 device. The
 cascode gates are made by two 0.5/20 diodes, XNBN for vcn and XPBP for vcp.
 The supply current is about 9 I_f, 7.1 nA at tt and 27 C in the same
 operating point.
+
+Model bins
+~~~~~~~~~~
+
+The kit's models of both devices are binned, with length edges at 2 um, 4 um
+and 8 um and width edges at 3 um, 5 um (nfet) and 7 um among others. A device
+drawn exactly on an edge takes one bin's model or the other's depending on
+how its size is written, and the two models disagree. With the cascodes at
+l = 2 um and 4 um the schematic, whose sizes Hdl21 writes as expressions, and
+the extracted netlist, whose sizes Magic writes as numbers, gave DC gains of
+1.0003 and 0.9983 at ss and 0 C from identical connectivity. Every size of
+the cell therefore lies inside one bin (cascodes of 10/5, 5/2.5 and 4/2.5,
+bias copies as pairs of 2.5/10 units), and ``ophelin netlist`` refuses a
+netlist with a device within 5 nm of an edge, naming the device.
 
 Hand calculation
 ----------------
@@ -259,7 +272,7 @@ significant figures, 0.7823 nA.
 The comparison with simulation is tight enough to catch the usual mistakes.
 With the bench's 0.7823 nA, using UT in place of n UT predicts a pole of
 94.6 Hz, and counting C_int twice predicts 25.0 Hz, against the hand value of
-50.00 Hz and the simulated 50.12 Hz (tests/test_integrator.py, tt, 27 C).
+50.00 Hz and the simulated 50.15 Hz (tests/test_integrator.py, tt, 27 C).
 
 Bench
 -----
@@ -307,42 +320,106 @@ The figures below come from ``signoff sim signoff/lognotch.toml integrator
      - phase_deg (deg)
      - input_v (V)
    * - tt, 27 C
-     - 50.119
-     - 0.0624
-     - 0.572
+     - 50.147
+     - 0.1221
+     - 0.577
      - 0.804
    * - tt, 0 C
-     - 50.029
-     - 0.0524
-     - 0.597
+     - 50.062
+     - 0.1136
+     - 0.606
      - 0.864
    * - tt, 70 C
-     - 50.194
-     - 0.0659
-     - 0.539
+     - 50.217
+     - 0.1228
+     - 0.541
      - 0.708
    * - ss, 0 C
-     - 50.004
-     - 0.0308
-     - 0.597
-     - 0.904
+     - 50.038
+     - 0.0845
+     - 0.605
+     - 0.905
    * - ss, 70 C
-     - 50.167
-     - 0.0548
-     - 0.539
+     - 50.190
+     - 0.1062
+     - 0.541
      - 0.749
    * - ff, 0 C
-     - 50.136
-     - -0.1401
-     - 0.598
+     - 50.089
+     - 0.1400
+     - 0.608
      - 0.823
    * - ff, 70 C
-     - 50.244
-     - 0.0144
-     - 0.538
+     - 50.246
+     - 0.1388
+     - 0.541
      - 0.667
 
-The simulated pole at tt and 27 C lies 0.24 % above the hand value. Across
-the seven corners the pole stays within 0.5 % of 50 Hz with the untrimmed PTAT
-reference. In the same tt run, holding IOUT at 0.4 V or 0.9 V moves the pole
-by less than 0.01 Hz and the gain error to 0.073 % and 0.055 %.
+The simulated pole at tt and 27 C lies 0.3 % above the hand value, and across
+the seven corners it stays within 0.5 % of 50 Hz with the untrimmed PTAT
+reference.
+
+After extraction
+~~~~~~~~~~~~~~~~
+
+The figures below come from ``signoff run signoff/lognotch.toml``, which
+simulates the netlist that Magic extracts from the layout, with the wiring
+capacitance of every net (doc/layout.rst).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - pole_hz (Hz)
+     - gain_err_pct (%)
+     - phase_deg (deg)
+     - input_v (V)
+   * - tt, 27 C
+     - 49.636
+     - 0.1220
+     - 1.119
+     - 0.804
+   * - tt, 0 C
+     - 49.552
+     - 0.1136
+     - 1.152
+     - 0.864
+   * - tt, 70 C
+     - 49.706
+     - 0.1227
+     - 1.076
+     - 0.708
+   * - ss, 0 C
+     - 49.528
+     - 0.0845
+     - 1.152
+     - 0.905
+   * - ss, 70 C
+     - 49.679
+     - 0.1061
+     - 1.077
+     - 0.749
+   * - ff, 0 C
+     - 49.577
+     - 0.1400
+     - 1.153
+     - 0.823
+   * - ff, 70 C
+     - 49.734
+     - 0.1388
+     - 1.076
+     - 0.667
+
+Extraction lowers the pole by about 1 %. Of the 0.57 pF that it adds to node
+c, 0.36 pF is metal4 over the bottom plates inside the MIM units, which
+Magic counts in parallel with the device (doc/layout.rst), and the rest is
+wiring of c to VSS and to its neighbours. With IOUT held at 0.4 V or 0.9 V
+the pole moves by less than 0.001 Hz and the gain error stays between 0.071 %
+and 0.158 %. At ss, 0 C and 3.0 V the pole is 49.525 Hz and the gain error
+0.003 % to 0.038 % over the same range.
+
+The excess phase doubles after extraction, to 1.08 degrees to 1.15 degrees,
+which misses the stretch limit of 1.0 degree. The extracted wiring adds about
+85 fF to each of the loop gate nodes a and e, whose impedance in weak
+inversion is near 60 MOhm, and smaller amounts to vr, IIN and the rails. The
+row stays on ``signoff/pending`` with its best figure.

@@ -58,7 +58,6 @@ def lossy_integrator(design):
     cell = Cell("lossy_integrator", ["VDD", "VSS", "IREF", "IIN", "IOUT"])
     nunit, pcas, ncas = design["nmos_unit"], design["pmos_cascode"], design["nmos_cascode"]
     punit, loop, lcas = design["pmos_unit"], design["loop"], design["loop_cascode"]
-    nwide = {"w": nunit["w"] * nunit["units"], "l": nunit["l"]}
     pwide = {"w": punit["w"] * punit["units"], "l": punit["l"]}
 
     # nmos reference bank on IREF
@@ -66,8 +65,8 @@ def lossy_integrator(design):
     cell.units("NE", NMOS, "ne", "IREF", "VSS", "VSS", nunit)
     cell.units("NP", NMOS, "np", "IREF", "VSS", "VSS", nunit)
     for index in range(design["cascode_bias"]["sinks"]):
-        cell.mos(f"NVB{index + 1}", NMOS, "vb", "IREF", "VSS", "VSS", **nwide)
-    cell.mos("NBP", NMOS, "vcp", "IREF", "VSS", "VSS", **nwide)
+        cell.units(f"NVB{index + 1}", NMOS, "vb", "IREF", "VSS", "VSS", nunit)
+    cell.units("NBP", NMOS, "vcp", "IREF", "VSS", "VSS", nunit)
 
     # input mirror
     cell.units("NIN", NMOS, "ni", "IIN", "VSS", "VSS", nunit)

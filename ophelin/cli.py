@@ -11,6 +11,13 @@ def main(argv=None):
     netlist.add_argument("cell", nargs="?", default="lossy_integrator")
     layout = commands.add_parser("layout", help="write and run a cell's layout script")
     layout.add_argument("cell", nargs="?", default="lossy_integrator")
+    sim = commands.add_parser("sim", help="run a cell bench at one corner and print its figures")
+    sim.add_argument("bench")
+    sim.add_argument("--cell", default="lossy_integrator")
+    sim.add_argument("--corner", default="tt")
+    sim.add_argument("--temp", type=float, default=27.0)
+    sim.add_argument("--vdd", type=float, default=3.3)
+    sim.add_argument("--param", action="append", default=[], metavar="NAME=VALUE")
     args = parser.parse_args(argv)
 
     if args.command == "netlist":
@@ -21,6 +28,25 @@ def main(argv=None):
             print(f"ophelin netlist: {error}", file=sys.stderr)
             return 1
         print(f"netlist {path}")
+    elif args.command == "sim":
+        from ophelin import spice
+        from ophelin.netlist import ROOT
+        try:
+            params = dict(item.split("=", 1) for item in args.param)
+        except ValueError:
+            print(f"ophelin sim: --param takes NAME=VALUE, not {args.param}", file=sys.stderr)
+            return 2
+        netlist = ROOT / "build" / "netlist" / f"{args.cell}.spice"
+        try:
+            if not netlist.is_file():
+                raise spice.SpiceError(f"{netlist} is missing; run make first")
+            deck = spice.cell_deck(args.bench, netlist, corner=args.corner, temp=args.temp, vdd=args.vdd, params=params)
+            figures = spice.run(deck)
+        except (spice.SpiceError, spice.KitError, OSError) as error:
+            print(f"ophelin sim: {error}", file=sys.stderr)
+            return 1
+        for name, number in figures.items():
+            print(f"{name} = {number:.6g}")
     elif args.command == "layout":
         from ophelin import layout
         return layout.main([args.cell])

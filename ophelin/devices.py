@@ -1,6 +1,7 @@
 import json
 import math
 import os
+import re
 import shutil
 import tempfile
 from pathlib import Path
@@ -70,3 +71,42 @@ def slope_factor(w, l, current, temp=27.0, corner="tt", units=1, vsd=0.2,
         json.dump(table, stream, indent=1, sort_keys=True)
     os.replace(scratch, cache)
     return n
+
+
+# model bins
+
+BIN_TOLERANCE = 0.005
+
+
+def model_bins(device, kit="sky130A", models=None):
+    """Length and width ranges, in um, of every bin of a kit device's model."""
+    path = Path(models) if models else spice.kit_file(kit, "libs.tech/combined/continuous/models_fet.spice")
+    if not path.is_file():
+        raise spice.KitError(f"model file {path} does not exist")
+    text = path.read_text()
+    subckt = re.search(rf"^\.subckt\s+sky130_fd_pr__{re.escape(device)}\s.*?^\.ends", text, re.MULTILINE | re.DOTALL)
+    if not subckt:
+        raise spice.KitError(f"{path} has no subcircuit sky130_fd_pr__{device}")
+    element = re.search(r"^M\S+\s+\S+\s+\S+\s+\S+\s+\S+\s+(\w+)", subckt.group(0), re.MULTILINE)
+    if not element:
+        raise spice.KitError(f"sky130_fd_pr__{device} in {path} has no transistor")
+    bins = []
+    for model in re.finditer(rf"^\.model\s+{element[1]}\.\d+\s+\w+(.*?)(?=^\.model|^\.ends|\Z)", text, re.MULTILINE | re.DOTALL):
+        limits = dict(re.findall(r"\b([lw]m(?:in|ax))\s*=\s*(\S+)", model.group(1)))
+        if set(limits) != {"lmin", "lmax", "wmin", "wmax"}:
+            raise spice.KitError(f"a bin of {element[1]} in {path} lacks its length or width range")
+        bins.append({key: float(number) * 1e6 for key, number in limits.items()})
+    if not bins:
+        raise spice.KitError(f"{path} has no bins of {element[1]}")
+    return bins
+
+
+def bin_edge(w, l, bins):
+    """Name the bin edge that a size sits on, or None when it lies inside one bin."""
+    for size, low, high, name in ((l, "lmin", "lmax", "l"), (w, "wmin", "wmax", "w")):
+        for edge in sorted({round(item[key], 6) for item in bins for key in (low, high)}):
+            if abs(size - edge) < BIN_TOLERANCE:
+                return f"{name} = {size:g} um is on the model bin edge at {edge:g} um"
+    if not any(item["lmin"] <= l < item["lmax"] and item["wmin"] <= w < item["wmax"] for item in bins):
+        return f"w = {w:g} um, l = {l:g} um lies in no model bin"
+    return None

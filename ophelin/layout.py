@@ -129,7 +129,9 @@ class Script:
 
 def generator_call(part):
     if isinstance(part, Capacitor):
-        settings = f"w {part.w} l {part.l}"
+        # a narrow top-plate strip keeps metal4 off the bottom plate; Magic counts metal4 over
+        # metal3 inside a MIM as wiring capacitance on top of the device (79 fF a 30 x 30 unit)
+        settings = f"w {part.w} l {part.l} ccov {part.cover}"
     else:
         # half-length poly contacts leave room for the drain wire to pass the gate contact
         settings = f"w {part.w} l {part.l} guard 0 botc 0 topc 1 polycov 50 viagate 50"
@@ -431,6 +433,7 @@ class Builder:
         """The MIM array: top plates joined on metal4 to a bus below it, bottom plates to a bus above it."""
         script, shape = self.script, self.shapes[capacitor]
         width, height = shape.core[2] - shape.core[0], shape.core[3] - shape.core[1]
+        bridge = min(CAP_BRIDGE, shape.plate[2] - shape.plate[0]) // 10 * 10
         places = {}
         for column in range(columns):
             for row in range(rows):
@@ -452,9 +455,9 @@ class Builder:
                 above = places.get((column, row + 1))
                 reach = moved(shape.plate, *above)[1] if above else None
                 if row == 0:
-                    script.paint("metal4", (mid - CAP_BRIDGE // 2, low + CAP_BUS - 10, mid + CAP_BRIDGE // 2, plate[1] + 10))
+                    script.paint("metal4", (mid - bridge // 2, low + CAP_BUS - 10, mid + bridge // 2, plate[1] + 10))
                 if above:
-                    script.paint("metal4", (mid - CAP_BRIDGE // 2, plate[3] - 10, mid + CAP_BRIDGE // 2, reach + 10))
+                    script.paint("metal4", (mid - bridge // 2, plate[3] - 10, mid + bridge // 2, reach + 10))
                     script.paint("metal4", (bottom[0], bottom[3] - 10, bottom[2], moved(shape.bottom, *above)[1] + 10))
                 else:
                     script.paint("metal4", (bottom[0], bottom[3] - 10, bottom[2], high + 10))

@@ -22,12 +22,13 @@ class Variant:
 class Capacitor:
     w: float
     l: float
+    cover: int = 100
 
     generator = "sky130_fd_pr__cap_mim_m3_1"
 
     @property
     def name(self):
-        return f"mim_w{self.w:g}_l{self.l:g}".replace(".", "p")
+        return f"mim_w{self.w:g}_l{self.l:g}_c{self.cover}".replace(".", "p")
 
 
 @dataclass(frozen=True)
@@ -84,18 +85,21 @@ def lossy_integrator():
         ("NEB", n(2.5, 10), "ne", "IREF", "VSS", "VSS"),
         ("NPA", n(2.5, 10), "np", "IREF", "VSS", "VSS"),
         ("NPB", n(2.5, 10), "np", "IREF", "VSS", "VSS"),
-        ("NVB1", n(5, 10), "vb", "IREF", "VSS", "VSS"),
-        ("NVB2", n(5, 10), "vb", "IREF", "VSS", "VSS"),
-        ("NBP", n(5, 10), "vcp", "IREF", "VSS", "VSS"),
+        ("NVB1A", n(2.5, 10), "vb", "IREF", "VSS", "VSS"),
+        ("NVB1B", n(2.5, 10), "vb", "IREF", "VSS", "VSS"),
+        ("NVB2A", n(2.5, 10), "vb", "IREF", "VSS", "VSS"),
+        ("NVB2B", n(2.5, 10), "vb", "IREF", "VSS", "VSS"),
+        ("NBPA", n(2.5, 10), "vcp", "IREF", "VSS", "VSS"),
+        ("NBPB", n(2.5, 10), "vcp", "IREF", "VSS", "VSS"),
         ("NINA", n(2.5, 10), "ni", "IIN", "VSS", "VSS"),
         ("NINB", n(2.5, 10), "ni", "IIN", "VSS", "VSS"),
         ("NOA", n(2.5, 10), "no", "IIN", "VSS", "VSS"),
         ("NOB", n(2.5, 10), "no", "IIN", "VSS", "VSS"),
-        ("NREFC", n(5, 2), "IREF", "vcn", "nr", "VSS"),
-        ("NEC", n(5, 2), "e", "vcn", "ne", "VSS"),
-        ("NPC", n(5, 2), "gp", "vcn", "np", "VSS"),
-        ("NINC", n(5, 2), "IIN", "vcn", "ni", "VSS"),
-        ("NOC", n(5, 2), "a", "vcn", "no", "VSS"),
+        ("NREFC", n(4, 2.5), "IREF", "vcn", "nr", "VSS"),
+        ("NEC", n(4, 2.5), "e", "vcn", "ne", "VSS"),
+        ("NPC", n(4, 2.5), "gp", "vcn", "np", "VSS"),
+        ("NINC", n(4, 2.5), "IIN", "vcn", "ni", "VSS"),
+        ("NOC", n(4, 2.5), "a", "vcn", "no", "VSS"),
         ("NBN", n(0.5, 20), "vcn", "vcn", "VSS", "VSS"),
         ("PREFA", p(2.5, 10), "pr", "gp", "VDD", "VDD"),
         ("PREFB", p(2.5, 10), "pr", "gp", "VDD", "VDD"),
@@ -104,9 +108,9 @@ def lossy_integrator():
         ("PS2A", p(2.5, 10), "ps2", "gp", "VDD", "VDD"),
         ("PS2B", p(2.5, 10), "ps2", "gp", "VDD", "VDD"),
         ("PBN", p(5, 10), "vcn", "gp", "VDD", "VDD"),
-        ("PREFC", p(5, 2), "gp", "vcp", "pr", "VDD"),
-        ("PS1C", p(5, 2), "c", "vcp", "ps1", "VDD"),
-        ("PS2C", p(5, 2), "c", "vcp", "ps2", "VDD"),
+        ("PREFC", p(5, 2.5), "gp", "vcp", "pr", "VDD"),
+        ("PS1C", p(5, 2.5), "c", "vcp", "ps1", "VDD"),
+        ("PS2C", p(5, 2.5), "c", "vcp", "ps2", "VDD"),
         ("PBP", p(0.5, 20), "vcp", "vcp", "VDD", "VDD"),
         ("R1", p(10, 10), "vr", "vr", "VDD", "VDD"),
         ("R2", p(10, 10), "vr", "vr", "VDD", "VDD"),
@@ -118,10 +122,10 @@ def lossy_integrator():
         ("M3B", p(5, 10), "d3", "a", "c", "c"),
         ("D2A", p(5, 10), "d2", "e", "c", "c"),
         ("D2B", p(5, 10), "d2", "e", "c", "c"),
-        ("D1C", p(10, 4), "a", "vb", "d1", "vr"),
-        ("M3C", p(10, 4), "VSS", "vb", "d3", "vr"),
-        ("D2C", p(10, 4), "e", "vb", "d2", "vr"),
-        ("M4C", p(10, 4), "IOUT", "vb", "d4", "vr"),
+        ("D1C", p(10, 5), "a", "vb", "d1", "vr"),
+        ("M3C", p(10, 5), "VSS", "vb", "d3", "vr"),
+        ("D2C", p(10, 5), "e", "vb", "d2", "vr"),
+        ("M4C", p(10, 5), "IOUT", "vb", "d4", "vr"),
         ("VB1", p(0.5, 20), "vb1", "vb", "vr", "vr"),
         ("VB2", p(0.5, 20), "vb2", "vb", "vb1", "vr"),
         ("VB3", p(0.5, 20), "vb", "vb", "vb2", "vr"),
@@ -134,18 +138,18 @@ def lossy_integrator():
     bands = [
         BandPlan((segment("iref_bank", "VSS", ["NREFA", "NEA", "NPA", "NPB", "NEB", "NREFB"]),
                   segment("iin_mirror", "VSS", ["NINA", "NOA", "NOB", "NINB"]))),
-        BandPlan((segment("iref_single", "VSS", ["NVB1", "NBP", "NVB2"]),
-                  segment("n_cascode", "VSS", ["NREFC", "NEC", "NPC", "NINC", "NOC", "NBN"], n(5, 2), n(5, 2)))),
+        BandPlan((segment("iref_single", "VSS", ["NVB1A", "NBPA", "NVB2A", "NVB2B", "NBPB", "NVB1B"]),
+                  segment("n_cascode", "VSS", ["NREFC", "NEC", "NPC", "NINC", "NOC", "NBN"], n(4, 2.5), n(4, 2.5)))),
         BandPlan((segment("vr_loop", "vr", ["D1A", "M4A", "M4B", "D1B"]),
-                  segment("vr_cascode", "vr", ["D1C", "M3C", "D2C", "M4C", "VB1", "VB2", "VB3"], p(10, 4), p(10, 4)))),
+                  segment("vr_cascode", "vr", ["D1C", "M3C", "D2C", "M4C", "VB1", "VB2", "VB3"], p(10, 5), p(10, 5)))),
         BandPlan((segment("c_loop", "c", ["M3A", "D2A", "D2B", "M3B"]),), ring=True),
         BandPlan((segment("p_bank", "VDD", ["PS1A", "PREFA", "PS2A", "PS2B", "PREFB", "PS1B"]),
                   segment("p_rail", "VDD", ["R1", "PBN", "R2"], p(10, 10), p(10, 10)),
-                  segment("p_cascode", "VDD", ["PREFC", "PS1C", "PS2C", "PBP"], p(5, 2), p(5, 2)))),
+                  segment("p_cascode", "VDD", ["PREFC", "PS1C", "PS2C", "PBP"], p(5, 2.5), p(5, 2.5)))),
     ]
     groups = {
         "iref_bank": {"NREF": ["NREFA", "NREFB"], "NE": ["NEA", "NEB"], "NP": ["NPA", "NPB"]},
-        "iref_single": {"NVB": ["NVB1", "NVB2"], "NBP": ["NBP"]},
+        "iref_single": {"NVB1": ["NVB1A", "NVB1B"], "NVB2": ["NVB2A", "NVB2B"], "NBP": ["NBPA", "NBPB"]},
         "iin_mirror": {"NIN": ["NINA", "NINB"], "NO": ["NOA", "NOB"]},
         "p_bank": {"PREF": ["PREFA", "PREFB"], "PS1": ["PS1A", "PS1B"], "PS2": ["PS2A", "PS2B"]},
         "p_rail": {"R": ["R1", "R2"], "PBN": ["PBN"]},
@@ -159,7 +163,7 @@ def lossy_integrator():
                 if devices[name].bulk != part.well:
                     raise ValueError(f"{name} has its bulk on {devices[name].bulk} but sits in the {part.well} row")
     return Plan("lossy_integrator", ("VDD", "VSS", "IREF", "IIN", "IOUT"), devices, bands, groups,
-                Capacitor(30, 30), (7, 4), wells)
+                Capacitor(30, 30, cover=12), (7, 4), wells)
 
 
 PLANS = {"lossy_integrator": lossy_integrator}

@@ -4,6 +4,8 @@ import re
 import subprocess
 from pathlib import Path
 
+from ophelin import devices, spice
+
 ROOT = Path(__file__).resolve().parent.parent
 CELLS = {"lossy_integrator": ["VDD", "VSS", "IREF", "IIN", "IOUT"]}
 
@@ -36,7 +38,7 @@ def generate(cell, design=None, output=None, python=None, generator=None):
     return output
 
 
-def check(path, cell):
+def check(path, cell, models=None):
     text = Path(path).read_text()
     match = re.search(rf"^\.subckt\s+{cell}\s*\n?((?:\+.*\n|[^\n*.]+\n?)*)", text, re.IGNORECASE | re.MULTILINE)
     if not match:
@@ -47,3 +49,28 @@ def check(path, cell):
         raise NetlistError(f"{path}: ports of {cell} are {ports}, expected {CELLS[cell]}")
     if not re.search(rf"^\.ends", text, re.IGNORECASE | re.MULTILINE):
         raise NetlistError(f"{path}: subcircuit {cell} is not closed")
+    check_bins(path, text, models)
+
+
+def check_bins(path, text, models=None):
+    # a size on a bin edge takes either bin's model depending on how its number is written,
+    # so the schematic and the extracted netlist can simulate different devices
+    text = re.sub(r"\n\+", " ", text)
+    bins, edges = {}, []
+    for line in text.splitlines():
+        if not line[:1].lower() == "x" or "fet_g5v0d10v5" not in line:
+            continue
+        device = re.search(r"sky130_fd_pr__(\w+)", line)
+        sizes = {key: re.search(rf"\b{key}\s*=\s*'?([-+.\deE]+)'?", line) for key in ("w", "l")}
+        if not device or not all(sizes.values()):
+            raise NetlistError(f"{path}: cannot read the device or size of {line.split()[0]}")
+        try:
+            if device[1] not in bins:
+                bins[device[1]] = devices.model_bins(device[1], models=models)
+        except spice.KitError as error:
+            raise NetlistError(str(error)) from error
+        edge = devices.bin_edge(float(sizes["w"][1]), float(sizes["l"][1]), bins[device[1]])
+        if edge:
+            edges.append(f"{line.split()[0]}: {edge}")
+    if edges:
+        raise NetlistError(f"{path}: devices on a model bin edge\n" + "\n".join(edges))

@@ -50,4 +50,30 @@ def test_built_netlist_has_every_device():
     text = path.read_text().lower()
     assert text.count("sky130_fd_pr__cap_mim_m3_1") == 28
     assert "mf=" not in text
-    assert text.count("sky130_fd_pr__pfet_g5v0d10v5") + text.count("sky130_fd_pr__nfet_g5v0d10v5") == 47
+    assert text.count("sky130_fd_pr__pfet_g5v0d10v5") + text.count("sky130_fd_pr__nfet_g5v0d10v5") == 50
+
+
+@pytest.mark.parametrize("case, message", [
+    ("bin_edge_l", r"xB: l = 2.004 um is on the model bin edge at 2 um"),
+    ("bin_edge_w", r"xB: w = 4.996 um is on the model bin edge at 5 um"),
+    ("bin_garbled", r"cannot read the device or size of xA"),
+    ("bin_outside", r"xB: w = 0.3 um, l = 10 um lies in no model bin"),
+])
+def test_size_on_bin_edge_fails(case, message):
+    with pytest.raises(NetlistError, match=message):
+        check(CASES / f"{case}.spice", "lossy_integrator")
+
+
+@pytest.mark.parametrize("case", ["bin_inside_l", "bin_inside_w"])
+def test_size_just_inside_a_bin_passes(case):
+    check(CASES / f"{case}.spice", "lossy_integrator")
+
+
+def test_models_without_bins_fail():
+    with pytest.raises(NetlistError, match="lacks its length or width range"):
+        check(CASES / "bin_inside_l.spice", "lossy_integrator", models=CASES / "bin_models_nobins.spice")
+
+
+def test_missing_models_fail(tmp_path):
+    with pytest.raises(NetlistError, match="does not exist"):
+        check(CASES / "bin_inside_l.spice", "lossy_integrator", models=tmp_path / "nokit_models.spice")

@@ -1,0 +1,10 @@
+.subckt lossy_integrator VDD VSS IREF IIN IOUT
+xA
++ IOUT IREF VDD VDD
++ sky130_fd_pr__pfet_g5v0d10v5
++ w='2.5' l='10' nf='1'
+xB
++ IIN IREF VSS VSS
++ sky130_fd_pr__pfet_g5v0d10v5
++ w='5' l='2.004' nf='1'
+.ends

@@ -11,24 +11,26 @@ The first cell built is lossy_integrator, the weak-inversion PMOS translinear lo
 | `make` | sets up .venv (Ophelin and pytest) and .venv-hdl21 (Hdl21 and sky130-hdl21), then builds every netlist into build/netlist/ and every layout into build/gds/ |
 | `make check` | runs the tests, then `signoff run signoff/lognotch.toml` whole, then prints signoff/pending; it fails when the tests or sign-off fail |
 
+`.venv/bin/ophelin sim BENCH --corner CORNER --temp T` runs one cell bench on the built schematic and prints its figures, for work between sign-off runs.
+
 `.ci/run` installs what it uses and calls `make check`.
 
 ## Tools
 
-The project needs ngspice, Magic, Netgen and KLayout on the PATH, the sky130A kit under $PDK_ROOT, Python 3.11, and `signoff`, the sign-off command of the machine. Only a last line of SIGNOFF PASS from `signoff run` means signed off. SIGNOFF OPEN means that everything that failed is on signoff/pending, which lists every unmet figure and every row, cell and fault of the specification not yet built.
+The project needs ngspice, Magic, Netgen and KLayout on the PATH, the sky130A kit under $PDK_ROOT, Python 3.11, and `signoff`, the sign-off command of the machine. The test venv takes the klayout Python module from PyPI to read the built GDS. Only a last line of SIGNOFF PASS from `signoff run` means signed off. SIGNOFF OPEN means that everything that failed is on signoff/pending, which lists every unmet figure and every row, cell and fault of the specification not yet built.
 
 ## Hdl21 and the kit
 
-sky130-hdl21 writes an mf parameter on every cap_mim_m3_1, which the kit's combined model does not take. The generator therefore declares the MIM capacitor as its own external module with w and l only. The kit's model also ignores mult on the MIM, so every multiplied device is written as repeated instances.
+sky130-hdl21 writes an mf parameter on every cap_mim_m3_1, which the kit's combined model does not take. The generator therefore declares the MIM capacitor as its own external module with w and l only. The kit's model also ignores mult on the MIM, so every multiplied device is written as repeated instances. The kit's transistor models are binned by length and width, and `ophelin netlist` refuses a device drawn on a bin edge, where the schematic and the extracted netlist can take different models (doc/lossy_integrator.rst).
 
-## Layout
+## Repository
 
 | folder | contents |
 |---|---|
-| ophelin/ | the tool: netlist, devices, spice, integrator, layout, cli |
+| ophelin/ | the tool: netlist, devices, spice, integrator, layout and its row plans, cli |
 | generators/ | Hdl21 generators, run in .venv-hdl21 |
 | designs/ | design and size files |
-| benches/ | ngspice decks for sign-off |
+| benches/ | ngspice decks for sign-off and characterisation, and a Magic script for the MIM extraction check |
 | signoff/ | lognotch.toml, the locked lognotch.limits.toml, pending |
 | doc/ | cell reference pages and the design review table |
 | tests/ | pytest files, tests/cases/ for own inputs |
