@@ -575,7 +575,9 @@ def main(argv=None):
     parser.add_argument("cells", nargs="+", choices=sorted(layout_plans.PLANS))
     parser.add_argument("--root", type=Path, default=Path.cwd(), help="project folder (default: the current one)")
     args = parser.parse_args(argv)
-    rcfile = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / KIT / "libs.tech" / "magic" / f"{KIT}.magicrc"
+    if not os.environ.get("PDK_ROOT"):
+        raise SystemExit("layout: PDK_ROOT is not set, so the kit's Magic startup file cannot be found")
+    rcfile = Path(os.environ["PDK_ROOT"]) / KIT / "libs.tech" / "magic" / f"{KIT}.magicrc"
     for cell in args.cells:
         gds, size = build_cell(layout_plans.PLANS[cell](), args.root.resolve(), rcfile)
         extent = f"{size[2] - size[0]:.2f} um by {size[3] - size[1]:.2f} um" if size else "size unknown"

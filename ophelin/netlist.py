@@ -58,18 +58,22 @@ def check_bins(path, text, models=None):
     text = re.sub(r"\n\+", " ", text)
     bins, edges = {}, []
     for line in text.splitlines():
-        if not line[:1].lower() == "x" or "fet_g5v0d10v5" not in line:
+        if line[:1].lower() != "x" or "fet_g5v0d10v5" not in line:
             continue
         device = re.search(r"sky130_fd_pr__(\w+)", line)
         sizes = {key: re.search(rf"\b{key}\s*=\s*'?([-+.\deE]+)'?", line) for key in ("w", "l")}
-        if not device or not all(sizes.values()):
+        try:
+            w, l = float(sizes["w"][1]), float(sizes["l"][1])
+        except (TypeError, ValueError):
+            device = None
+        if not device:
             raise NetlistError(f"{path}: cannot read the device or size of {line.split()[0]}")
         try:
             if device[1] not in bins:
                 bins[device[1]] = devices.model_bins(device[1], models=models)
         except spice.KitError as error:
             raise NetlistError(str(error)) from error
-        edge = devices.bin_edge(float(sizes["w"][1]), float(sizes["l"][1]), bins[device[1]])
+        edge = devices.bin_edge(w, l, bins[device[1]])
         if edge:
             edges.append(f"{line.split()[0]}: {edge}")
     if edges:

@@ -1,5 +1,4 @@
 import json
-import os
 from pathlib import Path
 
 import pytest
@@ -9,7 +8,6 @@ from ophelin import layout, layout_plans
 ROOT = Path(__file__).resolve().parent.parent
 GDS = ROOT / "build" / "gds" / "lossy_integrator.gds"
 GROUPS = ROOT / "build" / "layout" / "lossy_integrator.groups.json"
-RCFILE = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A" / "libs.tech" / "magic" / "sky130A.magicrc"
 PORTS = {"VDD", "VSS", "IREF", "IIN", "IOUT"}
 MET3 = (70, 20)
 MET3_LABEL = (70, 5)
@@ -64,10 +62,22 @@ def test_every_row_has_end_dummies():
         assert len(ends) == 2 and ends[0] < min(units) and ends[1] > max(units), row["name"]
 
 
+def startup_file(tmp_path):
+    path = tmp_path / "startup.magicrc"
+    path.write_text("")
+    return path
+
+
 def test_missing_magic_fails(tmp_path, monkeypatch):
     monkeypatch.setenv("PATH", str(tmp_path))
     with pytest.raises(SystemExit, match="magic is not installed"):
-        layout.build_cell(layout_plans.lossy_integrator(), tmp_path, RCFILE)
+        layout.build_cell(layout_plans.lossy_integrator(), tmp_path, startup_file(tmp_path))
+
+
+def test_missing_kit_root_fails(monkeypatch):
+    monkeypatch.delenv("PDK_ROOT", raising=False)
+    with pytest.raises(SystemExit, match="PDK_ROOT is not set"):
+        layout.main(["lossy_integrator"])
 
 
 def test_missing_startup_file_fails(tmp_path):
@@ -78,11 +88,11 @@ def test_missing_startup_file_fails(tmp_path):
 def test_magic_error_fails(tmp_path, monkeypatch):
     monkeypatch.setenv("PATH", fake_magic(tmp_path / "bin", "exit 3"))
     with pytest.raises(SystemExit, match="magic failed with status 3"):
-        layout.build_cell(layout_plans.lossy_integrator(), tmp_path, RCFILE)
+        layout.build_cell(layout_plans.lossy_integrator(), tmp_path, startup_file(tmp_path))
 
 
 def test_magic_drawing_nothing_fails(tmp_path, monkeypatch):
     monkeypatch.setenv("PATH", fake_magic(tmp_path / "bin", "exit 0"))
     with pytest.raises(SystemExit, match="did not draw"):
-        layout.build_cell(layout_plans.lossy_integrator(), tmp_path, RCFILE)
+        layout.build_cell(layout_plans.lossy_integrator(), tmp_path, startup_file(tmp_path))
     assert not (tmp_path / "build" / "gds" / "lossy_integrator.gds").exists()
