@@ -28,7 +28,7 @@ build/netlist/%.spice: generators/%.py designs/%.toml ophelin/netlist.py $(VENV)
 
 layout: $(LAYOUTS)
 
-build/gds/%.gds: build/netlist/%.spice ophelin/layout.py $(VENV)/.done
+build/gds/%.gds: build/netlist/%.spice ophelin/layout.py ophelin/layout_plans.py $(VENV)/.done
 	$(VENV)/bin/ophelin layout $*
 
 test: all

@@ -11,11 +11,17 @@ foreach cover {100 12} {
     ext2spice cthresh 0
     ext2spice
     set deck [open mim_c$cover.spice]
+    set found 0
     foreach line [split [read $deck] \n] {
         if {[regexp {^C\d+ c1_\S+ m3_\S+ (\S+)} $line -> value]} {
             puts "MIM ccov $cover: $value between the plates besides the device"
+            set found 1
         }
     }
     close $deck
+    if {!$found} {
+        puts "MIM ccov $cover: no capacitance between the plates in mim_c$cover.spice"
+        quit -noprompt
+    }
 }
 quit -noprompt

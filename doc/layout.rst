@@ -6,7 +6,8 @@ script and run in Magic with the kit's startup file. Every device is drawn by
 the kit's own generator (``sky130::sky130_fd_pr__pfet_g5v0d10v5_draw``, the
 nfet and the ``cap_mim_m3_1`` generators), and the script places, taps and
 wires the instances. The row plan of a cell (devices, nets, unit order and
-end dummies) is kept in ``ophelin/layout_plans.py``. ``make`` runs
+end dummies) is kept in ``ophelin/layout_plans.py``, which takes every size
+from the cell's design file in ``designs/``, as the generator does. ``make`` runs
 ``ophelin layout CELL`` for every cell and writes ``build/gds/CELL.gds``. The
 GDS and the Magic files stay in ``build/`` and are never committed.
 
@@ -34,8 +35,8 @@ message (``tests/test_layout.py``).
 lossy_integrator
 ----------------
 
-The cell is 255.0 um by 132.6 um (33 959 um^2 as measured by ``signoff run
-signoff/lognotch.toml``). Its bands run from the bottom up as follows.
+The cell is 255.0 um by 132.6 um, as ``ophelin layout lossy_integrator``
+reports, and 33 959 um^2 as measured by ``signoff run signoff/lognotch.toml``. Its bands run from the bottom up as follows.
 
 .. list-table::
    :header-rows: 1

@@ -1,6 +1,10 @@
 """Row plans of the drawn cells: devices, their nets, and their order in each row."""
 
+import tomllib
 from dataclasses import dataclass, field
+from pathlib import Path
+
+DESIGNS = Path(__file__).resolve().parent.parent / "designs"
 
 
 @dataclass(frozen=True)
@@ -74,61 +78,66 @@ class Plan:
         return self.wells[net]
 
 
-def lossy_integrator():
-    n = lambda w, l: Variant("nfet", w, l)
-    p = lambda w, l: Variant("pfet", w, l)
+def lossy_integrator(design=DESIGNS / "lossy_integrator.toml"):
+    with open(design, "rb") as file:
+        sizes = tomllib.load(file)
+    size = lambda kind, key, units=1: Variant(kind, sizes[key]["w"] * units, sizes[key]["l"])
+    nunit, ncas, nbias = size("nfet", "nmos_unit"), size("nfet", "nmos_cascode"), size("nfet", "nmos_cascode_bias")
+    punit, pcas, pbias = size("pfet", "pmos_unit"), size("pfet", "pmos_cascode"), size("pfet", "pmos_cascode_bias")
+    pwide = size("pfet", "pmos_unit", sizes["pmos_unit"]["units"])
+    rail, loop, lcas, stack = size("pfet", "rail"), size("pfet", "loop"), size("pfet", "loop_cascode"), size("pfet", "cascode_bias")
     table = [
         # name, variant, drain, gate, source, bulk
-        ("NREFA", n(2.5, 10), "nr", "IREF", "VSS", "VSS"),
-        ("NREFB", n(2.5, 10), "nr", "IREF", "VSS", "VSS"),
-        ("NEA", n(2.5, 10), "ne", "IREF", "VSS", "VSS"),
-        ("NEB", n(2.5, 10), "ne", "IREF", "VSS", "VSS"),
-        ("NPA", n(2.5, 10), "np", "IREF", "VSS", "VSS"),
-        ("NPB", n(2.5, 10), "np", "IREF", "VSS", "VSS"),
-        ("NVB1A", n(2.5, 10), "vb", "IREF", "VSS", "VSS"),
-        ("NVB1B", n(2.5, 10), "vb", "IREF", "VSS", "VSS"),
-        ("NVB2A", n(2.5, 10), "vb", "IREF", "VSS", "VSS"),
-        ("NVB2B", n(2.5, 10), "vb", "IREF", "VSS", "VSS"),
-        ("NBPA", n(2.5, 10), "vcp", "IREF", "VSS", "VSS"),
-        ("NBPB", n(2.5, 10), "vcp", "IREF", "VSS", "VSS"),
-        ("NINA", n(2.5, 10), "ni", "IIN", "VSS", "VSS"),
-        ("NINB", n(2.5, 10), "ni", "IIN", "VSS", "VSS"),
-        ("NOA", n(2.5, 10), "no", "IIN", "VSS", "VSS"),
-        ("NOB", n(2.5, 10), "no", "IIN", "VSS", "VSS"),
-        ("NREFC", n(4, 2.5), "IREF", "vcn", "nr", "VSS"),
-        ("NEC", n(4, 2.5), "e", "vcn", "ne", "VSS"),
-        ("NPC", n(4, 2.5), "gp", "vcn", "np", "VSS"),
-        ("NINC", n(4, 2.5), "IIN", "vcn", "ni", "VSS"),
-        ("NOC", n(4, 2.5), "a", "vcn", "no", "VSS"),
-        ("NBN", n(0.5, 20), "vcn", "vcn", "VSS", "VSS"),
-        ("PREFA", p(2.5, 10), "pr", "gp", "VDD", "VDD"),
-        ("PREFB", p(2.5, 10), "pr", "gp", "VDD", "VDD"),
-        ("PS1A", p(2.5, 10), "ps1", "gp", "VDD", "VDD"),
-        ("PS1B", p(2.5, 10), "ps1", "gp", "VDD", "VDD"),
-        ("PS2A", p(2.5, 10), "ps2", "gp", "VDD", "VDD"),
-        ("PS2B", p(2.5, 10), "ps2", "gp", "VDD", "VDD"),
-        ("PBN", p(5, 10), "vcn", "gp", "VDD", "VDD"),
-        ("PREFC", p(5, 2.5), "gp", "vcp", "pr", "VDD"),
-        ("PS1C", p(5, 2.5), "c", "vcp", "ps1", "VDD"),
-        ("PS2C", p(5, 2.5), "c", "vcp", "ps2", "VDD"),
-        ("PBP", p(0.5, 20), "vcp", "vcp", "VDD", "VDD"),
-        ("R1", p(10, 10), "vr", "vr", "VDD", "VDD"),
-        ("R2", p(10, 10), "vr", "vr", "VDD", "VDD"),
-        ("D1A", p(5, 10), "d1", "a", "vr", "vr"),
-        ("D1B", p(5, 10), "d1", "a", "vr", "vr"),
-        ("M4A", p(5, 10), "d4", "e", "vr", "vr"),
-        ("M4B", p(5, 10), "d4", "e", "vr", "vr"),
-        ("M3A", p(5, 10), "d3", "a", "c", "c"),
-        ("M3B", p(5, 10), "d3", "a", "c", "c"),
-        ("D2A", p(5, 10), "d2", "e", "c", "c"),
-        ("D2B", p(5, 10), "d2", "e", "c", "c"),
-        ("D1C", p(10, 5), "a", "vb", "d1", "vr"),
-        ("M3C", p(10, 5), "VSS", "vb", "d3", "vr"),
-        ("D2C", p(10, 5), "e", "vb", "d2", "vr"),
-        ("M4C", p(10, 5), "IOUT", "vb", "d4", "vr"),
-        ("VB1", p(0.5, 20), "vb1", "vb", "vr", "vr"),
-        ("VB2", p(0.5, 20), "vb2", "vb", "vb1", "vr"),
-        ("VB3", p(0.5, 20), "vb", "vb", "vb2", "vr"),
+        ("NREFA", nunit, "nr", "IREF", "VSS", "VSS"),
+        ("NREFB", nunit, "nr", "IREF", "VSS", "VSS"),
+        ("NEA", nunit, "ne", "IREF", "VSS", "VSS"),
+        ("NEB", nunit, "ne", "IREF", "VSS", "VSS"),
+        ("NPA", nunit, "np", "IREF", "VSS", "VSS"),
+        ("NPB", nunit, "np", "IREF", "VSS", "VSS"),
+        ("NVB1A", nunit, "vb", "IREF", "VSS", "VSS"),
+        ("NVB1B", nunit, "vb", "IREF", "VSS", "VSS"),
+        ("NVB2A", nunit, "vb", "IREF", "VSS", "VSS"),
+        ("NVB2B", nunit, "vb", "IREF", "VSS", "VSS"),
+        ("NBPA", nunit, "vcp", "IREF", "VSS", "VSS"),
+        ("NBPB", nunit, "vcp", "IREF", "VSS", "VSS"),
+        ("NINA", nunit, "ni", "IIN", "VSS", "VSS"),
+        ("NINB", nunit, "ni", "IIN", "VSS", "VSS"),
+        ("NOA", nunit, "no", "IIN", "VSS", "VSS"),
+        ("NOB", nunit, "no", "IIN", "VSS", "VSS"),
+        ("NREFC", ncas, "IREF", "vcn", "nr", "VSS"),
+        ("NEC", ncas, "e", "vcn", "ne", "VSS"),
+        ("NPC", ncas, "gp", "vcn", "np", "VSS"),
+        ("NINC", ncas, "IIN", "vcn", "ni", "VSS"),
+        ("NOC", ncas, "a", "vcn", "no", "VSS"),
+        ("NBN", nbias, "vcn", "vcn", "VSS", "VSS"),
+        ("PREFA", punit, "pr", "gp", "VDD", "VDD"),
+        ("PREFB", punit, "pr", "gp", "VDD", "VDD"),
+        ("PS1A", punit, "ps1", "gp", "VDD", "VDD"),
+        ("PS1B", punit, "ps1", "gp", "VDD", "VDD"),
+        ("PS2A", punit, "ps2", "gp", "VDD", "VDD"),
+        ("PS2B", punit, "ps2", "gp", "VDD", "VDD"),
+        ("PBN", pwide, "vcn", "gp", "VDD", "VDD"),
+        ("PREFC", pcas, "gp", "vcp", "pr", "VDD"),
+        ("PS1C", pcas, "c", "vcp", "ps1", "VDD"),
+        ("PS2C", pcas, "c", "vcp", "ps2", "VDD"),
+        ("PBP", pbias, "vcp", "vcp", "VDD", "VDD"),
+        ("R1", rail, "vr", "vr", "VDD", "VDD"),
+        ("R2", rail, "vr", "vr", "VDD", "VDD"),
+        ("D1A", loop, "d1", "a", "vr", "vr"),
+        ("D1B", loop, "d1", "a", "vr", "vr"),
+        ("M4A", loop, "d4", "e", "vr", "vr"),
+        ("M4B", loop, "d4", "e", "vr", "vr"),
+        ("M3A", loop, "d3", "a", "c", "c"),
+        ("M3B", loop, "d3", "a", "c", "c"),
+        ("D2A", loop, "d2", "e", "c", "c"),
+        ("D2B", loop, "d2", "e", "c", "c"),
+        ("D1C", lcas, "a", "vb", "d1", "vr"),
+        ("M3C", lcas, "VSS", "vb", "d3", "vr"),
+        ("D2C", lcas, "e", "vb", "d2", "vr"),
+        ("M4C", lcas, "IOUT", "vb", "d4", "vr"),
+        ("VB1", stack, "vb1", "vb", "vr", "vr"),
+        ("VB2", stack, "vb2", "vb", "vb1", "vr"),
+        ("VB3", stack, "vb", "vb", "vb2", "vr"),
     ]
     devices = {row[0]: Device(*row) for row in table}
 
@@ -139,13 +148,13 @@ def lossy_integrator():
         BandPlan((segment("iref_bank", "VSS", ["NREFA", "NEA", "NPA", "NPB", "NEB", "NREFB"]),
                   segment("iin_mirror", "VSS", ["NINA", "NOA", "NOB", "NINB"]))),
         BandPlan((segment("iref_single", "VSS", ["NVB1A", "NBPA", "NVB2A", "NVB2B", "NBPB", "NVB1B"]),
-                  segment("n_cascode", "VSS", ["NREFC", "NEC", "NPC", "NINC", "NOC", "NBN"], n(4, 2.5), n(4, 2.5)))),
+                  segment("n_cascode", "VSS", ["NREFC", "NEC", "NPC", "NINC", "NOC", "NBN"], ncas, ncas))),
         BandPlan((segment("vr_loop", "vr", ["D1A", "M4A", "M4B", "D1B"]),
-                  segment("vr_cascode", "vr", ["D1C", "M3C", "D2C", "M4C", "VB1", "VB2", "VB3"], p(10, 5), p(10, 5)))),
+                  segment("vr_cascode", "vr", ["D1C", "M3C", "D2C", "M4C", "VB1", "VB2", "VB3"], lcas, lcas))),
         BandPlan((segment("c_loop", "c", ["M3A", "D2A", "D2B", "M3B"]),), ring=True),
         BandPlan((segment("p_bank", "VDD", ["PS1A", "PREFA", "PS2A", "PS2B", "PREFB", "PS1B"]),
-                  segment("p_rail", "VDD", ["R1", "PBN", "R2"], p(10, 10), p(10, 10)),
-                  segment("p_cascode", "VDD", ["PREFC", "PS1C", "PS2C", "PBP"], p(5, 2.5), p(5, 2.5)))),
+                  segment("p_rail", "VDD", ["R1", "PBN", "R2"], rail, rail),
+                  segment("p_cascode", "VDD", ["PREFC", "PS1C", "PS2C", "PBP"], pcas, pcas))),
     ]
     groups = {
         "iref_bank": {"NREF": ["NREFA", "NREFB"], "NE": ["NEA", "NEB"], "NP": ["NPA", "NPB"]},
@@ -162,8 +171,11 @@ def lossy_integrator():
             for name in part.units:
                 if devices[name].bulk != part.well:
                     raise ValueError(f"{name} has its bulk on {devices[name].bulk} but sits in the {part.well} row")
+    capacitor, array = Capacitor(sizes["capacitor"]["w"], sizes["capacitor"]["l"], cover=12), (7, 4)
+    if array[0] * array[1] != sizes["capacitor"]["units"]:
+        raise ValueError(f"the {array[0]} x {array[1]} capacitor array does not hold {sizes['capacitor']['units']} units")
     return Plan("lossy_integrator", ("VDD", "VSS", "IREF", "IIN", "IOUT"), devices, bands, groups,
-                Capacitor(30, 30, cover=12), (7, 4), wells)
+                capacitor, array, wells)
 
 
 PLANS = {"lossy_integrator": lossy_integrator}

@@ -96,3 +96,20 @@ def test_magic_drawing_nothing_fails(tmp_path, monkeypatch):
     with pytest.raises(SystemExit, match="did not draw"):
         layout.build_cell(layout_plans.lossy_integrator(), tmp_path, startup_file(tmp_path))
     assert not (tmp_path / "build" / "gds" / "lossy_integrator.gds").exists()
+
+
+def test_plan_takes_sizes_from_the_design(tmp_path):
+    text = (ROOT / "designs" / "lossy_integrator.toml").read_text()
+    design = tmp_path / "lossy_integrator.toml"
+    design.write_text(text.replace("[loop]\ndevice = \"pfet_g5v0d10v5\"\nw = 5\n", "[loop]\ndevice = \"pfet_g5v0d10v5\"\nw = 6\n"))
+    plan = layout_plans.lossy_integrator(design)
+    assert plan.devices["D1A"].variant == layout_plans.Variant("pfet", 6, 10)
+    assert plan.devices["M4C"].variant == layout_plans.lossy_integrator().devices["M4C"].variant
+
+
+def test_capacitor_count_off_the_array_fails(tmp_path):
+    text = (ROOT / "designs" / "lossy_integrator.toml").read_text()
+    design = tmp_path / "lossy_integrator.toml"
+    design.write_text(text.replace("units = 28", "units = 27"))
+    with pytest.raises(ValueError, match="does not hold 27 units"):
+        layout_plans.lossy_integrator(design)
