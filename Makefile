@@ -1,13 +1,14 @@
 PYTHON ?= python3
 VENV := .venv
 HDL21 := .venv-hdl21
+DESIGN := designs/notch50.toml
 CELLS := lossy_integrator
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 LAYOUTS := $(CELLS:%=build/gds/%.gds)
 
-.PHONY: all venvs netlist layout test signoff check clean
+.PHONY: all venvs design netlist layout test signoff check clean
 
-all: venvs netlist layout
+all: venvs design netlist layout
 
 venvs: $(VENV)/.done $(HDL21)/.done
 
@@ -20,6 +21,11 @@ $(HDL21)/.done: generators/requirements.txt
 	$(PYTHON) -m venv $(HDL21)
 	$(HDL21)/bin/pip install -q -r generators/requirements.txt
 	touch $@
+
+design: build/design/lognotch.json
+
+build/design/lognotch.json: $(DESIGN) ophelin/system.py ophelin/conditions.py ophelin/khn.py ophelin/mapping.py ophelin/devices.py $(VENV)/.done
+	$(VENV)/bin/ophelin design $(DESIGN)
 
 netlist: $(NETLISTS)
 

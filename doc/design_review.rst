@@ -51,7 +51,7 @@ This table holds the findings of the design review of the lognotch plan (R1 to R
      - A singular A (for example [[0]]) makes the DC operating point raise a numerical error, and the checker crashes without naming a term.
      - moderate
      - Sign tests first, then a singular or ill-conditioned A is refused with "no DC operating point" (the lognotch architecture, "Ophelin").
-     - Not covered yet (step 3).
+     - ``tests/test_conditions.py``: ``test_singular_inverse_is_not_a_crash`` (A = [[0]], b = [w0]), the case ``singular_core`` of ``test_refused_systems_name_their_terms`` (A = w0 [[-1, 1], [1, -1]]), ``test_condition_number_just_past_its_limit`` and ``test_unreadable_design_fails_with_its_message`` (a non-square A, a b of the wrong length, a missing section, a NaN and an infinity). ``tests/test_mapping.py`` holds that ``ophelin design`` writes nothing for these (doc/synthesis.rst).
    * - R9
      - The kit's white drain noise in weak inversion is 0.57 to 0.60 of sqrt(2 q I), so a 2qI sum cannot match .noise within 20 %.
      - moderate

@@ -18,7 +18,42 @@ def main(argv=None):
     sim.add_argument("--temp", type=float, default=27.0)
     sim.add_argument("--vdd", type=float, default=3.3)
     sim.add_argument("--param", action="append", default=[], metavar="NAME=VALUE")
+    check = commands.add_parser("check", help="report the realization conditions of a design's system")
+    check.add_argument("design")
+    design = commands.add_parser("design", help="check, synthesize and map a design to bias currents")
+    design.add_argument("design")
+    design.add_argument("--output", default=None, help="folder of the results (default build/design)")
     args = parser.parse_args(argv)
+
+    if args.command == "check":
+        from ophelin import conditions
+        from ophelin.system import DesignError, read_system
+        try:
+            system = read_system(args.design)
+        except DesignError as error:
+            print(f"ophelin check: {error}", file=sys.stderr)
+            return 2
+        checked = conditions.check(system)
+        for condition in checked:
+            print(condition.line())
+        if not conditions.passed(checked):
+            failed = sum(not condition.passed for condition in checked)
+            print(f"{args.design} is refused: {failed} of {len(checked)} conditions fail")
+            return 1
+        print(f"{args.design} meets every realization condition")
+        return 0
+    if args.command == "design":
+        from ophelin import mapping, spice
+        from ophelin.system import DesignError
+        try:
+            mapping.design(args.design, **({"output": args.output} if args.output else {}))
+        except DesignError as error:
+            print(f"ophelin design: {error}", file=sys.stderr)
+            return 1
+        except (spice.SpiceError, spice.KitError, OSError) as error:
+            print(f"ophelin design: {error}", file=sys.stderr)
+            return 1
+        return 0
 
     if args.command == "netlist":
         from ophelin.netlist import NetlistError, generate

@@ -73,6 +73,25 @@ def slope_factor(w, l, current, temp=27.0, corner="tt", units=1, vsd=0.2,
     return n
 
 
+SEED_N = 2.0
+
+
+def settled_slope_factor(current_of, w, l, temp=27.0, corner="tt", units=1, vsd=0.2,
+                         kit="sky130A", device="pfet_g5v0d10v5", cache=CACHE):
+    """n at the bias current that n itself sets, with the runs that led to it."""
+    n, runs = SEED_N, []
+    for _ in range(4):
+        current = current_of(n)
+        update = slope_factor(w, l, current, temp, corner, units=units, vsd=vsd,
+                              kit=kit, device=device, cache=cache)
+        runs.append((current, update))
+        settled = abs(update - n) < 5e-3 * n
+        n = update
+        if settled:
+            return n, tuple(runs)
+    raise spice.SpiceError(f"slope factor did not settle: {runs}")
+
+
 # model bins
 
 BIN_TOLERANCE = 0.005

@@ -1,10 +1,10 @@
 import math
 import re
 import sys
-import tomllib
 from dataclasses import dataclass
 
 from ophelin import devices, spice
+from ophelin.system import DesignError, load_toml
 
 DESIGN = spice.ROOT / "designs" / "lossy_integrator.toml"
 
@@ -17,12 +17,6 @@ KEYS = {
     "capacitor": ("device", "w", "l", "units"),
     "loop": ("device", "w", "l", "units", "vsd"),
 }
-
-SEED_N = 2.0
-
-
-class DesignError(RuntimeError):
-    pass
 
 
 @dataclass(frozen=True)
@@ -53,13 +47,7 @@ class HandCalculation:
 
 
 def read_design(path=DESIGN):
-    try:
-        with open(path, "rb") as stream:
-            table = tomllib.load(stream)
-    except FileNotFoundError:
-        raise DesignError(f"design file {path} does not exist") from None
-    except tomllib.TOMLDecodeError as error:
-        raise DesignError(f"design file {path} is not valid TOML: {error}") from None
+    table = load_toml(path)
 
     missing = [
         f"{section}.{key}"
@@ -117,26 +105,15 @@ def hand_calculation(design, cache=devices.CACHE):
     w0 = 2 * math.pi * design.f0
 
     # I_f sets the current density and so n, so n is found again at each new I_f
-    n = SEED_N
-    runs = []
-    for _ in range(4):
-        i_f = w0 * c_int * n * ut
-        update = devices.slope_factor(
-            design.loop_w, design.loop_l, i_f, design.temp, design.corner,
-            units=design.loop_units, vsd=design.loop_vsd, kit=design.kit,
-            device=design.loop_device, cache=cache,
-        )
-        runs.append((i_f, update))
-        converged = abs(update - n) < 5e-3 * n
-        n = update
-        if converged:
-            break
-    else:
-        raise DesignError(f"slope factor did not settle: {runs}")
+    n, runs = devices.settled_slope_factor(
+        lambda n: w0 * c_int * n * ut, design.loop_w, design.loop_l, design.temp, design.corner,
+        units=design.loop_units, vsd=design.loop_vsd, kit=design.kit,
+        device=design.loop_device, cache=cache,
+    )
 
     i_f = w0 * c_int * n * ut
     pole_hz = i_f / (2 * math.pi * c_int * n * ut)
-    return HandCalculation(c_int, n, ut, i_f, pole_hz, tuple(runs))
+    return HandCalculation(c_int, n, ut, i_f, pole_hz, runs)
 
 
 def main(argv=None):

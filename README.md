@@ -2,14 +2,18 @@
 
 Ophelin is the Python tool that designs lognotch, a current-mode, log-domain, Class A notch filter that removes 50 Hz or 60 Hz mains pickup from an ECG channel. The filter is built on the sky130 PDK from nfet_g5v0d10v5, pfet_g5v0d10v5 and cap_mim_m3_1 at 3.3 V, as two lossy integrators in a Kerwin-Huelsman-Newcomb arrangement with translinear scalers. Its specification is signoff/lognotch.limits.toml, a copy of the locked file.
 
+A design starts from designs/notch50.toml, which holds the filter's log-domain core as a state-space system, the network of scalers and sums around it, and the target. `ophelin check` reports the realization conditions of the ELIN synthesis on it, and `ophelin design` synthesizes the KHN notch from f0 and Q and maps every term to a bias current and a capacitor (doc/synthesis.rst).
+
 The first cell built is lossy_integrator, the weak-inversion PMOS translinear lossy integrator (doc/lossy_integrator.rst). Its schematic comes from an Hdl21 generator (generators/), its layout from a Python script that writes Magic Tcl (ophelin/layout.py, doc/layout.rst), and its bench is benches/integrator_ac.sp.
 
 ## Commands
 
 | command | what it does |
 |---|---|
-| `make` | sets up .venv (Ophelin and pytest) and .venv-hdl21 (Hdl21 and sky130-hdl21), then builds every netlist into build/netlist/ and every layout into build/gds/ |
+| `make` | sets up .venv (Ophelin, NumPy and pytest) and .venv-hdl21 (Hdl21 and sky130-hdl21), runs `ophelin design designs/notch50.toml` into build/design/, then builds every netlist into build/netlist/ and every layout into build/gds/ |
 | `make check` | runs the tests, then `signoff run signoff/lognotch.toml` whole, then prints signoff/pending; it fails when the tests or sign-off fail |
+
+`.venv/bin/ophelin check DESIGN` prints one line for each realization condition and exits non-zero when one fails. `.venv/bin/ophelin design DESIGN` checks, synthesizes and maps a design, and writes build/design/BLOCK.json and build/design/BLOCK_params.spice.
 
 `.venv/bin/ophelin sim BENCH --corner CORNER --temp T` runs one cell bench on the built schematic and prints its figures, for work between sign-off runs.
 
@@ -27,10 +31,10 @@ sky130-hdl21 writes an mf parameter on every cap_mim_m3_1, which the kit's combi
 
 | folder | contents |
 |---|---|
-| ophelin/ | the tool: netlist, devices, spice, integrator, layout and its row plans, cli |
+| ophelin/ | the tool: system, conditions, khn, mapping, netlist, devices, spice, integrator, layout and its row plans, cli |
 | generators/ | Hdl21 generators, run in .venv-hdl21 |
 | designs/ | design and size files |
 | benches/ | ngspice decks for sign-off and characterisation, and a Magic script for the MIM extraction check |
 | signoff/ | lognotch.toml, the locked lognotch.limits.toml, pending |
 | doc/ | cell reference pages and the design review table |
-| tests/ | pytest files, tests/cases/ for own inputs |
+| tests/ | pytest files, tests/cases/ for own inputs, tests/faults/ for the patches of the specification's faults |
