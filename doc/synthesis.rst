@@ -106,8 +106,10 @@ The sign tests come first and do not depend on the DC point. A condition
 that cannot be judged, such as the states of a system with a singular A,
 fails. A file that cannot be read (missing, not TOML, a missing section, a
 non-square A, a b of the wrong length, a NaN or an infinity, a current that
-names nothing) is refused with its own message and exit status 2, and a
-refused system exits with status 1. Neither command writes anything then.
+names nothing) is refused with its own message. ``ophelin check`` then exits
+with status 2, and with status 1 for a refused system. ``ophelin design``
+exits with status 1 in both cases, and when the kit or ngspice fails. Neither
+command writes anything then.
 
 The unsplit KHN equations are refused, as the plan expects. At Q = 2 they
 give A[1,1] = +0.5 w0 and A[1,2] = -1.5 w0, and at Q = 1 they give

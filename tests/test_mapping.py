@@ -153,3 +153,11 @@ def test_capacitance_range_takes_its_low_end(tmp_path, cache, notch):
     result = mapping.design(path, tmp_path / "out", cache=cache, echo=lambda line: None)
     assert result["capacitors"]["x1"]["target_f"] == 50e-12
     assert result["reference"]["iref0_a"] == pytest.approx(notch[0]["reference"]["iref0_a"], rel=1e-9)
+
+
+def test_missing_kit_root_writes_nothing(tmp_path, monkeypatch, capsys):
+    monkeypatch.delenv("PDK_ROOT", raising=False)
+    status, error = run_design(NOTCH, tmp_path / "out", capsys)
+    assert status == 1
+    assert "PDK_ROOT is not set" in error
+    assert not (tmp_path / "out").exists()
