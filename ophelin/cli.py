@@ -47,10 +47,7 @@ def main(argv=None):
         from ophelin.system import DesignError
         try:
             mapping.design(args.design, **({"output": args.output} if args.output else {}))
-        except DesignError as error:
-            print(f"ophelin design: {error}", file=sys.stderr)
-            return 1
-        except (spice.SpiceError, spice.KitError, OSError) as error:
+        except (DesignError, spice.SpiceError, spice.KitError, OSError) as error:
             print(f"ophelin design: {error}", file=sys.stderr)
             return 1
         return 0

@@ -27,41 +27,37 @@ def listed(items):
     return ", ".join(items) if items else "none"
 
 
+def judged(name, terms, fault):
+    """A condition over labelled terms, where fault gives the reason a value fails or None."""
+    failed = [f"{label}: {reason}" for label, value in terms if (reason := fault(value))]
+    return Condition(name, not failed, listed(failed or [label for label, _ in terms]))
+
+
 def diagonal(core):
-    failed, seen = [], []
-    for index in range(core.order):
-        value = core.a[index, index]
-        term = f"A[{index + 1},{index + 1}] = {core.term(value)}"
-        seen.append(term)
+    terms = [(f"A[{index + 1},{index + 1}] = {core.term(core.a[index, index])}", core.a[index, index])
+             for index in range(core.order)]
+
+    def fault(value):
         if value == 0:
-            failed.append(f"{term}: a lossless integrator")
-        elif value > 0:
-            failed.append(f"{term}: a positive diagonal term")
-    return Condition("diagonal terms negative", not failed, listed(failed or seen))
+            return "a lossless integrator"
+        if value > 0:
+            return "a positive diagonal term"
+        return None
+
+    return judged("diagonal terms negative", terms, fault)
 
 
 def off_diagonal(core):
-    failed, seen = [], []
-    for row in range(core.order):
-        for column in range(core.order):
-            if row == column:
-                continue
-            value = core.a[row, column]
-            term = f"A[{row + 1},{column + 1}] = {core.term(value)}"
-            seen.append(term)
-            if value < 0:
-                failed.append(f"{term}: a negative off-diagonal term")
-    return Condition("off-diagonal terms non-negative", not failed, listed(failed or seen))
+    terms = [(f"A[{row + 1},{column + 1}] = {core.term(core.a[row, column])}", core.a[row, column])
+             for row in range(core.order) for column in range(core.order) if row != column]
+    return judged("off-diagonal terms non-negative", terms,
+                  lambda value: "a negative off-diagonal term" if value < 0 else None)
 
 
 def input_terms(core):
-    failed, seen = [], []
-    for index, value in enumerate(core.b):
-        term = f"b[{index + 1}] = {core.term(value)}"
-        seen.append(term)
-        if value < 0:
-            failed.append(f"{term}: a negative input term")
-    return Condition("input terms non-negative", not failed, listed(failed or seen))
+    terms = [(f"b[{index + 1}] = {core.term(value)}", value) for index, value in enumerate(core.b)]
+    return judged("input terms non-negative", terms,
+                  lambda value: "a negative input term" if value < 0 else None)
 
 
 def input_positive(design):
@@ -72,10 +68,9 @@ def input_positive(design):
 
 
 def scaler_gains(network):
-    failed = [f"{scaler.name} = {scaler.gain:g}: a gain must be a positive ratio of two currents"
-              for scaler in network.scalers.values() if scaler.gain <= 0]
-    seen = [f"{scaler.name} = {scaler.gain:g}" for scaler in network.scalers.values()]
-    return Condition("scaler gains positive", not failed, listed(failed or seen))
+    terms = [(f"{scaler.name} = {scaler.gain:g}", scaler.gain) for scaler in network.scalers.values()]
+    return judged("scaler gains positive", terms,
+                  lambda gain: "a gain must be a positive ratio of two currents" if gain <= 0 else None)
 
 
 def operating_point(design):
@@ -94,9 +89,8 @@ def operating_point(design):
 
 def positive_currents(name, values, design):
     floor = POSITIVE * abs(design.input_dc)
-    failed = [f"{label} = {value:.6g}: not positive" for label, value in values if not value > floor]
-    seen = [f"{label} = {value:.6g}" for label, value in values]
-    return Condition(name, not failed, listed(failed or seen))
+    terms = [(f"{label} = {value:.6g}", value) for label, value in values]
+    return judged(name, terms, lambda value: None if value > floor else "not positive")
 
 
 def check(design):
