@@ -195,7 +195,7 @@ def run_magic(script_path, folder, log_path, rcfile):
         raise SystemExit(f"layout: the kit's Magic startup file {rcfile} is missing")
     try:
         result = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(rcfile), str(script_path)], cwd=folder,
-                                stdin=subprocess.DEVNULL, capture_output=True, text=True, timeout=1800)
+                                stdin=subprocess.DEVNULL, capture_output=True, text=True)
     except FileNotFoundError:
         raise SystemExit("layout: magic is not installed or not on PATH")
     log_path.write_text(result.stdout + result.stderr)

@@ -9,7 +9,9 @@ ROOT = Path(__file__).resolve().parents[1]
 RUNS = ROOT / "build" / "runs"
 
 OPTIONS = "gmin=1e-15 abstol=1e-16 reltol=1e-5"
-TIMEOUT = 600.0
+
+# ngspice bounds its own iterations at each point, while the length of a transient is capped here
+TIME_POINTS = 10_000_000
 
 # the kit's combined models need the hsa compatibility mode
 SPICEINIT = """set num_threads=1
@@ -23,7 +25,7 @@ NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 FIGURE = re.compile(rf"^\s*([A-Za-z_][\w.]*)\s*=\s*({NUMBER})\s*$")
 FAILURE = re.compile(
     r"^\s*error\b|failed!|checkvalid|interrupted|aborted|no simulations run"
-    r"|not a valid|can't find model|timestep too small|singular matrix",
+    r"|not a valid|can't find model|timestep too small|singular matrix|dc solution failed",
     re.IGNORECASE,
 )
 SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6,
@@ -81,12 +83,42 @@ def parse_figures(log):
     return figures
 
 
-def run(deck, folder=None, need=(), timeout=TIMEOUT):
+def time_points(deck):
+    largest = 0.0
+    for line in deck.splitlines():
+        words = line.split()
+        if not words or words[0].lower() not in ("tran", ".tran"):
+            continue
+        arguments = words[1:]
+        if arguments and arguments[-1].lower() == "uic":
+            arguments.pop()
+        try:
+            numbers = [value(word) for word in arguments]
+        except ValueError:
+            numbers = []
+        if not 2 <= len(numbers) <= 4 or min(numbers[:2]) <= 0:
+            raise SpiceError(f"cannot read the step and stop time of {line.strip()!r}")
+        step, stop = numbers[:2]
+        if len(numbers) == 4 and numbers[3] > 0:
+            step = min(step, numbers[3])
+        largest = max(largest, stop / step)
+    return largest
+
+
+def run(deck, folder=None, need=()):
+    points = time_points(deck)
+    if points > TIME_POINTS:
+        raise SpiceError(
+            f"the transient asks for {points:.3g} time points, more than the {TIME_POINTS:.0e} allowed"
+        )
+
     ngspice = shutil.which("ngspice")
     if ngspice is None:
         raise SpiceError("ngspice not found on PATH")
 
-    if folder is None:
+    # a folder made here is removed after success and kept for a failed run
+    own = folder is None
+    if own:
         RUNS.mkdir(parents=True, exist_ok=True)
         folder = tempfile.mkdtemp(prefix="run-", dir=RUNS)
     folder = Path(folder)
@@ -95,18 +127,17 @@ def run(deck, folder=None, need=(), timeout=TIMEOUT):
     (folder / "run.sp").write_text(deck)
 
     environment = os.environ | {"OMP_NUM_THREADS": "1"}
-    try:
-        result = subprocess.run(
-            [ngspice, "-b", "run.sp"], cwd=folder, env=environment,
-            stdin=subprocess.DEVNULL, capture_output=True, text=True, timeout=timeout,
-        )
-    except subprocess.TimeoutExpired:
-        raise SpiceError(f"ngspice did not finish within {timeout:g} s in {folder}") from None
+    result = subprocess.run(
+        [ngspice, "-b", "run.sp"], cwd=folder, env=environment,
+        stdin=subprocess.DEVNULL, capture_output=True, text=True,
+    )
 
     log = result.stdout + result.stderr
     (folder / "run.log").write_text(log)
 
     problems = [line.strip() for line in log.splitlines() if FAILURE.search(line)]
+    if result.returncode < 0:
+        problems.insert(0, f"ended by signal {-result.returncode}")
     if result.returncode != 0 or problems:
         detail = "; ".join(problems[:5]) or f"exit status {result.returncode}"
         raise SpiceError(f"ngspice failed in {folder}: {detail}")
@@ -115,6 +146,9 @@ def run(deck, folder=None, need=(), timeout=TIMEOUT):
     missing = [name for name in need if name not in figures]
     if missing:
         raise SpiceError(f"ngspice printed no {', '.join(missing)} in {folder}/run.log")
+
+    if own:
+        shutil.rmtree(folder)
     return figures
 
 

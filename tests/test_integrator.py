@@ -34,11 +34,18 @@ def simulated(tmp_path_factory):
     return spice.run(deck, tmp_path_factory.mktemp("bench"), need=FIGURES)
 
 
-def test_hand_calculation(hand):
+def test_hand_calculation(hand, tmp_path):
     assert hand.c_int == pytest.approx(28 * 2e-15 * 30.15**2, rel=1e-9)
     assert 1.85 < hand.n < 1.95
-    assert hand.i_f == pytest.approx(2 * math.pi * 50 * hand.c_int * hand.n * hand.ut)
-    assert hand.pole_hz == pytest.approx(50.0)
+
+    # n again, from I_D / (gm UT) of the loop device at the bench current
+    deck = spice.cell_deck(CASES / "loop_gm.sp", CASES / "empty.spice", params={"iref": bench_iref0()})
+    device = spice.run(deck, tmp_path / "run", need=("gm_s", "id_a"))
+    n = device["id_a"] / (device["gm_s"] * hand.ut)
+    assert agrees(n, hand.n)
+
+    pole_hz = bench_iref0() / (2 * math.pi * hand.c_int * n * hand.ut)
+    assert agrees(pole_hz, 50.0)
 
 
 def test_bench_current_is_hand_current(hand):

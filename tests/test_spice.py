@@ -1,3 +1,5 @@
+import os
+import shutil
 from pathlib import Path
 
 import pytest
@@ -38,9 +40,62 @@ def test_missing_figure_fails(tmp_path):
         spice.run(deck("divider.sp"), tmp_path / "run", need=("half", "gain"))
 
 
-def test_timeout_fails(tmp_path):
-    with pytest.raises(spice.SpiceError, match="did not finish"):
-        spice.run(deck("long_transient.sp"), tmp_path / "run", timeout=1)
+def test_long_transient_fails_by_count(tmp_path):
+    with pytest.raises(spice.SpiceError, match=r"1e\+10 time points"):
+        spice.run(deck("long_transient.sp"), tmp_path / "run")
+    assert not (tmp_path / "run").exists()
+
+
+def test_short_transient_runs(tmp_path):
+    figures = spice.run(deck("short_transient.sp"), tmp_path / "run", need=("settled",))
+    assert figures["settled"] == pytest.approx(1.0, abs=1e-3)
+
+
+@pytest.mark.parametrize("line", ["tran 1n 10m", ".tran 1u 10 0 1u uic", "TRAN 1u 100m 0 10n"])
+def test_transient_at_limit_is_allowed(line):
+    points = spice.time_points(f"title\n{line}\n")
+    assert points == pytest.approx(spice.TIME_POINTS)
+    assert points <= spice.TIME_POINTS
+
+
+@pytest.mark.parametrize("line", ["tran 1n 10.001m", ".tran 1u 10.001 0 1u", "tran 1u 1 0 0.1n"])
+def test_transient_past_limit_fails_before_ngspice(tmp_path, monkeypatch, line):
+    monkeypatch.setenv("PATH", "")
+    with pytest.raises(spice.SpiceError, match="time points"):
+        spice.run(f"title\n{line}\n.end\n", tmp_path / "run")
+
+
+@pytest.mark.parametrize("line", ["tran {tstep} 10m", "tran 1n", ".tran 1n 0", "tran 0 10m", "tran 1n 10m 0 1n 5"])
+def test_unreadable_transient_fails(tmp_path, line):
+    with pytest.raises(spice.SpiceError, match="cannot read"):
+        spice.run(f"title\n{line}\n.end\n", tmp_path / "run")
+
+
+@pytest.mark.parametrize("script, end", [
+    ("ngspice_killed.sh", "ended by signal 9"),
+    ("ngspice_exit.sh", "exit status 3"),
+])
+def test_ngspice_ending_early_fails(tmp_path, monkeypatch, script, end):
+    tools = tmp_path / "bin"
+    tools.mkdir()
+    shutil.copy(CASES / script, tools / "ngspice")
+    (tools / "ngspice").chmod(0o755)
+    monkeypatch.setenv("PATH", f"{tools}{os.pathsep}{os.environ['PATH']}")
+
+    folder = tmp_path / "run"
+    with pytest.raises(spice.SpiceError, match=end) as failure:
+        spice.run(deck("divider.sp"), folder, need=("half",))
+    assert str(folder) in str(failure.value)
+
+
+def test_dc_iteration_limit_fails(tmp_path):
+    text = deck("iteration_limit.sp")
+    with pytest.raises(spice.SpiceError, match="DC solution failed"):
+        spice.run(text, tmp_path / "limited")
+
+    # the same deck settles once ngspice may iterate past its count
+    figures = spice.run(text.replace("itl1=100", "itl1=1000"), tmp_path / "free", need=("vd",))
+    assert figures["vd"] == pytest.approx(0.693, abs=1e-3)
 
 
 def test_given_parameter_overrides_deck_default(tmp_path):

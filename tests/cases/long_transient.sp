@@ -1,4 +1,4 @@
-transient far longer than its time limit
+transient of 1e10 time points, past the count limit
 v1 a 0 sin(0 1 1k)
 r1 a b 1k
 c1 b 0 1u

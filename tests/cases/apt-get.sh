@@ -1,0 +1,3 @@
+#!/bin/sh
+echo "$*" >> "$(dirname "$0")/apt-get.calls"
+exit 1

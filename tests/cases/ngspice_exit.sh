@@ -1,0 +1,4 @@
+#!/bin/sh
+echo "Circuit: resistive divider"
+echo "half = 1.0"
+exit 3
