@@ -2,7 +2,6 @@ import json
 import math
 import os
 import re
-import shutil
 import tempfile
 from pathlib import Path
 
@@ -53,11 +52,8 @@ def slope_factor(w, l, current, temp=27.0, corner="tt", units=1, vsd=0.2,
     if key in table:
         return table[key]["n"]
 
-    spice.RUNS.mkdir(parents=True, exist_ok=True)
-    folder = tempfile.mkdtemp(prefix="slope-", dir=spice.RUNS)
     deck = slope_deck(library, device, w, l, units, current, temp, vsd)
-    figures = spice.run(deck, folder, need=("vsg_low", "vsg_high"))
-    shutil.rmtree(folder)
+    figures = spice.run(deck, need=("vsg_low", "vsg_high"))
 
     swing = figures["vsg_high"] - figures["vsg_low"]
     n = swing / (thermal_voltage(temp) * math.log(10))
