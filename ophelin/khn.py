@@ -58,7 +58,11 @@ def synthesize(f0, q):
 def response(design, s):
     a, b = systems.closed_loop(design)
     rows, constant = design.currents[design.network.output]
-    states = numpy.linalg.solve(s * numpy.eye(len(b)) - a, b)
+    # a pole on the probed frequency is an infinite response, not a crash
+    try:
+        states = numpy.linalg.solve(s * numpy.eye(len(b)) - a, b)
+    except numpy.linalg.LinAlgError:
+        return complex(math.inf)
     return complex(rows @ states + constant)
 
 

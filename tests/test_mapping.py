@@ -4,7 +4,7 @@ from pathlib import Path
 import pytest
 
 from ophelin import cli, devices, khn, mapping
-from ophelin.system import DesignError
+from ophelin.system import DesignError, read_system
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).parent / "cases"
@@ -131,6 +131,7 @@ def test_refused_system_writes_nothing(case, tmp_path, capsys):
     ("k1 = { input = \"x1\", gain = 1.5 }", "k1 = { input = \"x1\", gain = 1.4 }",
      "scaler k1 has gain 1.4, the notch at Q = 2 needs 1.5"),
     ('y = ["u", "-a1", "a2"]', 'y = ["u", "a1", "-a2"]', "the closed loop gives"),
+    ("a = [[-1.0, 0.0], [1.0, -1.0]]", "a = [[-0.5, 0.0], [1.0, -1.0]]", "not two lossy integrators"),
     ("q = 2.0", "q = 0.5", "needs k = 2 - 1/Q"),
 ])
 def test_unusable_design_writes_nothing(old, new, message, tmp_path, capsys):
@@ -139,6 +140,16 @@ def test_unusable_design_writes_nothing(old, new, message, tmp_path, capsys):
     assert status == 1
     assert message in error
     assert not output.exists()
+
+
+def test_pole_on_a_probe_is_refused(tmp_path):
+    # k = 2 leaves no damping, so the closed loop has its poles at +-j w0, one of the probes
+    path = variant(tmp_path, 'k1 = { input = "x1", gain = 1.5 }', 'k1 = { input = "x1", gain = 2.0 }')
+    path.write_text(path.read_text().replace('k2 = { input = "x2", gain = 1.5 }', 'k2 = { input = "x2", gain = 2.0 }'))
+    design = read_system(path)
+    assert khn.response(design, 2j * 3.141592653589793 * 50.0) == complex(float("inf"))
+    _, problems = khn.check(design)
+    assert "scaler k1 has gain 2, the notch at Q = 2 needs 1.5" in problems
 
 
 def test_missing_design_writes_nothing(tmp_path, capsys):
