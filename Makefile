@@ -2,7 +2,7 @@ PYTHON ?= python3
 VENV := .venv
 HDL21 := .venv-hdl21
 DESIGN := designs/notch50.toml
-CELLS := lossy_integrator
+CELLS := lossy_integrator tl_scaler_k tl_scaler_a
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 LAYOUTS := $(CELLS:%=build/gds/%.gds)
 
@@ -29,8 +29,11 @@ build/design/lognotch.json: $(DESIGN) ophelin/system.py ophelin/conditions.py op
 
 netlist: $(NETLISTS)
 
-build/netlist/%.spice: generators/%.py designs/%.toml ophelin/netlist.py $(VENV)/.done $(HDL21)/.done
+build/netlist/%.spice: generators/%.py generators/parts.py designs/%.toml ophelin/netlist.py $(VENV)/.done $(HDL21)/.done
 	$(VENV)/bin/ophelin netlist $*
+
+build/netlist/tl_scaler_%.spice: generators/tl_scaler.py generators/parts.py designs/tl_scaler.toml ophelin/netlist.py $(VENV)/.done $(HDL21)/.done
+	$(VENV)/bin/ophelin netlist tl_scaler_$*
 
 layout: $(LAYOUTS)
 

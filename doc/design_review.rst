@@ -1,7 +1,7 @@
 Design review
 =============
 
-This table holds the findings of the design review of the lognotch plan (R1 to R12) and the findings that the project added as the design moved on (P1 onward). P1 and P2 came from ngspice runs of the integrator cell with the kit's combined models, P3 to P5 from the cases of issue 6, a second review of the plan, and P6 and P7 from the first sign-off runs of the integrator layout. Each row gives the failing case, its severity, the fix and the test or run that covers it. A finding that no test covers yet names the build step that will cover it. Every later change of the lognotch architecture gets a row here.
+This table holds the findings of the design review of the lognotch plan (R1 to R12) and the findings that the project added as the design moved on (P1 onward). P1 and P2 came from ngspice runs of the integrator cell with the kit's combined models, P3 to P5 from a second review of the plan, P6 and P7 from the first sign-off runs of the integrator layout, and P8 to P11 from the scaler cells and the layout check. Each row gives the failing case, its severity, the fix and the test or run that covers it. A finding that no test covers yet names the build step that will cover it. Every later change of the lognotch architecture gets a row here.
 
 .. list-table::
    :header-rows: 1
@@ -16,7 +16,7 @@ This table holds the findings of the design review of the lognotch plan (R1 to R
      - Every loop input is a PMOS diode, whose current must be drawn out of its node, but positive terms were pushed in. Integrator 1 then had no operating point.
      - serious
      - Positive terms reach a loop input through an NMOS mirror that sinks a copy, and negative terms are PMOS copies (the lognotch architecture, "Signal flow").
-     - The integrator draws its input out of node a through an NMOS mirror from IIN. Covered by row ``integrator_input`` (V(vr) - V(a) between 0.5 V and 1.2 V at all seven corners, after extraction) and by ``tests/test_integrator.py`` (the simulated pole at tt). Scaler and lognotch not covered yet (steps 2 and 6).
+     - The integrator and both scalers draw their input out of node a through an NMOS mirror from IIN. Covered by row ``integrator_input`` (V(vr) - V(a) between 0.5 V and 1.2 V at all seven corners, after extraction), by ``tests/test_integrator.py`` (the simulated pole at tt), and for the scalers by rows ``scaler_k_gain``, ``scaler_a_gain`` and ``scaler_k_dc`` after extraction at all seven corners, which hold only when D1 carries the input, and by ``tests/test_scaler.py`` (the gain against the bias ratio at tt). Lognotch not covered yet (step 6).
    * - R2
      - The residual formula left out the DC gain and excess phase of the integrators. A gain of 0.991 alone limits the depth to 29 dB.
      - serious
@@ -26,12 +26,12 @@ This table holds the findings of the design review of the lognotch plan (R1 to R
      - Bias currents formed as differences multiply mirror errors by 2 and 2.5. Devices large enough for the mismatch put 20 pF or more on node E and cost 5 dB to 16 dB of depth.
      - serious
      - Weights found numerically from the netlist, large bias units, moderate loop devices, a lightly loaded node E, a correction bank on k1 and a1, and C_int up to 250 pF (the lognotch architecture, "Parasitic capacitance").
-     - Not covered yet. Ophelin's weight test (step 5), ``depth`` and ``depth_mc`` on the schematic at every corner (step 6), and the locked rows after extraction (step 7).
+     - In the scalers no loop bias is a difference: M3 is held at I_DC2 by its own sink and a follower takes the rest of node c's feed (``doc/tl_scaler.rst``, rows ``scaler_k_gain`` and ``scaler_k_dc``). The rest is not covered yet: Ophelin's weight test (step 5), ``depth`` and ``depth_mc`` on the schematic at every corner (step 6), and the locked rows after extraction (step 7).
    * - R4
      - A k scaler of four equal devices has a small-signal gain of 1.471 (1.9 % low) although its DC ratio is exact, because n rises with current density.
      - serious
      - All four loop devices run at one current density, and Ophelin measures each scaler's small-signal gain and corrects the rest (the lognotch architecture, "Translinear scaler").
-     - Not covered yet (step 2, the ``tl_scaler`` gain rows).
+     - The loop units follow the currents, one unit to each half unit of I_f (D1 and M3 of two units, D2 and M4 of three in tl_scaler_k). Covered by rows ``scaler_k_gain`` and ``scaler_a_gain`` (within 0.3 % at 10 Hz, all seven corners, after extraction) and by ``tests/test_scaler.py``, which holds the gain of tl_scaler_k within 0.3 % of its bias ratio at tt and shows a denser output side 0.8 % low and a sparser one 0.7 % high. The correction of the remainder in lognotch is not covered yet (steps 6 and 7).
    * - R5
      - The MIM corners move f0 to 44.8 Hz and 56.2 Hz with an untrimmed reference, leaving about 8 dB at 50 Hz.
      - serious
@@ -107,3 +107,23 @@ This table holds the findings of the design review of the lognotch plan (R1 to R
      - moderate
      - Every size lies inside a bin (cascodes of 10/5, 5/2.5 and 4/2.5, bias copies as pairs of 2.5/10 units), and ``ophelin netlist`` refuses a device within 5 nm of a bin edge.
      - ``tests/test_netlist.py`` (sizes just on and just inside an edge of length and width) and the row ``integrator_gain`` after extraction.
+   * - P8
+     - In the first scaler each bias copy had one cascode. The 1.5 I_f copy put its unit drains 15 mV below those of the I_f copies, at only 5 UT of drain voltage in weak inversion, and tl_scaler_k came out 0.6 % low and tl_scaler_a 1.2 % high at tt on the schematic.
+     - serious (a scaler's weight in the residual is up to 3)
+     - Each half unit of a scaler's bias copies has its own cascode unit, so every unit drain sits at one voltage.
+     - Rows ``scaler_k_gain``, ``scaler_a_gain`` and ``scaler_k_dc`` after extraction at all seven corners.
+   * - P9
+     - With M3 held by its own sink, the sink's drain f sat 1 V below node a, and the drain dependence of the cascodes left +0.16 % in tl_scaler_k. The loop of c, M3, f and the follower rang: a step of 0.1 I_f overshot by 17 % to 20 %.
+     - moderate
+     - A diode under the follower lifts f to about 1.5 V (+0.09 % left at tt), and two NMOS gate capacitors of 10/10 on f damp the loop to 2.4 % to 3.9 % of overshoot (``doc/tl_scaler.rst``).
+     - The scaler rows after extraction, and ``benches/scaler_step.sp`` run by hand at five corners (not a gate).
+   * - P10
+     - Hdl21 keeps only one of two instances added to a module under the same name, without a warning. In the first scaler the third unit of PS (PSC) and the cascode PSC collided, as did NEC, and tl_scaler_k had a gain of 1.00.
+     - serious
+     - Cascode units are named with the suffix CAS, and the generators' ``Cell`` refuses a repeated instance name.
+     - ``tests/test_netlist.py``: ``test_repeated_instance_name_fails`` and the device counts of both scaler netlists.
+   * - P11
+     - The ring around the whole cell encloses the c well too, so a check that asks only for some closed ring passes a layout without the ring of the c well, and the fault no_guard_ring would not be caught.
+     - moderate
+     - ``ophelin layout-check`` asks each well of a capacitor node for a closed VSS ring of its own, whose inside holds no well of another net (``doc/layout_check.rst``).
+     - The ``[[fault]]`` entry no_guard_ring and ``tests/test_layout_check.py``.

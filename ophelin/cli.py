@@ -13,7 +13,7 @@ def main(argv=None):
     layout.add_argument("cell", nargs="?", default="lossy_integrator")
     sim = commands.add_parser("sim", help="run a cell bench at one corner and print its figures")
     sim.add_argument("bench")
-    sim.add_argument("--cell", default="lossy_integrator")
+    sim.add_argument("--cell", action="append", help="a cell the bench holds (default lossy_integrator); may be repeated")
     sim.add_argument("--corner", default="tt")
     sim.add_argument("--temp", type=float, default=27.0)
     sim.add_argument("--vdd", type=float, default=3.3)
@@ -23,6 +23,9 @@ def main(argv=None):
     design = commands.add_parser("design", help="check, synthesize and map a design to bias currents")
     design.add_argument("design")
     design.add_argument("--output", default=None, help="folder of the results (default build/design)")
+    layout_check = commands.add_parser("layout-check", help="check the matched groups, end dummies and guard rings of a built GDS")
+    layout_check.add_argument("gds")
+    layout_check.add_argument("--groups", default=None, help="side file of the layout (default build/layout/CELL.groups.json)")
     args = parser.parse_args(argv)
 
     if args.command == "check":
@@ -68,11 +71,12 @@ def main(argv=None):
         except ValueError:
             print(f"ophelin sim: --param takes NAME=VALUE, not {args.param}", file=sys.stderr)
             return 2
-        netlist = ROOT / "build" / "netlist" / f"{args.cell}.spice"
+        netlists = [ROOT / "build" / "netlist" / f"{cell}.spice" for cell in args.cell or ["lossy_integrator"]]
         try:
-            if not netlist.is_file():
-                raise spice.SpiceError(f"{netlist} is missing; run make first")
-            deck = spice.cell_deck(args.bench, netlist, corner=args.corner, temp=args.temp, vdd=args.vdd, params=params)
+            for netlist in netlists:
+                if not netlist.is_file():
+                    raise spice.SpiceError(f"{netlist} is missing; run make first")
+            deck = spice.cell_deck(args.bench, netlists, corner=args.corner, temp=args.temp, vdd=args.vdd, params=params)
             figures = spice.run(deck)
         except (spice.SpiceError, spice.KitError, OSError) as error:
             print(f"ophelin sim: {error}", file=sys.stderr)
@@ -82,6 +86,13 @@ def main(argv=None):
     elif args.command == "layout":
         from ophelin import layout
         return layout.main([args.cell])
+    elif args.command == "layout-check":
+        try:
+            from ophelin import layout_check
+        except ImportError as error:
+            print(f"ophelin layout-check: cannot load klayout ({error})", file=sys.stderr)
+            return 2
+        return layout_check.main([args.gds] + (["--groups", args.groups] if args.groups else []))
     return 0
 
 

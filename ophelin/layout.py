@@ -488,7 +488,8 @@ def build_cell(plan, root, rcfile):
 
     parts = list(dict.fromkeys([device.variant for device in plan.devices.values()]
                                + [variant for band in plan.bands for segment in band.segments for variant in segment.dummies]))
-    parts.append(plan.capacitor)
+    if plan.capacitor:
+        parts.append(plan.capacitor)
     shapes = probe(parts, folder / "probe", plan.prefix, rcfile)
 
     script = Script()
@@ -511,6 +512,7 @@ def build_cell(plan, root, rcfile):
                 channels.setdefault(net, set()).add((index, net != well))
     trunk_nets = [net for net in dict.fromkeys([*plan.ports, "c", "vr", *channels]) if len(channels.get(net, ())) > 1 or net in plan.ports or net in ("c", "vr")]
     # vr and c also meet the capacitor buses; VSS also meets the rings
+    trunk_nets = [net for net in trunk_nets if net in channels or net in plan.ports]
     bus_left = RING_WIDTH + RING_CLEAR
     for index, net in enumerate(trunk_nets):
         builder.trunks[net] = bus_left + TRUNK_WIDTH // 2 + index * TRUNK_PITCH
@@ -525,7 +527,8 @@ def build_cell(plan, root, rcfile):
     for band in bands:
         builder.draw_band(band)
 
-    array = builder.capacitors((bus_right + CAP_CLEAR, bands[0].footprint[1] + CAP_CLEAR), plan.capacitor, *plan.capacitor_array)
+    array = plan.capacitor and builder.capacitors((bus_right + CAP_CLEAR, bands[0].footprint[1] + CAP_CLEAR),
+                                                  plan.capacitor, *plan.capacitor_array)
     extent = union(array, *(band.footprint for band in bands), (bus_left, 0, bus_right, 0))
     outer = (0, extent[1] - RING_CLEAR - RING_WIDTH, extent[2] + RING_CLEAR + RING_WIDTH, extent[3] + RING_CLEAR + RING_WIDTH)
     builder.ring(outer)
@@ -561,9 +564,11 @@ def build_cell(plan, root, rcfile):
                    for name, members in plan.groups.items()],
         "rows": builder.rows,
         "guard_ring": builder.rings[-1]["polygon"],
-        "rings": [{"encloses": "the whole cell: wells, capacitor array and every wire of c"} | builder.rings[-1]]
+        "rings": [{"encloses": "the whole cell: wells, capacitor array if any, and every wire of c"} | builder.rings[-1]]
                  + [{"encloses": "the well of c"} | ring for ring in builder.rings[:-1]],
         "outline": in_um(outer),
+        "guarded": [{"net": net, "layer": "met3", "point": [round(builder.trunks[net] / 1000, 3), round(min(builder.attachments[net]) / 1000, 3)]}
+                    for net in plan.guarded],
     }
     (folder / f"{plan.cell}.groups.json").write_text(json.dumps(groups, indent=1) + "\n")
     size = re.search(r"^CELL (\S+) (\S+) (\S+) (\S+)", output, re.M)

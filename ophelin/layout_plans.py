@@ -1,10 +1,13 @@
 """Row plans of the drawn cells: devices, their nets, and their order in each row."""
 
+import re
 import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
 
-DESIGNS = Path(__file__).resolve().parent.parent / "designs"
+ROOT = Path(__file__).resolve().parent.parent
+DESIGNS = ROOT / "designs"
+NETLISTS = ROOT / "build" / "netlist"
 
 
 @dataclass(frozen=True)
@@ -66,9 +69,10 @@ class Plan:
     devices: dict
     bands: list
     groups: dict
-    capacitor: Capacitor
-    capacitor_array: tuple
+    capacitor: Capacitor = None
+    capacitor_array: tuple = None
     wells: dict = field(default_factory=dict)
+    guarded: tuple = ("c",)
 
     @property
     def prefix(self):
@@ -178,4 +182,99 @@ def lossy_integrator(design=DESIGNS / "lossy_integrator.toml"):
                 capacitor, array, wells)
 
 
-PLANS = {"lossy_integrator": lossy_integrator}
+def read_devices(path):
+    """The MOS devices of a generated schematic, by instance name."""
+    text = Path(path).read_text()
+    devices = {}
+    for block in re.split(r"\n(?=x)", re.sub(r"\n\+", " ", text)):
+        match = re.match(r"x(\w+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+sky130_fd_pr__([np]fet)_g5v0d10v5\s+w='?([\d.]+)'?\s+l='?([\d.]+)'?", block)
+        if match:
+            name, drain, gate, source, bulk, kind, w, l = match.groups()
+            devices[name] = Device(name, Variant(kind, float(w), float(l)), drain, gate, source, bulk)
+        elif block.startswith("x"):
+            raise ValueError(f"{path}: cannot read the device {block.split()[0]}")
+    if not devices:
+        raise ValueError(f"{path} holds no device")
+    return devices
+
+
+def centred(counts):
+    """Unit order of a row whose members share one centroid; at most one member may have an odd count."""
+    odd = [name for name, count in counts.items() if count % 2]
+    if len(odd) > 1:
+        raise ValueError(f"members {', '.join(odd)} each have an odd number of units, so no common centroid exists")
+    side = [name for name, count in counts.items() for _ in range(count // 2)]
+    middle = odd * (counts[odd[0]] % 2) if odd else []
+    order = side + middle + side[::-1]
+    seen = {}
+    names = []
+    for name in order:
+        seen[name] = seen.get(name, 0) + 1
+        names.append(f"{name}{chr(ord('A') + seen[name] - 1)}")
+    return names
+
+
+def units_of(devices, prefix):
+    return [name for name in devices if re.fullmatch(rf"{prefix}[A-Z]", name)]
+
+
+def tl_scaler(cell, netlist=None):
+    devices = read_devices(netlist or NETLISTS / f"{cell}.spice")
+    count = {prefix: len(units_of(devices, prefix)) for prefix in
+             ("NREF", "NE", "NS", "NP", "NVB1", "NVB2", "NBP", "NIN", "NO", "PREF", "PS", "D1", "M3", "D2", "M4")}
+
+    def segment(name, well, units, ends=None):
+        ends = ends or (devices[units[0]].variant, devices[units[-1]].variant)
+        return Segment(name, well, tuple(units), ends)
+
+    def grouped(counts, order=None):
+        names = centred({prefix: counts[prefix] for prefix in (order or counts)})
+        return names, {prefix: [name for name in names if re.fullmatch(rf"{prefix}[A-Z]", name)] for prefix in (order or counts)}
+
+    bank, bank_groups = grouped(count, ["NREF", "NS", "NE", "NP"])
+    single, single_groups = grouped(count, ["NVB1", "NBP", "NVB2"])
+    mirror, mirror_groups = grouped(count, ["NIN", "NO"])
+    vr_loop, vr_groups = grouped(count, ["M4", "D1"])
+    c_loop, c_groups = grouped(count, ["D2", "M3"])
+    p_bank, p_groups = grouped(count, ["PS", "PREF"])
+    ncas = [name for name in devices if re.fullmatch(r"N\w+CAS[A-Z]", name)]
+    lcas = [name for name in devices if re.fullmatch(r"(D1|M3|D2|M4)CAS[A-Z]", name)]
+    ncas_variant, lcas_variant = devices[ncas[0]].variant, devices[lcas[0]].variant
+    rail = sorted(name for name in devices if re.fullmatch(r"R\d+", name))
+    pcas = [name for name in devices if re.fullmatch(r"P\w+CAS", name)]
+    stack = sorted(name for name in devices if re.fullmatch(r"VB\d+", name))
+
+    bands = [
+        BandPlan((segment("iref_bank", "VSS", bank), segment("iin_mirror", "VSS", mirror))),
+        BandPlan((segment("iref_single", "VSS", single), segment("n_cascode", "VSS", ncas, (ncas_variant, ncas_variant)),
+                  segment("n_bias", "VSS", ["NBN", "MF", "MFD", *units_of(devices, "CF")]))),
+        BandPlan((segment("vr_loop", "vr", vr_loop),
+                  segment("vr_cascode", "vr", lcas + stack, (lcas_variant, lcas_variant)))),
+        BandPlan((segment("c_loop", "c", c_loop),), ring=True),
+        BandPlan((segment("p_bank", "VDD", p_bank),
+                  segment("p_rail", "VDD", [rail[0], "PBN", *rail[1:]], (devices[rail[0]].variant,) * 2),
+                  segment("p_cascode", "VDD", pcas + ["PBP"], (devices[pcas[0]].variant,) * 2))),
+    ]
+    groups = {
+        "iref_bank": bank_groups, "iref_single": single_groups, "iin_mirror": mirror_groups,
+        "p_bank": p_groups, "p_rail": {"R": [rail[0], *rail[1:]], "PBN": ["PBN"]},
+        "vr_loop": vr_groups, "c_loop": c_groups,
+    }
+    placed = [name for band in bands for part in band.segments for name in part.units]
+    missing = sorted(set(devices) - set(placed))
+    if missing or len(placed) != len(set(placed)):
+        raise ValueError(f"{cell}: the row plan leaves out {', '.join(missing) or 'nothing'} or places a device twice")
+    for band in bands:
+        for part in band.segments:
+            for name in part.units:
+                if devices[name].bulk != part.well:
+                    raise ValueError(f"{name} has its bulk on {devices[name].bulk} but sits in the {part.well} row")
+    return Plan(cell, ("VDD", "VSS", "IREF", "IIN", "IOUT"), devices, bands, groups,
+                wells={"VSS": "nfet", "VDD": "pfet", "vr": "pfet", "c": "pfet"})
+
+
+PLANS = {
+    "lossy_integrator": lossy_integrator,
+    "tl_scaler_k": lambda: tl_scaler("tl_scaler_k"),
+    "tl_scaler_a": lambda: tl_scaler("tl_scaler_a"),
+}

@@ -7,7 +7,13 @@ from pathlib import Path
 from ophelin import devices, spice
 
 ROOT = Path(__file__).resolve().parent.parent
-CELLS = {"lossy_integrator": ["VDD", "VSS", "IREF", "IIN", "IOUT"]}
+CELLS = {
+    "lossy_integrator": ["VDD", "VSS", "IREF", "IIN", "IOUT"],
+    "tl_scaler_k": ["VDD", "VSS", "IREF", "IIN", "IOUT"],
+    "tl_scaler_a": ["VDD", "VSS", "IREF", "IIN", "IOUT"],
+}
+# one generator and design file can hold several cells
+GENERATORS = {"tl_scaler_k": "tl_scaler", "tl_scaler_a": "tl_scaler"}
 
 
 class NetlistError(RuntimeError):
@@ -17,10 +23,11 @@ class NetlistError(RuntimeError):
 def generate(cell, design=None, output=None, python=None, generator=None):
     if cell not in CELLS:
         raise NetlistError(f"no generator for cell {cell}")
-    design = Path(design or ROOT / "designs" / f"{cell}.toml")
+    source = GENERATORS.get(cell, cell)
+    design = Path(design or ROOT / "designs" / f"{source}.toml")
     output = Path(output or ROOT / "build" / "netlist" / f"{cell}.spice")
     python = Path(python or ROOT / ".venv-hdl21" / "bin" / "python")
-    generator = Path(generator or ROOT / "generators" / f"{cell}.py")
+    generator = Path(generator or ROOT / "generators" / f"{source}.py")
     for path, what in [(design, "design file"), (python, "Hdl21 venv (run make)"), (generator, "generator")]:
         if not path.exists():
             raise NetlistError(f"{what} missing: {path}")
@@ -28,7 +35,7 @@ def generate(cell, design=None, output=None, python=None, generator=None):
     # a stale netlist must not survive a failed run
     output.parent.mkdir(parents=True, exist_ok=True)
     output.unlink(missing_ok=True)
-    result = subprocess.run([str(python), str(generator), str(design), str(output)],
+    result = subprocess.run([str(python), str(generator), str(design), str(output), cell],
                             capture_output=True, text=True)
     if result.returncode != 0:
         raise NetlistError(f"generator {generator.name} failed:\n{result.stderr.strip()}")

@@ -169,7 +169,7 @@ def cell_deck(bench, netlist, kit="sky130A", corner="tt", temp=27.0, vdd=3.3,
         f".option {options}",
         f".temp {temp:g}",
         f".param vdd={vdd:g}",
-        f".include {Path(netlist).resolve()}",
+        *(f".include {Path(path).resolve()}" for path in ([netlist] if isinstance(netlist, (str, Path)) else netlist)),
     ]
     tail = [f".param {name}={setting}" for name, setting in overrides.items()]
     return "\n".join(header + body + tail + [".end"]) + "\n"

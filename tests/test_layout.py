@@ -1,4 +1,3 @@
-import json
 from pathlib import Path
 
 import pytest
@@ -6,8 +5,7 @@ import pytest
 from ophelin import layout, layout_plans
 
 ROOT = Path(__file__).resolve().parent.parent
-GDS = ROOT / "build" / "gds" / "lossy_integrator.gds"
-GROUPS = ROOT / "build" / "layout" / "lossy_integrator.groups.json"
+CELLS = ["lossy_integrator", "tl_scaler_k", "tl_scaler_a"]
 PORTS = {"VDD", "VSS", "IREF", "IIN", "IOUT"}
 MET3 = (70, 20)
 MET3_LABEL = (70, 5)
@@ -27,13 +25,14 @@ def fake_magic(folder, body):
     return str(folder)
 
 
-def test_ports_are_labelled_on_metal3():
+@pytest.mark.parametrize("cell", CELLS)
+def test_ports_are_labelled_on_metal3(cell):
     import klayout.db as db
 
     gds = db.Layout()
-    gds.read(str(built(GDS)))
+    gds.read(str(built(ROOT / "build" / "gds" / f"{cell}.gds")))
     top = gds.top_cell()
-    assert top.name == "lossy_integrator"
+    assert top.name == cell
     metal = db.Region(top.begin_shapes_rec(gds.layer(*MET3)))
     labels = {}
     for shape in top.shapes(gds.layer(*MET3_LABEL)).each():
@@ -44,22 +43,48 @@ def test_ports_are_labelled_on_metal3():
         assert not metal.interacting(db.Region(db.Box(point, point).enlarged(1, 1))).is_empty(), f"{name} is not on metal3"
 
 
-def test_loop_units_share_centroids():
-    groups = {group["name"]: group["members"] for group in json.loads(built(GROUPS).read_text())["groups"]}
-    for name in ("vr_loop", "c_loop"):
-        centres = []
-        for units in groups[name].values():
-            xs = [(unit["box"][0] + unit["box"][2]) / 2 for unit in units]
-            centres.append(sum(xs) / len(xs))
-        assert max(centres) - min(centres) < 0.1, name
+@pytest.mark.parametrize("counts, order", [
+    ({"NE": 3, "NS": 2}, ["NEA", "NSA", "NEB", "NSB", "NEC"]),
+    ({"NS": 2, "NE": 3}, ["NSA", "NEA", "NEB", "NEC", "NSB"]),
+    ({"D1": 2, "M4": 1}, ["D1A", "M4A", "D1B"]),
+    ({"M4": 3, "D1": 2}, ["M4A", "D1A", "M4B", "D1B", "M4C"]),
+])
+def test_centred_rows_share_one_centroid(counts, order):
+    names = layout_plans.centred(counts)
+    assert names == order
+    for member in counts:
+        places = [index for index, name in enumerate(names) if name[:-1] == member]
+        assert len(places) == counts[member]
+        assert sum(places) / len(places) == (len(names) - 1) / 2
 
 
-def test_every_row_has_end_dummies():
-    rows = json.loads(built(GROUPS).read_text())["rows"]
-    for row in rows:
-        ends = sorted(dummy["box"][0] for dummy in row["dummies"])
-        units = [unit["box"][0] for unit in row["units"]]
-        assert len(ends) == 2 and ends[0] < min(units) and ends[1] > max(units), row["name"]
+def test_two_odd_members_have_no_centroid():
+    with pytest.raises(ValueError, match="NE, NS each have an odd number"):
+        layout_plans.centred({"NE": 3, "NS": 1})
+
+
+def test_scaler_plan_reads_the_schematic(tmp_path):
+    text = built(ROOT / "build" / "netlist" / "tl_scaler_k.spice").read_text()
+    plan = layout_plans.tl_scaler("tl_scaler_k")
+    assert plan.devices["M4C"].variant == layout_plans.Variant("pfet", 5, 10)
+    assert (plan.devices["M4C"].gate, plan.devices["M4C"].source) == ("e", "vr")
+    assert plan.groups["c_loop"] == {"D2": ["D2A", "D2B", "D2C"], "M3": ["M3A", "M3B"]}
+
+    extra = tmp_path / "tl_scaler_k.spice"
+    extra.write_text(text.replace("\nxMF\n", "\nxMFX\n+ c f sf VSS \n+ sky130_fd_pr__nfet_g5v0d10v5\n+ w='0.5' l='20'\n\nxMF\n"))
+    with pytest.raises(ValueError, match="leaves out MFX"):
+        layout_plans.tl_scaler("tl_scaler_k", extra)
+
+
+@pytest.mark.parametrize("body, message", [
+    ("xA\n+ d g s b \n+ sky130_fd_pr__pfet_g5v0d10v5\n+ w=five l='10'\n", "cannot read the device xA"),
+    ("* nothing here\n", "holds no device"),
+])
+def test_unreadable_schematic_fails(tmp_path, body, message):
+    path = tmp_path / "cell.spice"
+    path.write_text(f".SUBCKT cell VDD VSS\n{body}.ENDS\n")
+    with pytest.raises(ValueError, match=message):
+        layout_plans.read_devices(path)
 
 
 def startup_file(tmp_path):

@@ -32,6 +32,16 @@ def test_swapped_ports_fail(tmp_path):
         run(tmp_path, "wrong_ports_generator.py")
 
 
+def test_repeated_instance_name_fails(tmp_path):
+    # hdl21 keeps one of two instances of the same name without a word
+    python = ROOT / ".venv-hdl21" / "bin" / "python"
+    if not python.exists():
+        pytest.fail(f"{python} missing; run make first")
+    with pytest.raises(NetlistError, match="two instances named NA"):
+        generate("lossy_integrator", output=tmp_path / "x.spice", python=python,
+                 generator=CASES / "duplicate_name_generator.py")
+
+
 def test_missing_venv_fails(tmp_path):
     with pytest.raises(NetlistError, match="Hdl21 venv"):
         generate("lossy_integrator", output=tmp_path / "x.spice", python=tmp_path / "none" / "python")
@@ -51,6 +61,24 @@ def test_built_netlist_has_every_device():
     assert text.count("sky130_fd_pr__cap_mim_m3_1") == 28
     assert "mf=" not in text
     assert text.count("sky130_fd_pr__pfet_g5v0d10v5") + text.count("sky130_fd_pr__nfet_g5v0d10v5") == 50
+
+
+@pytest.mark.parametrize("cell, devices", [("tl_scaler_k", 74), ("tl_scaler_a", 60)])
+def test_scaler_netlists_have_every_device(cell, devices):
+    path = ROOT / "build" / "netlist" / f"{cell}.spice"
+    if not path.exists():
+        pytest.fail(f"{path} missing; run make first")
+    check(path, cell)
+    text = path.read_text().lower()
+    assert "mf=" not in text and "cap_mim" not in text
+    assert text.count("sky130_fd_pr__pfet_g5v0d10v5") + text.count("sky130_fd_pr__nfet_g5v0d10v5") == devices
+
+
+def test_scaler_gain_of_a_fraction_of_a_unit_fails(tmp_path):
+    design = tmp_path / "tl_scaler.toml"
+    design.write_text((ROOT / "designs" / "tl_scaler.toml").read_text().replace("gain = [1, 2]", "gain = [1, 3]"))
+    with pytest.raises(NetlistError, match="is not whole"):
+        generate("tl_scaler_a", design=design, output=tmp_path / "tl_scaler_a.spice")
 
 
 @pytest.mark.parametrize("case, message", [

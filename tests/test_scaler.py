@@ -1,0 +1,89 @@
+import re
+from pathlib import Path
+
+import pytest
+
+from ophelin import spice
+
+ROOT = Path(__file__).resolve().parent.parent
+NETLIST = ROOT / "build" / "netlist" / "tl_scaler_k.spice"
+PMOS = "msky130_fd_pr__pfet_g5v0d10v5"
+NMOS = "msky130_fd_pr__nfet_g5v0d10v5"
+
+
+def blocks(text):
+    return re.split(r"\n(?=x)", text)
+
+
+def variant(text, name, units):
+    """tl_scaler_k with D2 and M4 (and their cascodes) of another unit count, so the loop density changes."""
+    text = re.sub(r"(?im)^\.subckt tl_scaler_k\b", f".SUBCKT {name}", text)
+    parts = blocks(text)
+    kept, extra = [], []
+    for part in parts:
+        match = re.match(r"x(D2|M4)(CAS)?([A-Z])\n", part)
+        if match:
+            index = ord(match[3]) - ord("A")
+            if index >= units:
+                continue
+            if index == 0:
+                for more in range(3, units):
+                    extra.append(re.sub(r"^x(\w+?)A\n", lambda found: f"x{found[1]}{chr(ord('A') + more)}\n", part))
+        kept.append(part)
+    body = "\n".join(kept)
+    return body.replace("\n.ENDS", "\n" + "\n".join(extra) + "\n.ENDS") if extra else body
+
+
+def deck(netlist):
+    cells = {"equal": "tl_scaler_k", "dense": "tl_scaler_dense", "sparse": "tl_scaler_sparse"}
+    lines = ["tl_scaler_k against unequal loop densities", spice.model_library("sky130A", "tt"),
+             f".option {spice.OPTIONS}", ".temp 27", f".include {netlist}", "vdd VDD 0 3.3"]
+    for key, cell in cells.items():
+        lines += [f"bref{key} 0 IREF{key} i=0.7823n", f"bin{key} 0 IIN{key} i=0.7823n",
+                  f"iac{key} 0 IIN{key} dc 0 ac 1", f"vout{key} IOUT{key} 0 0.7",
+                  f"x{key} VDD 0 IREF{key} IIN{key} IOUT{key} {cell}"]
+    lines += [".control", "op"]
+    for key in cells:
+        first = " + ".join(f"@m.x{key}.xne{unit}.{NMOS}[id]" for unit in "abc")
+        second = " + ".join(f"@m.x{key}.xns{unit}.{NMOS}[id]" for unit in "ab")
+        lines += [f"let ratio_{key} = ({first})/({second})", f"print ratio_{key}"]
+    lines += ["ac lin 1 10 10"]
+    for key in cells:
+        lines += [f"let gain_{key} = abs(i(vout{key}))", f"print gain_{key}"]
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+@pytest.fixture(scope="module")
+def figures(tmp_path_factory):
+    if not NETLIST.is_file():
+        pytest.fail(f"{NETLIST} is missing; run make first")
+    text = NETLIST.read_text()
+    folder = tmp_path_factory.mktemp("density")
+    netlist = folder / "cells.spice"
+    netlist.write_text(text + variant(text, "tl_scaler_dense", 2) + variant(text, "tl_scaler_sparse", 4))
+    return spice.run(deck(netlist), folder=folder / "run",
+                     need=[f"{figure}_{key}" for figure in ("ratio", "gain") for key in ("equal", "dense", "sparse")])
+
+
+def test_gain_at_equal_density_is_the_bias_ratio(figures):
+    assert figures["gain_equal"] / figures["ratio_equal"] == pytest.approx(1, abs=0.003)
+    assert figures["ratio_equal"] == pytest.approx(1.5, abs=0.003)
+
+
+def test_denser_output_side_lowers_the_gain(figures):
+    # D2 and M4 of two units run at 1.5 times the density of D1 and M3, where n is higher
+    assert figures["gain_dense"] / figures["ratio_dense"] < 1 - 0.004
+
+
+def test_sparser_output_side_raises_the_gain(figures):
+    assert figures["gain_sparse"] / figures["ratio_sparse"] > 1 + 0.004
+
+
+def test_variants_keep_the_loop_product():
+    text = NETLIST.read_text() if NETLIST.is_file() else pytest.fail(f"{NETLIST} is missing; run make first")
+    for name, units in (("tl_scaler_dense", 2), ("tl_scaler_sparse", 4)):
+        cell = variant(text, name, units)
+        for device in ("D1", "M3", "D2", "M4"):
+            count = len(re.findall(rf"\nx{device}[A-Z]\n", cell))
+            assert count == (units if device in ("D2", "M4") else 2), (name, device)

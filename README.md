@@ -4,24 +4,24 @@ Ophelin is the Python tool that designs lognotch, a current-mode, log-domain, Cl
 
 A design starts from designs/notch50.toml, which holds the filter's log-domain core as a state-space system, the network of scalers and sums around it, and the target. `ophelin check` reports the realization conditions of the ELIN synthesis on it, and `ophelin design` synthesizes the KHN notch from f0 and Q and maps every term to a bias current and a capacitor (doc/synthesis.rst).
 
-The first cell built is lossy_integrator, the weak-inversion PMOS translinear lossy integrator (doc/lossy_integrator.rst). Its schematic comes from an Hdl21 generator (generators/), its layout from a Python script that writes Magic Tcl (ophelin/layout.py, doc/layout.rst), and its bench is benches/integrator_ac.sp.
+The cells built so far are lossy_integrator, the weak-inversion PMOS translinear lossy integrator (doc/lossy_integrator.rst), and the translinear scalers tl_scaler_k (gain 1.5) and tl_scaler_a (gain 0.5) (doc/tl_scaler.rst). Their schematics come from Hdl21 generators (generators/), their layouts from a Python script that writes Magic Tcl (ophelin/layout.py, doc/layout.rst), and their benches are benches/integrator_ac.sp and benches/scaler_ac.sp. `ophelin layout-check GDS` checks a built layout for common centroids, end dummies and guard rings (doc/layout_check.rst).
 
 ## Commands
 
 | command | what it does |
 |---|---|
-| `make` | sets up .venv (Ophelin, NumPy and pytest) and .venv-hdl21 (Hdl21 and sky130-hdl21), runs `ophelin design designs/notch50.toml` into build/design/, then builds every netlist into build/netlist/ and every layout into build/gds/ |
+| `make` | sets up .venv (Ophelin, NumPy, KLayout and pytest) and .venv-hdl21 (Hdl21 and sky130-hdl21), runs `ophelin design designs/notch50.toml` into build/design/, then builds every netlist into build/netlist/ and every layout into build/gds/ |
 | `make check` | runs the tests, then `signoff run signoff/lognotch.toml` whole, then prints signoff/pending; it fails when the tests or sign-off fail |
 
 `.venv/bin/ophelin check DESIGN` prints one line for each realization condition and exits non-zero when one fails. `.venv/bin/ophelin design DESIGN` checks, synthesizes and maps a design, and writes build/design/BLOCK.json and build/design/BLOCK_params.spice.
 
-`.venv/bin/ophelin sim BENCH --corner CORNER --temp T` runs one cell bench on the built schematic and prints its figures, for work between sign-off runs.
+`.venv/bin/ophelin sim BENCH --cell CELL --corner CORNER --temp T` runs one cell bench on the built schematics of the cells it names (`--cell` may be repeated; lossy_integrator by default) and prints its figures, for work between sign-off runs. `.venv/bin/ophelin layout-check build/gds/CELL.gds` exits 0 when the layout passes, 1 when a group, row or capacitor node fails, and 2 when it cannot read its inputs.
 
 `.ci/run` installs what it uses and calls `make check`.
 
 ## Tools
 
-The project needs ngspice, Magic, Netgen and KLayout on the PATH, the sky130A kit under $PDK_ROOT, Python 3.11, and `signoff`, the sign-off command of the machine. The test venv takes the klayout Python module from PyPI to read the built GDS. Only a last line of SIGNOFF PASS from `signoff run` means signed off. SIGNOFF OPEN means that everything that failed is on signoff/pending, which lists every unmet figure and every row, cell and fault of the specification not yet built.
+The project needs ngspice, Magic, Netgen and KLayout on the PATH, the sky130A kit under $PDK_ROOT, Python 3.11, and `signoff`, the sign-off command of the machine. The venv takes the klayout Python module from PyPI, which the layout check and the tests use to read the built GDS. Only a last line of SIGNOFF PASS from `signoff run` means signed off. SIGNOFF OPEN means that everything that failed is on signoff/pending, which lists every unmet figure and every row, cell and fault of the specification not yet built.
 
 ## Hdl21 and the kit
 
@@ -31,8 +31,8 @@ sky130-hdl21 writes an mf parameter on every cap_mim_m3_1, which the kit's combi
 
 | folder | contents |
 |---|---|
-| ophelin/ | the tool: system, conditions, khn, mapping, netlist, devices, spice, integrator, layout and its row plans, cli |
-| generators/ | Hdl21 generators, run in .venv-hdl21 |
+| ophelin/ | the tool: system, conditions, khn, mapping, netlist, devices, spice, integrator, layout and its row plans, layout_check, cli |
+| generators/ | Hdl21 generators and their shared parts, run in .venv-hdl21 |
 | designs/ | design and size files |
 | benches/ | ngspice decks for sign-off and characterisation, and a Magic script for the MIM extraction check |
 | signoff/ | lognotch.toml, the locked lognotch.limits.toml, pending |
