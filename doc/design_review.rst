@@ -116,7 +116,7 @@ This table holds the findings of the design review of the lognotch plan (R1 to R
      - With M3 held by its own sink, the sink's drain f sat 1 V below node a, and the drain dependence of the cascodes left +0.16 % in tl_scaler_k. The loop of c, M3, f and the follower rang: a step of 0.1 I_f overshot by 17 % to 20 %.
      - moderate
      - A diode under the follower lifts f to about 1.5 V (+0.09 % left at tt), and two NMOS gate capacitors of 10/10 on f damp the loop to 2.4 % to 3.9 % of overshoot (``doc/tl_scaler.rst``).
-     - The scaler rows after extraction, and ``benches/scaler_step.sp`` run by hand at five corners (not a gate).
+     - The scaler rows after extraction, and ``benches/scaler_step.sp`` run with ``ophelin sim`` at five corners (not a gate).
    * - P10
      - Hdl21 keeps only one of two instances added to a module under the same name, without a warning. In the first scaler the third unit of PS (PSC) and the cascode PSC collided, as did NEC, and tl_scaler_k had a gain of 1.00.
      - serious

@@ -43,8 +43,10 @@ of the units' gates, and a device lies in the row when its gate overlaps that
 span. The ends of the row are the gate centres of its leftmost and rightmost
 units. At each end, the nearest device in the row whose gate centre lies
 beyond the end must be one of the row's named dummies. A row also fails when
-one of its named dummies is not in the GDS. The spacing between the last
-unit and its dummy is not checked.
+one of its named dummies is not in the GDS, and when the gap between the
+gates of an end unit and its dummy is wider than the widest gap between the
+gates of two neighbouring units of the row by more than 0.1 um. A row of one
+unit has no such gap, and its unit's gate width stands in for it.
 
 Guard rings
 -----------
@@ -101,6 +103,8 @@ shape).
      - ``row iin_mirror: iref_bank_dummy_right at its left end is not a named dummy``
    * - named dummy absent
      - ``row c_loop: dummy c_loop_dummy_right is not in the GDS``
+   * - dummy too far
+     - ``row bank: dummy bank_dummy_right at its right end is 2.250 um from the row, more than the row's widest gap of 2.100 um and 0.1 um``
    * - no ring
      - ``net c: met3 at (6.500, 44.592) is not inside a closed guard ring``
    * - open ring
@@ -149,11 +153,16 @@ planted in one of them.
 
 * a unit moved by 0.2 um, 0.11 um, 0.15 um in y, and both orders of a larger
   and smaller offset in a group of three members (0.05 um and 0.1 um pass)
-* a missing end dummy, both beside another device and at an open end
+* a missing end dummy, both beside another device and at an open end, and
+  a dummy moved away from its row by 4 um and by 0.15 um on either side
+  (0.05 um and 0.1 um pass)
 * a ring with a gap, no ring, a ring not tied to VSS, a wire leaving the ring,
   and a well sharing its ring or sitting in an own ring with a gap
 * a missing, garbled or truncated GDS, a missing or garbled side file, a side
   file without one of its keys, an unknown instance, a seed point on nothing
   and a missing VSS label
 
-A dummy placed far from its row is a known miss, kept as an expected failure.
+Known misses, for which no case exists: an nwell of a capacitor node whose
+n-tap contact is missing drops off the net and is not checked, devices below
+the children of the top cell are not seen, and a capacitor well that shares
+its ring with NMOS devices only (no other nwell) passes.

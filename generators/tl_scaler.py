@@ -45,8 +45,8 @@ def tl_scaler(design, name):
     bias = design["nmos_cascode_bias"]
     cell.mos("NBN", NMOS, "vcn", "vcn", "VSS", "VSS", bias["w"], bias["l"])
 
-    # M3 is held at I_DC2 by its own sink at f, and the follower on f takes the rest of node c's feed
-    # a diode under the follower lifts f towards the drains of the other cascodes
+    # M3 is held at I_DC2 by its own sink at f, and the follower on f takes the rest of node c's feed.
+    # The diode under the follower lifts f towards the drains of the other loop cascodes.
     follower = design["follower"]
     cell.mos("MF", NMOS, "c", "f", "sf", "VSS", follower["w"], follower["l"])
     cell.mos("MFD", NMOS, "sf", "sf", "VSS", "VSS", follower["w"], follower["l"])

@@ -510,9 +510,9 @@ def build_cell(plan, root, rcfile):
             for net in (device.drain, device.gate, device.source):
                 well = next(segment.well for segment in band.segments if name in segment.units)
                 channels.setdefault(net, set()).add((index, net != well))
-    trunk_nets = [net for net in dict.fromkeys([*plan.ports, "c", "vr", *channels]) if len(channels.get(net, ())) > 1 or net in plan.ports or net in ("c", "vr")]
     # vr and c also meet the capacitor buses; VSS also meets the rings
-    trunk_nets = [net for net in trunk_nets if net in channels or net in plan.ports]
+    trunk_nets = [net for net in dict.fromkeys([*plan.ports, "c", "vr", *channels])
+                  if net in plan.ports or (net in channels and (len(channels[net]) > 1 or net in ("c", "vr")))]
     bus_left = RING_WIDTH + RING_CLEAR
     for index, net in enumerate(trunk_nets):
         builder.trunks[net] = bus_left + TRUNK_WIDTH // 2 + index * TRUNK_PITCH

@@ -8,6 +8,7 @@ from pathlib import Path
 import klayout.db as db
 
 CENTROID_LIMIT = 0.1
+END_GAP_SLACK = 0.1
 GAP_REACH = (0.5, 1.0, 2.0, 5.0, 10.0)
 NAME_PROPERTY = 61
 GDS_HEADER = b"\x00\x06\x00\x02"
@@ -134,6 +135,7 @@ class Device:
         self.centre = centroid(gate) * dbu
         box = gate.bbox()
         self.bottom, self.top = box.bottom * dbu, box.top * dbu
+        self.left, self.right = box.left * dbu, box.right * dbu
 
 
 class Placement:
@@ -197,9 +199,12 @@ def check_groups(groups, placement):
 def check_rows(rows, placement):
     failures = []
     for name, units, dummies in rows:
-        gates = [placement[unit] for unit in units]
+        gates = sorted((placement[unit] for unit in units), key=lambda gate: gate.centre.x)
         bottom, top = min(gate.bottom for gate in gates), max(gate.top for gate in gates)
-        left, right = min(gate.centre.x for gate in gates), max(gate.centre.x for gate in gates)
+        left, right = gates[0].centre.x, gates[-1].centre.x
+        # a one-unit row has no gap of its own, so its own gate width stands in
+        widest = max([after.left - before.right for before, after in zip(gates, gates[1:])]
+                     or [gates[0].right - gates[0].left])
         beside = [device for device in placement.devices
                   if device.name not in units and device.bottom < top and device.top > bottom]
         ends = (("left", [device for device in beside if device.centre.x < left], -1),
@@ -211,10 +216,15 @@ def check_rows(rows, placement):
             nearest = min(outside, key=lambda device: direction * device.centre.x)
             if nearest.name not in dummies:
                 failures.append(f"row {name}: {nearest.name or 'an unnamed device'} at its {side} end is not a named dummy")
+                continue
+            gap = nearest.left - gates[-1].right if direction > 0 else gates[0].left - nearest.right
+            if gap > widest + END_GAP_SLACK + 1e-9:
+                failures.append(f"row {name}: dummy {nearest.name} at its {side} end is {gap:.3f} um from the row, "
+                                f"more than the row's widest gap of {widest:.3f} um and {END_GAP_SLACK} um")
         for dummy in dummies:
             if dummy not in placement.names:
                 failures.append(f"row {name}: dummy {dummy} is not in the GDS")
-    return failures, f"dummy: {len(rows)} rows end in a named dummy at both sides"
+    return failures, f"dummy: {len(rows)} rows end in a named dummy at both sides, each within the row's widest gap"
 
 
 # guard rings

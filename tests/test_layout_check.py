@@ -50,7 +50,7 @@ def test_synthetic_cell_passes(capsys, tmp_path):
     assert status == 0, "\n".join(lines) + errors
     assert lines == [
         "centroid: 2 groups share their centroids within 0.1 um (largest offset 0.000 um, rail)",
-        "dummy: 2 rows end in a named dummy at both sides",
+        "dummy: 2 rows end in a named dummy at both sides, each within the row's widest gap",
         "guard ring: 5 wells and wires of c lie inside closed guard rings on VSS, each well in a ring of its own",
     ]
 
@@ -73,7 +73,9 @@ def test_side_file_option(capsys, tmp_path):
     ({"A2": (0.3, 0), "C2": (0.4, 0)}, "group bank: centroids of B and C are 0.200 um apart, limit 0.1 um"),
 ])
 def test_shifted_unit_fails(capsys, tmp_path, shifts, message):
-    assert failing(capsys, cases.Case(shifts=shifts).write(tmp_path)) == [message]
+    # moving an end unit also moves it away from its dummy, which the dummy rule reports on its own line
+    lines = failing(capsys, cases.Case(shifts=shifts).write(tmp_path))
+    assert [line for line in lines if line.startswith("group")] == [message]
 
 
 @pytest.mark.parametrize("shift", [0.05, 0.1])
@@ -109,9 +111,25 @@ def test_unit_beyond_the_dummy_fails(capsys, tmp_path):
     assert "row bank: spare_left at its left end is not a named dummy" in lines
 
 
-@pytest.mark.xfail(strict=True, reason="known miss: the distance from the last unit to its dummy is not checked")
-def test_distant_dummy_fails(capsys, tmp_path):
-    assert run(capsys, cases.Case(shifts={"bank_dummy_right": (4.0, 0)}).write(tmp_path))[0] == 1
+@pytest.mark.parametrize("dummy, shift, side", [("bank_dummy_right", 4.0, "right"), ("bank_dummy_right", 0.15, "right"),
+                                                 ("bank_dummy_left", -0.15, "left")])
+def test_distant_dummy_fails(capsys, tmp_path, dummy, shift, side):
+    lines = failing(capsys, cases.Case(shifts={dummy: (shift, 0)}).write(tmp_path))
+    assert len(lines) == 1
+    assert lines[0].startswith(f"row bank: dummy {dummy} at its {side} end is ")
+    assert "more than the row's widest gap" in lines[0]
+
+
+@pytest.mark.parametrize("shift", [0.05, 0.1])
+def test_dummy_just_within_the_gap_passes(capsys, tmp_path, shift):
+    assert run(capsys, cases.Case(shifts={"bank_dummy_right": (shift, 0)}).write(tmp_path))[0] == 0
+
+
+def test_widest_gap_of_the_row_is_the_reference(capsys, tmp_path):
+    # a unit moved right widens one gap of the row, and the dummy may then stand as far off
+    shifts = {"A2": (0.3, 0), "bank_dummy_right": (0.6, 0)}
+    lines = failing(capsys, cases.Case(shifts=shifts).write(tmp_path))
+    assert not any(line.startswith("row bank: dummy") for line in lines)
 
 
 # guard rings

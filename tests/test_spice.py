@@ -104,6 +104,16 @@ def test_given_parameter_overrides_deck_default(tmp_path):
     assert figures["held"] == pytest.approx(0.4)
 
 
+def test_cell_deck_includes_every_netlist(tmp_path):
+    first, second = tmp_path / "first.spice", tmp_path / "second.spice"
+    for path in (first, second):
+        path.write_text("* empty\n")
+    text = spice.cell_deck(CASES / "param_bench.sp", [first, second])
+    assert text.count(".include ") == 2
+    assert f".include {first.resolve()}" in text and f".include {second.resolve()}" in text
+    assert spice.cell_deck(CASES / "param_bench.sp", first).count(".include ") == 1
+
+
 def test_spice_numbers():
     assert spice.value("0.7823n") == pytest.approx(7.823e-10)
     assert spice.value("2meg") == pytest.approx(2e6)
