@@ -108,12 +108,12 @@ This table holds the findings of the design review of the lognotch plan (R1 to R
      - Every size lies inside a bin (cascodes of 10/5, 5/2.5 and 4/2.5, bias copies as pairs of 2.5/10 units), and ``ophelin netlist`` refuses a device within 5 nm of a bin edge.
      - ``tests/test_netlist.py`` (sizes just on and just inside an edge of length and width) and the row ``integrator_gain`` after extraction.
    * - P8
-     - In the first scaler each bias copy had one cascode. The 1.5 I_f copy put its unit drains 15 mV below those of the I_f copies, at only 5 UT of drain voltage in weak inversion, and tl_scaler_k came out 0.6 % low and tl_scaler_a 1.2 % high at tt on the schematic.
+     - In the first scaler each bias copy had one cascode. The 1.5 I_f copy put its unit drains 15 mV below those of the I_f copies, at only 5 UT of drain voltage in weak inversion, and tl_scaler_k came out 0.6 % low and tl_scaler_a 1.2 % high at tt on the schematic, with the stimulus of ``benches/scaler_ac.sp``.
      - serious (a scaler's weight in the residual is up to 3)
      - Each half unit of a scaler's bias copies has its own cascode unit, so every unit drain sits at one voltage.
      - Rows ``scaler_k_gain``, ``scaler_a_gain`` and ``scaler_k_dc`` after extraction at all seven corners.
    * - P9
-     - With M3 held by its own sink, the sink's drain f sat 1 V below node a, and the drain dependence of the cascodes left +0.16 % in tl_scaler_k. The loop of c, M3, f and the follower rang: a step of 0.1 I_f overshot by 17 % to 20 %.
+     - With M3 held by its own sink, the sink's drain f sat 1 V below node a, and the drain dependence of the cascodes left +0.16 % in tl_scaler_k. The loop of c, M3, f and the follower rang: a step of 0.1 I_f overshot by 17.4 % to 20.2 % (``benches/scaler_step.sp`` with ``units = 0`` under ``[follower_cap]``, five corners).
      - moderate
      - A diode under the follower lifts f to about 1.5 V (+0.09 % left at tt), and two NMOS gate capacitors of 10/10 on f damp the loop to 2.4 % to 3.9 % of overshoot (``doc/tl_scaler.rst``).
      - The scaler rows after extraction, and ``benches/scaler_step.sp`` run with ``ophelin sim`` at five corners (not a gate).

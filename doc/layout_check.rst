@@ -120,7 +120,8 @@ When every rule passes, one summary line is printed per rule, beginning with
 A check that cannot run stops with a message on stderr beginning ``ophelin
 layout-check:``. This happens for a missing or unreadable GDS (``cannot read
 GDS``), a missing or garbled side file or one without a required key
-(``cannot read side file``, ``has no key``), an instance of the side file that
+(``cannot read side file``, ``has no key``), a side file whose groups, rows
+or capacitor nodes are an empty list, an instance of the side file that
 is not in the GDS, a cell name that is not in the GDS, a seed point that hits
 no shape, and a GDS without a VSS label on met3.
 

@@ -140,9 +140,12 @@ MF has a diode-connected device MFD below its source, which lifts f to about
 1.5 V. The drain of the M3 cascode then sits 0.1 V below the drain of the D1
 cascode (node a) at tt and 27 C, and at most 0.6 V from it at the corners of
 the operating-point table, instead of 1 V below it. The DC error of
-tl_scaler_k at tt fell from +0.16 % to +0.09 % with this diode. Two NMOS gate capacitors of 10/10 on f (CFA, CFB, about 0.6 pF) damp
-the loop of c, M3, f and MF. Without them a step of 0.1 I_f at the input
-overshoots by 17 % to 20 % in tl_scaler_k.
+tl_scaler_k at tt fell from +0.16 % to +0.09 % with this diode, in runs of the
+schematic with the stimulus of ``benches/scaler_ac.sp`` at tt and 27 C. Two NMOS gate capacitors of 10/10 on f (CFA, CFB, about 0.6 pF) damp
+the loop of c, M3, f and MF. Without them (``units = 0`` under
+``[follower_cap]``) a step of 0.1 I_f at the input overshoots by 17.4 % to
+20.2 % in tl_scaler_k in ``benches/scaler_step.sp`` on the schematic, at tt
+27 C and at ss and ff at 0 C and 70 C.
 
 Bias
 ~~~~
@@ -150,10 +153,11 @@ Bias
 Every bias current is a whole number of half units. A half unit is one
 nfet_g5v0d10v5 of 2.5/10 (or one pfet_g5v0d10v5 of 2.5/10), and each half unit
 has its own cascode unit of 4/2.5 on vcn, so every unit drain sits at one
-voltage whatever the size of the copy. With one cascode on each copy, the
-1.5 I_f copy put its unit drains 15 mV below those of the I_f copies, in
-weak inversion at only 5 UT of drain voltage, and tl_scaler_k came out 0.6 %
-low and tl_scaler_a 1.2 % high at tt.
+voltage whatever the size of the copy. In the first version of the generator, with one
+cascode on each copy, the 1.5 I_f copy put its unit drains 15 mV below those
+of the I_f copies, in weak inversion at only 5 UT of drain voltage, and
+tl_scaler_k came out 0.6 % low and tl_scaler_a 1.2 % high (the same schematic
+runs at tt and 27 C).
 
 .. list-table::
    :header-rows: 1
@@ -302,17 +306,21 @@ every corner.
      - +0.143 %
      - +0.126 %
 
-The remaining error is positive at every corner. At tt on the schematic
-about 0.04 % comes from the input mirror, whose diode cascode has its drain at V(IIN) and whose copy has
-its drain at V(a), and about 0.04 % from M4, whose cascode drain sits at IOUT
-while that of D2 sits at e.
+The remaining error is positive at every corner. Part of it comes from M4,
+whose cascode drain sits at IOUT while that of D2 sits at e, and part from the
+input mirror, whose diode cascode has its drain at V(IIN) and whose copy has
+its drain at V(a). With IOUT at 0.4 V, 0.9 V and 1.6 V (about V(e)), the DC
+error of tl_scaler_k at tt on the schematic is +0.101 %, +0.081 % and
++0.050 % (``ophelin sim benches/scaler_ac.sp --cell tl_scaler_k --cell
+tl_scaler_a --param vout=V``).
 
 Phase and mismatch
 ------------------
 
 The same runs give the phase lag at 50 Hz, which no row holds: 0.80 to 0.89
 degrees for tl_scaler_k and 0.85 to 0.92 degrees for tl_scaler_a after
-extraction, against 0.57 and 0.56 degrees on the schematic at tt. The lag comes from
+extraction, against 0.57 and 0.56 degrees on the schematic at tt (``signoff sim
+signoff/lognotch.toml scaler --schematic --corner tt``). The lag comes from
 the gate capacitance and wiring on nodes a and e, as in the integrator. The
 extraction adds 1.49 pF of wiring in tl_scaler_k and 1.27 pF in
 tl_scaler_a. In lognotch it adds to the excess phase that the default code of

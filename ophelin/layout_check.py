@@ -90,6 +90,10 @@ def read_side(path):
             raise InputError(f"{label}: point is not [x, y] in um")
         guarded.append((net, layer, db.DPoint(*point)))
 
+    # an empty list would pass its rule with nothing judged
+    for key, found in (("groups", groups), ("rows", rows), ("guarded", guarded)):
+        if not found:
+            raise InputError(f"{where}: '{key}' is empty, so nothing can be checked")
     return field(side, "cell", str, where), groups, rows, guarded
 
 
@@ -313,8 +317,6 @@ def supply_taps(extractor, layers, layout, top, path):
 
 
 def check_rings(guarded, layout, top, path):
-    if not guarded:
-        return [], "guard ring: the side file names no capacitor node"
     top.flatten(True)
     extractor, layers = connectivity(layout, top)
     dbu = layout.dbu

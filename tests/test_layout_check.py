@@ -214,6 +214,15 @@ def test_side_file_without_key(capsys, tmp_path, key):
     assert f"side file {cases.side_path(gds)} has no key '{key}'" in unreadable(capsys, gds)
 
 
+@pytest.mark.parametrize("key", ["groups", "rows", "guarded"])
+def test_side_file_with_an_empty_list(capsys, tmp_path, key):
+    gds = cases.Case().write(tmp_path)
+    side = cases.side_file("toy")
+    side[key] = []
+    cases.write_side(gds, side)
+    assert f"'{key}' is empty, so nothing can be checked" in unreadable(capsys, gds)
+
+
 def test_instance_not_in_gds(capsys, tmp_path):
     gds = cases.Case().write(tmp_path)
     side = cases.side_file("toy")
