@@ -6,11 +6,17 @@ CELLS := lossy_integrator tl_scaler_k tl_scaler_a
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 LAYOUTS := $(CELLS:%=build/gds/%.gds)
 
-.PHONY: all venvs design netlist layout test signoff check clean
+# netlists come from Hdl21 unless WRITER=plain, which needs no Hdl21 venv
+WRITER ?= hdl21
+export OPHELIN_WRITER := $(WRITER)
+WRITER_VENV := $(if $(filter hdl21,$(WRITER)),$(HDL21)/.done)
+GENERATED := generators/parts.py generators/hdl21_writer.py generators/spice_writer.py build/netlist/.writer
+
+.PHONY: all venvs design netlist layout test paper signoff check clean FORCE
 
 all: venvs design netlist layout
 
-venvs: $(VENV)/.done $(HDL21)/.done
+venvs: $(VENV)/.done $(WRITER_VENV)
 
 $(VENV)/.done: pyproject.toml
 	$(PYTHON) -m venv $(VENV)
@@ -29,10 +35,15 @@ build/design/lognotch.json: $(DESIGN) ophelin/system.py ophelin/conditions.py op
 
 netlist: $(NETLISTS)
 
-build/netlist/%.spice: generators/%.py generators/parts.py designs/%.toml ophelin/netlist.py $(VENV)/.done $(HDL21)/.done
+# the stamp changes only with the writer, so a change of writer rebuilds every netlist
+build/netlist/.writer: FORCE
+	@mkdir -p $(@D)
+	@echo $(WRITER) | cmp -s - $@ || echo $(WRITER) > $@
+
+build/netlist/%.spice: generators/%.py designs/%.toml $(GENERATED) ophelin/netlist.py $(VENV)/.done $(WRITER_VENV)
 	$(VENV)/bin/ophelin netlist $*
 
-build/netlist/tl_scaler_%.spice: generators/tl_scaler.py generators/parts.py designs/tl_scaler.toml ophelin/netlist.py $(VENV)/.done $(HDL21)/.done
+build/netlist/tl_scaler_%.spice: generators/tl_scaler.py designs/tl_scaler.toml $(GENERATED) ophelin/netlist.py $(VENV)/.done $(WRITER_VENV)
 	$(VENV)/bin/ophelin netlist tl_scaler_$*
 
 layout: $(LAYOUTS)
@@ -40,14 +51,18 @@ layout: $(LAYOUTS)
 build/gds/%.gds: build/netlist/%.spice ophelin/layout.py ophelin/layout_plans.py $(VENV)/.done
 	$(VENV)/bin/ophelin layout $*
 
-test: all
+# the tests hold both writers' netlists equal, so they need the Hdl21 venv whatever the writer
+test: all $(HDL21)/.done
 	$(VENV)/bin/python -m pytest -q
+
+paper: $(VENV)/.done $(WRITER_VENV)
+	$(VENV)/bin/ophelin paper
 
 signoff: all
 	signoff run signoff/lognotch.toml
 
 # pending is printed whatever the verdict, and the verdict sets the exit status
-check: test
+check: test paper
 	@signoff run signoff/lognotch.toml; status=$$?; \
 	echo "signoff/pending:"; cat signoff/pending; exit $$status
 

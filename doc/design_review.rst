@@ -1,7 +1,7 @@
 Design review
 =============
 
-This table holds the findings of the design review of the lognotch plan (R1 to R12) and the findings that the project added as the design moved on (P1 onward). P1 and P2 came from ngspice runs of the integrator cell with the kit's combined models, P3 to P5 from a second review of the plan, P6 and P7 from the first sign-off runs of the integrator layout, and P8 to P11 from the scaler cells and the layout check. Each row gives the failing case, its severity, the fix and the test or run that covers it. A finding that no test covers yet names the build step that will cover it. Every later change of the lognotch architecture gets a row here.
+This table holds the findings of the design review of the lognotch plan (R1 to R12) and the findings that the project added as the design moved on (P1 onward). P1 and P2 came from ngspice runs of the integrator cell with the kit's combined models, P3 to P5 from a second review of the plan, P6 and P7 from the first sign-off runs of the integrator layout, P8 to P11 from the scaler cells and the layout check, and P12 and P13 from the netlist writers and the batch runner. Each row gives the failing case, its severity, the fix and the test or run that covers it. A finding that no test covers yet names the build step that will cover it. Every later change of the lognotch architecture gets a row here.
 
 .. list-table::
    :header-rows: 1
@@ -120,10 +120,20 @@ This table holds the findings of the design review of the lognotch plan (R1 to R
    * - P10
      - Hdl21 keeps only one of two instances added to a module under the same name, without a warning. In the first scaler the third unit of PS (PSC) and the cascode PSC collided, as did NEC, and tl_scaler_k had a gain of 1.00.
      - serious
-     - Cascode units are named with the suffix CAS, and the generators' ``Cell`` refuses a repeated instance name.
-     - ``tests/test_netlist.py``: ``test_repeated_instance_name_fails`` and the device counts of both scaler netlists.
+     - Cascode units are named with the suffix CAS, and the generators' builder refuses a repeated instance name under either writer.
+     - ``tests/test_netlist.py``: ``test_repeated_instance_name_fails`` for both writers and the device counts of both scaler netlists.
    * - P11
      - The ring around the whole cell encloses the c well too, so a check that asks only for some closed ring passes a layout without the ring of the c well, and the fault no_guard_ring would not be caught.
      - moderate
      - ``ophelin layout-check`` asks each well of a capacitor node for a closed VSS ring of its own, whose inside holds no well of another net (``doc/layout_check.rst``).
      - The ``[[fault]]`` entry no_guard_ring and ``tests/test_layout_check.py``.
+   * - P12
+     - Two writers that each hold their own copy of a cell's topology can drift apart, and a check of them against each other would then guard two topologies at once. The plain writer must also write the sizes as sky130-hdl21 does, since a size written another way can take the other bin at an edge (P7).
+     - moderate
+     - Each generator builds its cell once through one builder, and the two writers differ only in how they put it out. The plain writer quotes every size and writes the same source and drain geometry as sky130-hdl21.
+     - ``tests/test_writers.py``: both outputs of lossy_integrator, tl_scaler_k, tl_scaler_a and paper_notch equal instance by instance, and a changed size, net or model told apart.
+   * - P13
+     - ``set rndseed`` fixes the draws of the control section only. ``agauss`` in a ``.param``, which the kit's mc corner uses, followed the process number, so two runs of ``benches/integrator_op.sp`` at mc with the same seed gave 0.772 nA and 0.801 nA.
+     - moderate (mismatch figures that do not repeat)
+     - Every seeded run also gets ``.option seed`` in its deck.
+     - ``tests/test_batch.py``: ``test_seed_reaches_a_draw_in_a_parameter``.

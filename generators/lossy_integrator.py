@@ -1,16 +1,18 @@
 """Hdl21 generator of the lossy_integrator cell.
 
-Runs in .venv-hdl21: python generators/lossy_integrator.py DESIGN OUTPUT lossy_integrator
+Runs in .venv-hdl21: python generators/lossy_integrator.py DESIGN OUTPUT lossy_integrator,
+or in any Python with --writer plain.
 """
 
 import sys
-import tomllib
 
-from parts import NMOS, PMOS, Cell, write
+from parts import NMOS, PMOS, main
 
 
-def lossy_integrator(design):
-    cell = Cell("lossy_integrator", ["VDD", "VSS", "IREF", "IIN", "IOUT"])
+def lossy_integrator(design, name, Cell):
+    if name != "lossy_integrator":
+        sys.exit(f"lossy_integrator.py builds lossy_integrator, not {name}")
+    cell = Cell(name, ["VDD", "VSS", "IREF", "IIN", "IOUT"])
     nunit, pcas, ncas = design["nmos_unit"], design["pmos_cascode"], design["nmos_cascode"]
     punit, loop, lcas = design["pmos_unit"], design["loop"], design["loop_cascode"]
     pwide = {"w": punit["w"] * punit["units"], "l": punit["l"]}
@@ -69,16 +71,8 @@ def lossy_integrator(design):
     capacitor = design["capacitor"]
     for index in range(capacitor["units"]):
         cell.cap(f"C{index}", "c", "vr", capacitor["w"], capacitor["l"])
-    return cell.module
-
-
-def main(argv):
-    if len(argv) != 4 or argv[3] != "lossy_integrator":
-        sys.exit("usage: lossy_integrator.py DESIGN OUTPUT lossy_integrator")
-    with open(argv[1], "rb") as file:
-        design = tomllib.load(file)
-    write(lossy_integrator(design), argv[2], "lossy_integrator.py", argv[1])
+    return cell
 
 
 if __name__ == "__main__":
-    main(sys.argv)
+    main(sys.argv, lossy_integrator, "lossy_integrator.py")

@@ -1,12 +1,11 @@
 """Hdl21 generator of the translinear scaler cells.
 
-Runs in .venv-hdl21: python generators/tl_scaler.py DESIGN OUTPUT CELL
+Runs in .venv-hdl21: python generators/tl_scaler.py DESIGN OUTPUT CELL, or in any Python with --writer plain.
 """
 
 import sys
-import tomllib
 
-from parts import NMOS, PMOS, Cell, write
+from parts import NMOS, PMOS, main
 
 
 def loop_units(design, cell):
@@ -17,7 +16,9 @@ def loop_units(design, cell):
     return {"D1": units, "M3": second, "D2": first, "M4": units * first // second}
 
 
-def tl_scaler(design, name):
+def tl_scaler(design, name, Cell):
+    if name not in design.get("cells", {}):
+        sys.exit(f"tl_scaler.py: the design has no cell {name}")
     cell = Cell(name, ["VDD", "VSS", "IREF", "IIN", "IOUT"])
     first, second = design["cells"][name]["gain"]
     nunit, pcas, ncas = design["nmos_unit"], design["pmos_cascode"], design["nmos_cascode"]
@@ -80,18 +81,8 @@ def tl_scaler(design, name):
     nodes = ["vr"] + [f"vb{index + 1}" for index in range(stack["stack"] - 1)] + ["vb"]
     for index in range(stack["stack"]):
         cell.mos(f"VB{index + 1}", PMOS, nodes[index + 1], "vb", nodes[index], "vr", stack["w"], stack["l"])
-    return cell.module
-
-
-def main(argv):
-    if len(argv) != 4:
-        sys.exit("usage: tl_scaler.py DESIGN OUTPUT CELL")
-    with open(argv[1], "rb") as file:
-        design = tomllib.load(file)
-    if argv[3] not in design.get("cells", {}):
-        sys.exit(f"tl_scaler.py: {argv[1]} has no cell {argv[3]}")
-    write(tl_scaler(design, argv[3]), argv[2], "tl_scaler.py", argv[1])
+    return cell
 
 
 if __name__ == "__main__":
-    main(sys.argv)
+    main(sys.argv, tl_scaler, "tl_scaler.py")

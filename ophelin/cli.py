@@ -5,17 +5,26 @@ import sys
 
 
 def main(argv=None):
+    argv = sys.argv[1:] if argv is None else list(argv)
+    if argv[:1] == ["paper"]:
+        from ophelin import paper
+        return paper.main(argv[1:])
+
     parser = argparse.ArgumentParser(prog="ophelin")
     commands = parser.add_subparsers(dest="command", required=True)
-    netlist = commands.add_parser("netlist", help="emit a cell's schematic with its Hdl21 generator")
+    netlist = commands.add_parser("netlist", help="emit a cell's schematic with its generator")
     netlist.add_argument("cell", nargs="?", default="lossy_integrator")
+    netlist.add_argument("--writer", choices=("hdl21", "plain"), default=None,
+                         help="Hdl21 or plain SPICE (default $OPHELIN_WRITER, else hdl21)")
+    commands.add_parser("paper", help="reproduce the reference paper's ideal bipolar notch (see ophelin paper -h)")
     layout = commands.add_parser("layout", help="write and run a cell's layout script")
     layout.add_argument("cell", nargs="?", default="lossy_integrator")
-    sim = commands.add_parser("sim", help="run a cell bench at one corner and print its figures")
+    sim = commands.add_parser("sim", help="run a cell bench at every corner and temperature given and print its figures")
     sim.add_argument("bench")
     sim.add_argument("--cell", action="append", help="a cell the bench holds (default lossy_integrator); may be repeated")
-    sim.add_argument("--corner", default="tt")
-    sim.add_argument("--temp", type=float, default=27.0)
+    sim.add_argument("--corner", action="append", help="a model corner (default tt); may be repeated")
+    sim.add_argument("--temp", type=float, action="append", help="a temperature in C (default 27); may be repeated")
+    sim.add_argument("--workers", type=int, default=None, help="ngspice runs at once (default one less than the CPUs)")
     sim.add_argument("--vdd", type=float, default=3.3)
     sim.add_argument("--param", action="append", default=[], metavar="NAME=VALUE")
     check = commands.add_parser("check", help="report the realization conditions of a design's system")
@@ -58,31 +67,46 @@ def main(argv=None):
     if args.command == "netlist":
         from ophelin.netlist import NetlistError, generate
         try:
-            path = generate(args.cell)
+            path = generate(args.cell, writer=args.writer)
         except NetlistError as error:
             print(f"ophelin netlist: {error}", file=sys.stderr)
             return 1
         print(f"netlist {path}")
     elif args.command == "sim":
-        from ophelin import spice
+        from ophelin import batch, spice
         from ophelin.netlist import ROOT
         try:
             params = dict(item.split("=", 1) for item in args.param)
         except ValueError:
             print(f"ophelin sim: --param takes NAME=VALUE, not {args.param}", file=sys.stderr)
             return 2
+        if args.workers is not None and args.workers < 1:
+            print(f"ophelin sim: --workers takes a count of at least 1, not {args.workers}", file=sys.stderr)
+            return 2
         netlists = [ROOT / "build" / "netlist" / f"{cell}.spice" for cell in args.cell or ["lossy_integrator"]]
+
+        # one run a corner and temperature, named like ss_m40 or tt_27p5
+        conditions = {}
+        for corner in args.corner or ["tt"]:
+            for temp in args.temp or [27.0]:
+                label = f"{corner}_{temp:g}".replace("-", "m").replace(".", "p").replace("+", "")
+                conditions.setdefault(label, (corner, temp))
         try:
             for netlist in netlists:
                 if not netlist.is_file():
                     raise spice.SpiceError(f"{netlist} is missing; run make first")
-            deck = spice.cell_deck(args.bench, netlists, corner=args.corner, temp=args.temp, vdd=args.vdd, params=params)
-            figures = spice.run(deck)
-        except (spice.SpiceError, spice.KitError, OSError) as error:
+            runs = [
+                batch.Run(label, spice.cell_deck(args.bench, netlists, corner=corner, temp=temp, vdd=args.vdd, params=params))
+                for label, (corner, temp) in conditions.items()
+            ]
+            results = batch.run(runs, workers=args.workers, name="sim")
+        except (spice.SpiceError, spice.KitError, OSError, ValueError) as error:
             print(f"ophelin sim: {error}", file=sys.stderr)
             return 1
-        for name, number in figures.items():
-            print(f"{name} = {number:.6g}")
+        for label, (corner, temp) in conditions.items():
+            print(f"{corner} at {temp:g} C")
+            for name, number in results[label].items():
+                print(f"{name} = {number:.6g}")
     elif args.command == "layout":
         from ophelin import layout
         return layout.main([args.cell])

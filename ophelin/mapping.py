@@ -22,18 +22,22 @@ class Setting:
     block: str
     temp: float
     c_int: float
-    kit: str
-    corner: str
+    kind: str
     pmos: str
     nmos: str
     capacitor: str
     vdd: float
-    unit_w: float
-    unit_l: float
-    unit_count: int
-    unit_vsd: float
-    cap_w: float
-    cap_l: float
+    kit: str = None
+    corner: str = None
+    unit_w: float = None
+    unit_l: float = None
+    unit_count: int = None
+    unit_vsd: float = None
+    cap_w: float = None
+    cap_l: float = None
+    # a device of fixed law (the ideal bipolar case) gives n, and a MOS loop finds it by its slope run
+    n: float = None
+    bf: float = None
 
 
 def read_setting(design):
@@ -56,27 +60,36 @@ def read_setting(design):
     else:
         raise DesignError(f"design file {path} lacks target.c_int or target.c_int_range")
 
-    kit, parts = section(table, "kit", path), section(table, "devices", path)
-    supply, unit, capacitor = (section(table, name, path) for name in ("supply", "unit", "capacitor"))
-    words = {}
-    for where, table_part, key in (("kit", kit, "name"), ("kit", kit, "corner"), ("devices", parts, "pmos"),
-                                   ("devices", parts, "nmos"), ("devices", parts, "capacitor")):
-        value = entry(table_part, key, where, path)
+    parts, supply = section(table, "devices", path), section(table, "supply", path)
+    vdd = number(entry(supply, "vdd", "supply", path), "supply.vdd", path, positive=True)
+
+    def name(part, key, where):
+        value = entry(part, key, where, path)
         if not isinstance(value, str) or not value:
             raise DesignError(f"{path}: {where}.{key} is not a name")
-        words[f"{where}.{key}"] = value
-    count = entry(unit, "units", "unit", path)
-    if isinstance(count, bool) or not isinstance(count, int) or count < 1:
-        raise DesignError(f"{path}: unit.units is not a whole number of devices: {count!r}")
+        return value
 
     def size(part, key, where):
         return number(entry(part, key, where, path), f"{where}.{key}", path, positive=True)
 
+    kind = parts.get("kind", "mos")
+    if kind == "bipolar":
+        # an ideal capacitor of exactly c_int, on models that the bench declares
+        return Setting(block, temp, c_int, kind, name(parts, "pnp", "devices"), name(parts, "npn", "devices"),
+                       "ideal", vdd, n=size(parts, "n", "devices"), bf=size(parts, "bf", "devices"))
+    if kind != "mos":
+        raise DesignError(f"{path}: devices.kind is {kind!r}, not mos or bipolar")
+
+    kit, unit, capacitor = (section(table, part, path) for part in ("kit", "unit", "capacitor"))
+    count = entry(unit, "units", "unit", path)
+    if isinstance(count, bool) or not isinstance(count, int) or count < 1:
+        raise DesignError(f"{path}: unit.units is not a whole number of devices: {count!r}")
     return Setting(
-        block, temp, c_int, words["kit.name"], words["kit.corner"], words["devices.pmos"],
-        words["devices.nmos"], words["devices.capacitor"], size(supply, "vdd", "supply"),
-        size(unit, "w", "unit"), size(unit, "l", "unit"), count, size(unit, "vsd", "unit"),
-        size(capacitor, "w", "capacitor"), size(capacitor, "l", "capacitor"),
+        block, temp, c_int, kind, name(parts, "pmos", "devices"), name(parts, "nmos", "devices"),
+        name(parts, "capacitor", "devices"), vdd, kit=name(kit, "name", "kit"), corner=name(kit, "corner", "kit"),
+        unit_w=size(unit, "w", "unit"), unit_l=size(unit, "l", "unit"), unit_count=count,
+        unit_vsd=size(unit, "vsd", "unit"), cap_w=size(capacitor, "w", "capacitor"),
+        cap_l=size(capacitor, "l", "capacitor"),
     )
 
 
@@ -123,6 +136,9 @@ def whole_units(ratios):
 
 
 def capacitors(setting, core):
+    if setting.capacitor == "ideal":
+        return {state: {"target_f": setting.c_int, "units": 1, "unit_f": setting.c_int, "c_f": setting.c_int}
+                for state in core.states}
     unit_c = integrator.mim_capacitance(setting.kit, setting.capacitor, setting.cap_w, setting.cap_l, 1)
     count = math.ceil(setting.c_int / unit_c - 1e-9)
     return {state: {"target_f": setting.c_int, "units": count, "unit_f": unit_c, "c_f": count * unit_c}
@@ -190,18 +206,23 @@ def design(path, output=OUTPUT, cache=devices.CACHE, echo=print):
 
     capacitance = capacitors(setting, system.core)
     first = capacitance[system.core.states[0]]
-    echo(f"capacitor: {first['units']} units of {setting.capacitor} {setting.cap_w:g} by {setting.cap_l:g} um, "
-         f"{first['c_f'] * 1e12:.4f} pF a state, for a target of {setting.c_int * 1e12:g} pF")
-
     ut = devices.thermal_voltage(setting.temp)
-    diagonal = abs(system.core.a[0, 0]) * system.core.scale
-    n, runs = devices.settled_slope_factor(
-        lambda n: term_current(diagonal, first["c_f"], n, ut), setting.unit_w, setting.unit_l,
-        setting.temp, setting.corner, units=setting.unit_count, vsd=setting.unit_vsd,
-        kit=setting.kit, device=setting.pmos, cache=cache,
-    )
-    echo(f"slope: {setting.pmos} {setting.unit_w:g}/{setting.unit_l:g} um, {setting.unit_count} units, "
-         f"at {runs[-1][0] * 1e9:.4f} nA and {setting.temp:g} C: n = {n:.5f}, n UT = {n * ut * 1e3:.3f} mV")
+    if setting.n is not None:
+        echo(f"capacitor: ideal, {first['c_f'] * 1e12:.4f} pF a state")
+        n, runs = setting.n, ()
+        echo(f"slope: {setting.nmos} and {setting.pmos} of fixed law at {setting.temp:g} C: "
+             f"n = {n:g}, n UT = {n * ut * 1e3:.3f} mV")
+    else:
+        echo(f"capacitor: {first['units']} units of {setting.capacitor} {setting.cap_w:g} by {setting.cap_l:g} um, "
+             f"{first['c_f'] * 1e12:.4f} pF a state, for a target of {setting.c_int * 1e12:g} pF")
+        diagonal = abs(system.core.a[0, 0]) * system.core.scale
+        n, runs = devices.settled_slope_factor(
+            lambda n: term_current(diagonal, first["c_f"], n, ut), setting.unit_w, setting.unit_l,
+            setting.temp, setting.corner, units=setting.unit_count, vsd=setting.unit_vsd,
+            kit=setting.kit, device=setting.pmos, cache=cache,
+        )
+        echo(f"slope: {setting.pmos} {setting.unit_w:g}/{setting.unit_l:g} um, {setting.unit_count} units, "
+             f"at {runs[-1][0] * 1e9:.4f} nA and {setting.temp:g} C: n = {n:.5f}, n UT = {n * ut * 1e3:.3f} mV")
 
     iref0, denominator, mapped, scaled = map_terms(system, setting, capacitance, n, ut)
     echo(f"map: I_REF0 = {iref0 * 1e9:.5f} nA, unit current I_REF0/{denominator} = {iref0 / denominator * 1e9:.5f} nA")
@@ -217,7 +238,8 @@ def design(path, output=OUTPUT, cache=devices.CACHE, echo=print):
         "note": note, "block": setting.block, "design": path.name,
         "f0_hz": system.f0, "q": system.q, "temp_c": setting.temp, "vdd_v": setting.vdd,
         "kit": setting.kit, "corner": setting.corner,
-        "devices": {"pmos": setting.pmos, "nmos": setting.nmos, "capacitor": setting.capacitor},
+        "devices": {"kind": setting.kind, "pmos": setting.pmos, "nmos": setting.nmos,
+                    "capacitor": setting.capacitor, "bf": setting.bf},
         "slope": {"device": setting.pmos, "w_um": setting.unit_w, "l_um": setting.unit_l,
                   "units": setting.unit_count, "vsd_v": setting.unit_vsd, "n": n, "ut_v": ut,
                   "runs": [list(run) for run in runs]},

@@ -1,7 +1,9 @@
 """Schematics from the Hdl21 generators, run in their own venv."""
 
+import os
 import re
 import subprocess
+import sys
 from pathlib import Path
 
 from ophelin import devices, spice
@@ -11,31 +13,48 @@ CELLS = {
     "lossy_integrator": ["VDD", "VSS", "IREF", "IIN", "IOUT"],
     "tl_scaler_k": ["VDD", "VSS", "IREF", "IIN", "IOUT"],
     "tl_scaler_a": ["VDD", "VSS", "IREF", "IIN", "IOUT"],
+    "paper_notch": ["VCC", "VSS", "IIN", "IOUT"],
 }
 # one generator and design file can hold several cells
 GENERATORS = {"tl_scaler_k": "tl_scaler", "tl_scaler_a": "tl_scaler"}
+# a cell whose design is the mapped result of ophelin design, not a size file
+MAPPED = {"paper_notch": "paper_notch.json"}
+WRITERS = ("hdl21", "plain")
 
 
 class NetlistError(RuntimeError):
     pass
 
 
-def generate(cell, design=None, output=None, python=None, generator=None):
+def writer_of(name=None):
+    name = name or os.environ.get("OPHELIN_WRITER") or "hdl21"
+    if name not in WRITERS:
+        raise NetlistError(f"no netlist writer {name!r}; OPHELIN_WRITER takes {' or '.join(WRITERS)}")
+    return name
+
+
+def generate(cell, design=None, output=None, python=None, generator=None, writer=None):
     if cell not in CELLS:
         raise NetlistError(f"no generator for cell {cell}")
+    writer = writer_of(writer)
     source = GENERATORS.get(cell, cell)
-    design = Path(design or ROOT / "designs" / f"{source}.toml")
+    default = ROOT / "build" / "design" / MAPPED[cell] if cell in MAPPED else ROOT / "designs" / f"{source}.toml"
+    design = Path(design or default)
     output = Path(output or ROOT / "build" / "netlist" / f"{cell}.spice")
-    python = Path(python or ROOT / ".venv-hdl21" / "bin" / "python")
+    # the plain writer needs no Hdl21, so it runs in Ophelin's own Python
+    if python is None:
+        python = ROOT / ".venv-hdl21" / "bin" / "python" if writer == "hdl21" else sys.executable
+    python = Path(python)
     generator = Path(generator or ROOT / "generators" / f"{source}.py")
-    for path, what in [(design, "design file"), (python, "Hdl21 venv (run make)"), (generator, "generator")]:
+    venv = "Hdl21 venv (run make)" if writer == "hdl21" else "Python"
+    for path, what in [(design, "design file"), (python, venv), (generator, "generator")]:
         if not path.exists():
             raise NetlistError(f"{what} missing: {path}")
 
     # a stale netlist must not survive a failed run
     output.parent.mkdir(parents=True, exist_ok=True)
     output.unlink(missing_ok=True)
-    result = subprocess.run([str(python), str(generator), str(design), str(output), cell],
+    result = subprocess.run([str(python), str(generator), str(design), str(output), cell, "--writer", writer],
                             capture_output=True, text=True)
     if result.returncode != 0:
         raise NetlistError(f"generator {generator.name} failed:\n{result.stderr.strip()}")
@@ -57,6 +76,40 @@ def check(path, cell, models=None):
     if not re.search(rf"^\.ends", text, re.IGNORECASE | re.MULTILINE):
         raise NetlistError(f"{path}: subcircuit {cell} is not closed")
     check_bins(path, text, models)
+
+
+def read_instances(path):
+    """Every instance of a netlist as its model, nets and parameters, by name."""
+    text = re.sub(r"\n\+", " ", Path(path).read_text())
+    instances = {}
+    for line in text.splitlines():
+        words = re.findall(r"[^\s=]+='[^']*'|[^\s=]+=\S+|\S+", re.sub(r"\s*=\s*", "=", line))
+        if not words or words[0][0] in "*." or not words[0][0].isalpha():
+            continue
+        name, rest = words[0], words[1:]
+        # primitive devices carry their value or model last and positionally
+        fields = [word for word in rest if "=" not in word]
+        settings = [word for word in rest if "=" in word]
+        if len(fields) < 3 or fields != rest[:len(fields)]:
+            raise NetlistError(f"{path}: cannot read the instance {name}")
+        params = {}
+        for setting in settings:
+            key, _, value = setting.partition("=")
+            params[key.lower()] = normal(value)
+        if name.lower() in instances:
+            raise NetlistError(f"{path}: two instances named {name}")
+        instances[name.lower()] = {"model": normal(fields[-1]), "nets": tuple(fields[:-1]), "params": params}
+    if not instances:
+        raise NetlistError(f"{path} holds no instance")
+    return instances
+
+
+def normal(value):
+    value = value.strip("'\"")
+    try:
+        return float(spice.value(value))
+    except ValueError:
+        return re.sub(r"\s+", "", value).lower()
 
 
 def check_bins(path, text, models=None):

@@ -105,7 +105,12 @@ def time_points(deck):
     return largest
 
 
-def run(deck, folder=None, need=()):
+def run(deck, folder=None, need=(), seed=None, files=()):
+    """The figures that a deck prints, and with files the text of each named file it writes."""
+    # ngspice ignores a seed of 0 or less and keeps its own default
+    if seed is not None and (isinstance(seed, bool) or not isinstance(seed, int) or not 0 < seed < 2**31):
+        raise ValueError(f"seed must be a whole number from 1 to {2**31 - 1}, not {seed!r}")
+
     points = time_points(deck)
     if points > TIME_POINTS:
         raise SpiceError(
@@ -123,7 +128,12 @@ def run(deck, folder=None, need=()):
         folder = tempfile.mkdtemp(prefix="run-", dir=RUNS)
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text(SPICEINIT)
+    init = SPICEINIT if seed is None else SPICEINIT + f"set rndseed={seed}\n"
+    (folder / ".spiceinit").write_text(init)
+    # rndseed reaches the draws of the control section only, and .option seed those of .param
+    if seed is not None:
+        title, _, body = deck.partition("\n")
+        deck = f"{title}\n.option seed={seed}\n{body}"
     (folder / "run.sp").write_text(deck)
 
     environment = os.environ | {"OMP_NUM_THREADS": "1"}
@@ -147,9 +157,16 @@ def run(deck, folder=None, need=()):
     if missing:
         raise SpiceError(f"ngspice printed no {', '.join(missing)} in {folder}/run.log")
 
+    texts = {}
+    for name in files:
+        path = folder / name
+        if not path.is_file():
+            raise SpiceError(f"ngspice wrote no {name} in {folder}")
+        texts[name] = path.read_text()
+
     if own:
         shutil.rmtree(folder)
-    return figures
+    return (figures, texts) if files else figures
 
 
 def cell_deck(bench, netlist, kit="sky130A", corner="tt", temp=27.0, vdd=3.3,
@@ -163,9 +180,10 @@ def cell_deck(bench, netlist, kit="sky130A", corner="tt", temp=27.0, vdd=3.3,
 
     # overrides follow the body, because the last .param of a name wins
     overrides = {"vdd": vdd} | (params or {})
+    # a bench of ideal devices declares its own models and takes no kit
     header = [
-        f"* {Path(bench).stem} at {corner}, {vdd:g} V, {temp:g} C",
-        model_library(kit, corner),
+        f"* {Path(bench).stem} at {corner or 'its own models'}, {vdd:g} V, {temp:g} C",
+        *([model_library(kit, corner)] if kit else []),
         f".option {options}",
         f".temp {temp:g}",
         f".param vdd={vdd:g}",

@@ -7,6 +7,8 @@ from pathlib import Path
 
 import numpy
 
+from ophelin import devices
+
 MATRIX_UNITS = ("w0", "1/s")
 
 
@@ -199,14 +201,33 @@ def forms(core, network, source):
     return known
 
 
+def target_f0(table, target, path):
+    """target.f0, or the f0 that a given unit current sets through I_f = w0 C n UT."""
+    if "f0" in target:
+        if "i_f" in target:
+            raise DesignError(f"{path}: target gives both f0 and i_f, and one sets the other")
+        return number(target["f0"], "target.f0", path, positive=True)
+    if "i_f" not in target:
+        return None
+    i_f = number(target["i_f"], "target.i_f", path, positive=True)
+    c_int = number(entry(target, "c_int", "target", path), "target.c_int", path, positive=True)
+    temp = number(entry(target, "temp", "target", path), "target.temp", path)
+    parts = section(table, "devices", path)
+    # a MOS loop finds n by its slope run at the current that f0 sets, so it must start from f0
+    if "n" not in parts:
+        raise DesignError(f"{path}: target.i_f needs devices.n, the slope factor of a device of fixed law; "
+                          "a MOS design gives target.f0")
+    n = number(parts["n"], "devices.n", path, positive=True)
+    return i_f / (2 * math.pi * c_int * n * devices.thermal_voltage(temp))
+
+
 def read_system(path):
     path = Path(path)
     table = load_toml(path)
     target = table.get("target", {})
     if not isinstance(target, dict):
         raise DesignError(f"{path}: target is not a section")
-    f0 = target.get("f0")
-    f0 = None if f0 is None else number(f0, "target.f0", path, positive=True)
+    f0 = target_f0(table, target, path)
     q = target.get("q")
     q = None if q is None else number(q, "target.q", path, positive=True)
     drive = section(table, "input", path)

@@ -32,19 +32,20 @@ def test_swapped_ports_fail(tmp_path):
         run(tmp_path, "wrong_ports_generator.py")
 
 
-def test_repeated_instance_name_fails(tmp_path):
+@pytest.mark.parametrize("writer", ["hdl21", "plain"])
+def test_repeated_instance_name_fails(tmp_path, writer):
     # hdl21 keeps one of two instances of the same name without a word
-    python = ROOT / ".venv-hdl21" / "bin" / "python"
-    if not python.exists():
+    python = ROOT / ".venv-hdl21" / "bin" / "python" if writer == "hdl21" else sys.executable
+    if not Path(python).exists():
         pytest.fail(f"{python} missing; run make first")
     with pytest.raises(NetlistError, match="two instances named NA"):
-        generate("lossy_integrator", output=tmp_path / "x.spice", python=python,
+        generate("lossy_integrator", output=tmp_path / "x.spice", python=python, writer=writer,
                  generator=CASES / "duplicate_name_generator.py")
 
 
 def test_missing_venv_fails(tmp_path):
     with pytest.raises(NetlistError, match="Hdl21 venv"):
-        generate("lossy_integrator", output=tmp_path / "x.spice", python=tmp_path / "none" / "python")
+        generate("lossy_integrator", output=tmp_path / "x.spice", python=tmp_path / "none" / "python", writer="hdl21")
 
 
 def test_unknown_cell_fails():

@@ -11,17 +11,23 @@ The cells built so far are lossy_integrator, the weak-inversion PMOS translinear
 | command | what it does |
 |---|---|
 | `make` | sets up .venv (Ophelin, NumPy, KLayout and pytest) and .venv-hdl21 (Hdl21 and sky130-hdl21), runs `ophelin design designs/notch50.toml` into build/design/, then builds every netlist into build/netlist/ and every layout into build/gds/ |
-| `make check` | runs the tests, then `signoff run signoff/lognotch.toml` whole, then prints signoff/pending; it fails when the tests or sign-off fail |
+| `make check` | runs the tests and `ophelin paper`, then `signoff run signoff/lognotch.toml` whole, then prints signoff/pending; it fails when the tests, the paper case or sign-off fail |
 
 `.venv/bin/ophelin check DESIGN` prints one line for each realization condition and exits non-zero when one fails. `.venv/bin/ophelin design DESIGN` checks, synthesizes and maps a design, and writes build/design/BLOCK.json and build/design/BLOCK_params.spice.
 
-`.venv/bin/ophelin sim BENCH --cell CELL --corner CORNER --temp T` runs one cell bench on the built schematics of the cells it names (`--cell` may be repeated; lossy_integrator by default) and prints its figures, for work between sign-off runs. `.venv/bin/ophelin layout-check build/gds/CELL.gds` exits 0 when the layout passes, 1 when a group, row or capacitor node fails, and 2 when it cannot read its inputs.
+`.venv/bin/ophelin sim BENCH --cell CELL --corner CORNER --temp T` runs a cell bench on the built schematics of the cells it names (`--cell` may be repeated; lossy_integrator by default) and prints its figures, for work between sign-off runs. `--corner` and `--temp` may be repeated too (tt and 27 C by default), and the bench then runs at every corner and temperature as one batch, with the figures under a heading such as `ss at -40 C` for each run. The batch runner (ophelin/batch.py) keeps `--workers N` ngspice runs going at once (one less than the CPU count by default), each with one thread, in a folder of its worker under build/runs/, and gives run i of a batch the fixed seed 1 + i (as `set rndseed` and `.option seed`, so that the draws of the mc corner repeat too). A failed run keeps its folder (for example build/runs/sim-*/worker-0/ss_m40/), the other runs still finish, and the command exits 1 naming it. A bad `--param` or `--workers` exits 2. `.venv/bin/ophelin layout-check build/gds/CELL.gds` exits 0 when the layout passes, 1 when a group, row or capacitor node fails, and 2 when it cannot read its inputs.
+
+`.venv/bin/ophelin paper` reproduces the reference paper's ideal bipolar notch from designs/paper_bipolar.toml through the same reader, conditions, synthesis and mapping as notch50. It prints the recomputed f0 beside the paper's 83.6 kHz and the simulated notch, and fails when the notch lies more than 1 % from the recomputed f0 (doc/paper_case.rst).
 
 `.ci/run` installs what it uses and calls `make check`.
 
 ## Tools
 
 The project needs ngspice, Magic, Netgen and KLayout on the PATH, the sky130A kit under $PDK_ROOT, Python 3.11, and `signoff`, the sign-off command of the machine. The venv takes the klayout Python module from PyPI, which the layout check and the tests use to read the built GDS. Only a last line of SIGNOFF PASS from `signoff run` means signed off. SIGNOFF OPEN means that everything that failed is on signoff/pending, which lists every unmet figure and every row, cell and fault of the specification not yet built.
+
+## Netlist writers
+
+Every generator builds its cell once, through the builder of generators/parts.py, and one of two writers puts it out: Hdl21 with sky130-hdl21 (generators/hdl21_writer.py, in .venv-hdl21) or plain SPICE (generators/spice_writer.py, which imports no Hdl21 and runs in .venv). `make` uses Hdl21. `make WRITER=plain` (or `OPHELIN_WRITER=plain` for `ophelin netlist` and `ophelin paper`) selects the plain writer and does not build .venv-hdl21, and a change of writer rebuilds every netlist. The tests compare the two writers, so `make check` builds .venv-hdl21 with either. tests/test_writers.py holds the two outputs of every cell and of the paper case equal instance by instance, in nets, model and parameters.
 
 ## Hdl21 and the kit
 
@@ -31,8 +37,8 @@ sky130-hdl21 writes an mf parameter on every cap_mim_m3_1, which the kit's combi
 
 | folder | contents |
 |---|---|
-| ophelin/ | the tool: system, conditions, khn, mapping, netlist, devices, spice, integrator, layout and its row plans, layout_check, cli |
-| generators/ | Hdl21 generators and their shared parts, run in .venv-hdl21 |
+| ophelin/ | the tool: system, conditions, khn, mapping, netlist, devices, spice, batch, paper, integrator, layout and its row plans, layout_check, cli |
+| generators/ | cell generators, their builder and the Hdl21 and plain SPICE writers |
 | designs/ | design and size files |
 | benches/ | ngspice decks for sign-off and characterisation, and a Magic script for the MIM extraction check |
 | signoff/ | lognotch.toml, the locked lognotch.limits.toml, pending |
