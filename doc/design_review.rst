@@ -133,7 +133,7 @@ This table holds the findings of the design review of the lognotch plan (R1 to R
      - Each generator builds its cell once through one builder, and the two writers differ only in how they put it out. The plain writer quotes every size and writes the same source and drain geometry as sky130-hdl21.
      - ``tests/test_writers.py``: both outputs of lossy_integrator, tl_scaler_k, tl_scaler_a and paper_notch equal instance by instance, and a changed size, net or model told apart.
    * - P13
-     - ``set rndseed`` fixes the draws of the control section only. ``agauss`` in a ``.param``, which the kit's mc corner uses, followed the process number, so two runs of ``benches/integrator_op.sp`` at mc with the same seed gave 0.772 nA and 0.801 nA.
+     - ``set rndseed`` fixes the draws of the control section only. ``agauss`` in a ``.param``, which the kit's mc corner uses, followed the process number, so two runs of ``ophelin sim benches/integrator_op.sp --corner mc`` with the same seed gave 0.772 nA and 0.801 nA. With ``.option seed`` both runs give 0.779826 nA.
      - moderate (mismatch figures that do not repeat)
      - Every seeded run also gets ``.option seed`` in its deck.
      - ``tests/test_batch.py``: ``test_seed_reaches_a_draw_in_a_parameter``.

@@ -32,11 +32,6 @@ def check_name(name, what):
         )
 
 
-def check_seed(seed, what):
-    if isinstance(seed, bool) or not isinstance(seed, int) or not 0 < seed < 2**31:
-        raise ValueError(f"{what} must be a whole number from 1 to {2**31 - 1}, not {seed!r}")
-
-
 @dataclass(frozen=True)
 class Run:
     name: str
@@ -49,7 +44,7 @@ class Run:
     def __post_init__(self):
         check_name(self.name, "run name")
         if self.seed is not None:
-            check_seed(self.seed, f"the seed of run {self.name}")
+            spice.check_seed(self.seed, f"the seed of run {self.name}")
         object.__setattr__(self, "need", tuple(self.need))
         object.__setattr__(self, "files", tuple(self.files))
 
@@ -80,10 +75,10 @@ def run(runs, workers=None, name="batch", seed=SEED, echo=to_stderr):
         raise ValueError(f"workers must be a whole number of at least 1, not {workers!r}")
     workers = min(workers, len(runs))
 
-    check_seed(seed, "the batch seed")
+    spice.check_seed(seed, "the batch seed")
     seeds = [seed + index if item.seed is None else item.seed for index, item in enumerate(runs)]
     for item, number in zip(runs, seeds):
-        check_seed(number, f"the seed of run {item.name}")
+        spice.check_seed(number, f"the seed of run {item.name}")
 
     spice.RUNS.mkdir(parents=True, exist_ok=True)
     batch = Path(tempfile.mkdtemp(prefix=f"{name}-", dir=spice.RUNS))

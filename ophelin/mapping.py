@@ -79,6 +79,8 @@ def read_setting(design):
                        "ideal", vdd, n=size(parts, "n", "devices"), bf=size(parts, "bf", "devices"))
     if kind != "mos":
         raise DesignError(f"{path}: devices.kind is {kind!r}, not mos or bipolar")
+    if "n" in parts:
+        raise DesignError(f"{path}: devices.n belongs to a device of fixed law; a MOS loop finds n by its slope run")
 
     kit, unit, capacitor = (section(table, part, path) for part in ("kit", "unit", "capacitor"))
     count = entry(unit, "units", "unit", path)
@@ -136,7 +138,7 @@ def whole_units(ratios):
 
 
 def capacitors(setting, core):
-    if setting.capacitor == "ideal":
+    if setting.kind == "bipolar":
         return {state: {"target_f": setting.c_int, "units": 1, "unit_f": setting.c_int, "c_f": setting.c_int}
                 for state in core.states}
     unit_c = integrator.mim_capacitance(setting.kit, setting.capacitor, setting.cap_w, setting.cap_l, 1)
@@ -207,7 +209,7 @@ def design(path, output=OUTPUT, cache=devices.CACHE, echo=print):
     capacitance = capacitors(setting, system.core)
     first = capacitance[system.core.states[0]]
     ut = devices.thermal_voltage(setting.temp)
-    if setting.n is not None:
+    if setting.kind == "bipolar":
         echo(f"capacitor: ideal, {first['c_f'] * 1e12:.4f} pF a state")
         n, runs = setting.n, ()
         echo(f"slope: {setting.nmos} and {setting.pmos} of fixed law at {setting.temp:g} C: "

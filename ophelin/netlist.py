@@ -1,4 +1,4 @@
-"""Schematics from the Hdl21 generators, run in their own venv."""
+"""Schematics from the cell generators, written by Hdl21 in its own venv or as plain SPICE."""
 
 import os
 import re

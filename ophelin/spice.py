@@ -105,11 +105,16 @@ def time_points(deck):
     return largest
 
 
+def check_seed(seed, what="seed"):
+    # ngspice ignores a seed of 0 or less and keeps its own default
+    if isinstance(seed, bool) or not isinstance(seed, int) or not 0 < seed < 2**31:
+        raise ValueError(f"{what} must be a whole number from 1 to {2**31 - 1}, not {seed!r}")
+
+
 def run(deck, folder=None, need=(), seed=None, files=()):
     """The figures that a deck prints, and with files the text of each named file it writes."""
-    # ngspice ignores a seed of 0 or less and keeps its own default
-    if seed is not None and (isinstance(seed, bool) or not isinstance(seed, int) or not 0 < seed < 2**31):
-        raise ValueError(f"seed must be a whole number from 1 to {2**31 - 1}, not {seed!r}")
+    if seed is not None:
+        check_seed(seed)
 
     points = time_points(deck)
     if points > TIME_POINTS:

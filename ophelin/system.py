@@ -214,9 +214,9 @@ def target_f0(table, target, path):
     temp = number(entry(target, "temp", "target", path), "target.temp", path)
     parts = section(table, "devices", path)
     # a MOS loop finds n by its slope run at the current that f0 sets, so it must start from f0
-    if "n" not in parts:
-        raise DesignError(f"{path}: target.i_f needs devices.n, the slope factor of a device of fixed law; "
-                          "a MOS design gives target.f0")
+    if parts.get("kind") != "bipolar" or "n" not in parts:
+        raise DesignError(f"{path}: target.i_f needs devices.kind = bipolar and devices.n, the slope factor "
+                          "of a device of fixed law; a MOS design gives target.f0")
     n = number(parts["n"], "devices.n", path, positive=True)
     return i_f / (2 * math.pi * c_int * n * devices.thermal_voltage(temp))
 

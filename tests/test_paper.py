@@ -30,11 +30,22 @@ def test_recomputed_f0_by_hand(tmp_path):
     assert read_system(design).f0 == pytest.approx(64137.1, rel=1e-6)
 
 
-def test_mos_design_from_a_current_is_refused(tmp_path):
+@pytest.mark.parametrize("old, new", [("n = 1.0\n", ""), ('kind = "bipolar"', 'kind = "mos"')])
+def test_design_from_a_current_needs_a_fixed_law(old, new, tmp_path):
     design = tmp_path / "paper_mos.toml"
-    design.write_text((ROOT / "designs" / "paper_bipolar.toml").read_text().replace("n = 1.0\n", ""))
-    with pytest.raises(paper.DesignError, match="devices.n"):
+    design.write_text((ROOT / "designs" / "paper_bipolar.toml").read_text().replace(old, new))
+    with pytest.raises(paper.DesignError, match="devices.kind = bipolar and devices.n"):
         read_system(design)
+
+
+def test_mos_design_with_a_fixed_slope_is_refused(tmp_path):
+    # the reader would take f0 from the given n while the mapping took n from its slope run
+    design = tmp_path / "notch_n.toml"
+    design.write_text((ROOT / "designs" / "notch50.toml").read_text().replace(
+        'capacitor = "cap_mim_m3_1"', 'capacitor = "cap_mim_m3_1"\nn = 1.3'))
+    with pytest.raises(paper.DesignError, match="devices.n belongs to a device of fixed law"):
+        paper.mapping.design(design, output=tmp_path / "out", echo=lambda line: None)
+    assert not (tmp_path / "out").exists()
 
 
 @pytest.mark.parametrize("fraction, passes", [(1.0, True), (1.009, True), (0.991, True),
