@@ -12,7 +12,7 @@ export OPHELIN_WRITER := $(WRITER)
 WRITER_VENV := $(if $(filter hdl21,$(WRITER)),$(HDL21)/.done)
 GENERATED := generators/parts.py generators/hdl21_writer.py generators/spice_writer.py build/netlist/.writer
 
-.PHONY: all venvs design netlist layout test paper signoff check clean FORCE
+.PHONY: all venvs design netlist layout test paper devices noise signoff check clean FORCE
 
 all: venvs design netlist layout
 
@@ -30,7 +30,7 @@ $(HDL21)/.done: generators/requirements.txt
 
 design: build/design/lognotch.json
 
-build/design/lognotch.json: $(DESIGN) ophelin/system.py ophelin/conditions.py ophelin/khn.py ophelin/mapping.py ophelin/devices.py $(VENV)/.done
+build/design/lognotch.json: $(DESIGN) ophelin/system.py ophelin/conditions.py ophelin/khn.py ophelin/mapping.py ophelin/devices.py ophelin/characterise.py $(VENV)/.done
 	$(VENV)/bin/ophelin design $(DESIGN)
 
 netlist: $(NETLISTS)
@@ -58,11 +58,20 @@ test: all $(HDL21)/.done
 paper: $(VENV)/.done $(WRITER_VENV)
 	$(VENV)/bin/ophelin paper
 
+# the whole device table, every cell at tt, ss and ff and at 0, 27 and 70 C, and its page
+devices: all
+	$(VENV)/bin/ophelin characterise --rst doc/device_tables.rst
+
+# CI characterises only the integrator at tt and 27 C, which the noise comparison needs
+noise: all
+	$(VENV)/bin/ophelin characterise --cell lossy_integrator --corner tt --temp 27
+	$(VENV)/bin/ophelin noise
+
 signoff: all
 	signoff run signoff/lognotch.toml
 
 # pending is printed whatever the verdict, and the verdict sets the exit status
-check: test paper
+check: test paper noise
 	@signoff run signoff/lognotch.toml; status=$$?; \
 	echo "signoff/pending:"; cat signoff/pending; exit $$status
 

@@ -1,7 +1,7 @@
 Design review
 =============
 
-This table holds the findings of the design review of the lognotch plan (R1 to R12) and the findings that the project added as the design moved on (P1 onward). P1 and P2 came from ngspice runs of the integrator cell with the kit's combined models, P3 to P5 from a second review of the plan, P6 and P7 from the first sign-off runs of the integrator layout, P8 to P11 from the scaler cells and the layout check, and P12 and P13 from the netlist writers and the batch runner. Each row gives the failing case, its severity, the fix and the test or run that covers it. A finding that no test covers yet names the build step that will cover it. Every later change of the lognotch architecture gets a row here.
+This table holds the findings of the design review of the lognotch plan (R1 to R12) and the findings that the project added as the design moved on (P1 onward). P1 and P2 came from ngspice runs of the integrator cell with the kit's combined models, P3 to P5 from a second review of the plan, P6 and P7 from the first sign-off runs of the integrator layout, P8 to P11 from the scaler cells and the layout check, P12 and P13 from the netlist writers and the batch runner, and P14 and P15 from the device characterisation. Each row gives the failing case, its severity, the fix and the test or run that covers it. A finding that no test covers yet names the build step that will cover it. Every later change of the lognotch architecture gets a row here.
 
 .. list-table::
    :header-rows: 1
@@ -55,8 +55,8 @@ This table holds the findings of the design review of the lognotch plan (R1 to R
    * - R9
      - The kit's white drain noise in weak inversion is 0.57 to 0.60 of sqrt(2 q I), so a 2qI sum cannot match .noise within 20 %.
      - moderate
-     - Densities come from a .noise run on a unit device of each type and size class, and 2qI stays as an upper bound (the lognotch architecture, "Ophelin").
-     - Not covered yet (step 5).
+     - Densities come from a .noise run of each transistor's own case (device, size, current and V_DS), and 2qI stays as an upper bound (the lognotch architecture, "Ophelin"). The measured PMOS figure is 0.53 to 0.63 and the NMOS one 0.73 to 0.90 (doc/devices.rst).
+     - ``tests/test_noise.py``: on the lossy integrator at tt and 27 C, the sum with the measured densities lies within 20 % of .noise (0.9999) and the sum with 2qI misses it by more than 20 % (1.310), as ``ophelin noise`` prints in CI (doc/noise.rst).
    * - R10
      - The study read the pole at the 0.707 crossing, which gives half the excess phase of a fit from the magnitude (0.5 degree against 1.0 degree).
      - moderate
@@ -137,3 +137,13 @@ This table holds the findings of the design review of the lognotch plan (R1 to R
      - moderate (mismatch figures that do not repeat)
      - Every seeded run also gets ``.option seed`` in its deck.
      - ``tests/test_batch.py``: ``test_seed_reaches_a_draw_in_a_parameter``.
+   * - P14
+     - The 0.5/20 PMOS of the cascode-bias stacks run at an inversion coefficient of 0.11 to 0.31, outside weak inversion, and the two upper ones of each stack sit at 20 mV to 30 mV of V_DS. There the slope reading gives n of 3.4 to 5.5 and the white noise is 1.2 to 2.5 times 2 q I (the nine conditions of doc/device_tables.rst).
+     - minor (at tt and 27 C their share of the integrator's output noise is below 1e-4)
+     - None in this step. The sizing step must bring every device below IC 0.1, and the noise sum takes each of these devices from its own case, so its triode noise is counted.
+     - ``ophelin characterise`` lists the IC of every case (doc/device_tables.rst). Sizing to IC 0.1 not covered yet (step 5, sizing).
+   * - P15
+     - The BSIM4 op value cgg leaves out the gate overlaps, 3 % to 4 % of the gate capacitance of the 5/10 PMOS and the 2.5/10 NMOS, so a parasitic budget built on it runs short.
+     - minor
+     - The gate capacitance of every case comes from its gate current in an AC run at 1 kHz, and cgg is kept beside it.
+     - ``tests/test_characterise.py``: ``test_gate_capacitance_and_specific_current_by_a_second_run`` (a separate AC run within 1 %, cgg below it and within 6 %).

@@ -244,7 +244,7 @@ ophelin.integrator`` at tt and 27 C unless another run is named.
        ``ophelin.integrator``
    * - n
      - 1.8913
-     - ``ophelin.devices`` slope run, tt, 27 C, two 5/10 units in parallel
+     - ``ophelin.devices`` slope run (before the device table), tt, 27 C, two 5/10 units in parallel
        at V_SD = 0.2 V, over the decade from 0.248 nA to 2.48 nA
    * - UT
      - 25.865 mV

@@ -145,11 +145,11 @@ I_DC1 and I_DC2 of every scaler) is expressed as a whole number of units of
 I_REF0/D, with the least D up to 8 that makes all of them whole. A design for
 which no such D exists is refused with the ratios named.
 
-The slope factor n comes from a DC sweep of the loop unit in ngspice (one
-thread, a run folder of its own, the kit's models from ``$PDK_ROOT``),
-found again at each new I_f until it moves by less than 0.5 %, and cached in
-``build/cache/slope_factor.json`` by kit, device, size, current, temperature,
-corner and V_SD.
+The slope factor n comes from a DC sweep of one loop unit at I_f divided by
+the number of units in parallel, as one case of the device characterisation
+(doc/devices.rst), found again at each new I_f until it moves by less than
+0.5 %. It is kept in the device table, build/devices/table.json, by kit,
+device, size, current, V_SD, corner and temperature.
 
 The run ``ophelin design designs/notch50.toml`` at tt and 27 C gives the
 following.
@@ -165,7 +165,7 @@ following.
    * - n of pfet_g5v0d10v5, 2 units of 5/10 um, at 0.783 nA
      - 1.8913 (n UT = 48.92 mV)
    * - I_REF0 = I_f
-     - 0.78234 nA
+     - 0.78233 nA (0.78234 nA from the slope run before it became a case of the device table)
    * - unit current
      - I_REF0/2 = 0.39117 nA
    * - A[1,1], b[1], A[2,1], A[2,2]

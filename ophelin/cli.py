@@ -9,6 +9,12 @@ def main(argv=None):
     if argv[:1] == ["paper"]:
         from ophelin import paper
         return paper.main(argv[1:])
+    if argv[:1] == ["characterise"]:
+        from ophelin import characterise
+        return characterise.main(argv[1:])
+    if argv[:1] == ["noise"]:
+        from ophelin import noise
+        return noise.main(argv[1:])
 
     parser = argparse.ArgumentParser(prog="ophelin")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -17,6 +23,8 @@ def main(argv=None):
     netlist.add_argument("--writer", choices=("hdl21", "plain"), default=None,
                          help="Hdl21 or plain SPICE (default $OPHELIN_WRITER, else hdl21)")
     commands.add_parser("paper", help="reproduce the reference paper's ideal bipolar notch (see ophelin paper -h)")
+    commands.add_parser("characterise", help="characterise the cells' transistors from the kit (see ophelin characterise -h)")
+    commands.add_parser("noise", help="hand-formed output noise of a cell beside .noise (see ophelin noise -h)")
     layout = commands.add_parser("layout", help="write and run a cell's layout script")
     layout.add_argument("cell", nargs="?", default="lossy_integrator")
     sim = commands.add_parser("sim", help="run a cell bench at every corner and temperature given and print its figures")

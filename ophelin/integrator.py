@@ -3,7 +3,7 @@ import re
 import sys
 from dataclasses import dataclass
 
-from ophelin import devices, spice
+from ophelin import characterise, devices, spice
 from ophelin.system import DesignError, load_toml
 
 DESIGN = spice.ROOT / "designs" / "lossy_integrator.toml"
@@ -99,16 +99,16 @@ def mim_capacitance(kit, device, w, l, count):
     return count * density * (w + shrink * 1e6) * (l + shrink * 1e6)
 
 
-def hand_calculation(design, cache=devices.CACHE):
+def hand_calculation(design, table=None):
     c_int = mim_capacitance(design.kit, design.cap_device, design.cap_w, design.cap_l, design.cap_units)
     ut = devices.thermal_voltage(design.temp)
     w0 = 2 * math.pi * design.f0
 
     # I_f sets the current density and so n, so n is found again at each new I_f
-    n, runs = devices.settled_slope_factor(
+    n, runs = characterise.settled_slope_factor(
         lambda n: w0 * c_int * n * ut, design.loop_w, design.loop_l, design.temp, design.corner,
         units=design.loop_units, vsd=design.loop_vsd, kit=design.kit,
-        device=design.loop_device, cache=cache,
+        device=design.loop_device, table=table,
     )
 
     i_f = w0 * c_int * n * ut

@@ -7,7 +7,7 @@ import tempfile
 from dataclasses import dataclass
 from pathlib import Path
 
-from ophelin import conditions, devices, integrator, khn, spice
+from ophelin import characterise, conditions, devices, integrator, khn, spice
 from ophelin.system import DesignError, entry, number, read_system, section
 
 OUTPUT = spice.ROOT / "build" / "design"
@@ -182,7 +182,7 @@ def write_atomic(path, text):
     return scratch
 
 
-def design(path, output=OUTPUT, cache=devices.CACHE, echo=print):
+def design(path, output=OUTPUT, table=None, echo=print):
     path = Path(path)
     system = read_system(path)
     setting = read_setting(system)
@@ -218,10 +218,10 @@ def design(path, output=OUTPUT, cache=devices.CACHE, echo=print):
         echo(f"capacitor: {first['units']} units of {setting.capacitor} {setting.cap_w:g} by {setting.cap_l:g} um, "
              f"{first['c_f'] * 1e12:.4f} pF a state, for a target of {setting.c_int * 1e12:g} pF")
         diagonal = abs(system.core.a[0, 0]) * system.core.scale
-        n, runs = devices.settled_slope_factor(
+        n, runs = characterise.settled_slope_factor(
             lambda n: term_current(diagonal, first["c_f"], n, ut), setting.unit_w, setting.unit_l,
             setting.temp, setting.corner, units=setting.unit_count, vsd=setting.unit_vsd,
-            kit=setting.kit, device=setting.pmos, cache=cache,
+            kit=setting.kit, device=setting.pmos, table=table,
         )
         echo(f"slope: {setting.pmos} {setting.unit_w:g}/{setting.unit_l:g} um, {setting.unit_count} units, "
              f"at {runs[-1][0] * 1e9:.4f} nA and {setting.temp:g} C: n = {n:.5f}, n UT = {n * ut * 1e3:.3f} mV")

@@ -23,8 +23,8 @@ def agrees(simulated, hand):
 @pytest.fixture(scope="module")
 def hand(tmp_path_factory):
     design = integrator.read_design()
-    cache = tmp_path_factory.mktemp("cache") / "slope_factor.json"
-    return integrator.hand_calculation(design, cache=cache)
+    table = tmp_path_factory.mktemp("devices") / "table.json"
+    return integrator.hand_calculation(design, table=table)
 
 
 @pytest.fixture(scope="module")

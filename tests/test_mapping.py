@@ -16,14 +16,14 @@ PER_N_28_UNITS = 4.1364e-10
 
 
 @pytest.fixture(scope="module")
-def cache(tmp_path_factory):
-    return tmp_path_factory.mktemp("cache") / "slope_factor.json"
+def table(tmp_path_factory):
+    return tmp_path_factory.mktemp("devices") / "table.json"
 
 
 @pytest.fixture(scope="module")
-def notch(tmp_path_factory, cache):
+def notch(tmp_path_factory, table):
     output = tmp_path_factory.mktemp("design")
-    return mapping.design(NOTCH, output, cache=cache, echo=lambda line: None), output
+    return mapping.design(NOTCH, output, table=table, echo=lambda line: None), output
 
 
 def variant(tmp_path, old, new):
@@ -159,9 +159,9 @@ def test_missing_design_writes_nothing(tmp_path, capsys):
     assert not (tmp_path / "out").exists()
 
 
-def test_capacitance_range_takes_its_low_end(tmp_path, cache, notch):
+def test_capacitance_range_takes_its_low_end(tmp_path, table, notch):
     path = variant(tmp_path, "c_int = 50e-12", "c_int_range = [50e-12, 250e-12]")
-    result = mapping.design(path, tmp_path / "out", cache=cache, echo=lambda line: None)
+    result = mapping.design(path, tmp_path / "out", table=table, echo=lambda line: None)
     assert result["capacitors"]["x1"]["target_f"] == 50e-12
     assert result["reference"]["iref0_a"] == pytest.approx(notch[0]["reference"]["iref0_a"], rel=1e-9)
 

@@ -11,13 +11,17 @@ The cells built so far are lossy_integrator, the weak-inversion PMOS translinear
 | command | what it does |
 |---|---|
 | `make` | sets up .venv (Ophelin, NumPy, KLayout and pytest) and .venv-hdl21 (Hdl21 and sky130-hdl21), runs `ophelin design designs/notch50.toml` into build/design/, then builds every netlist into build/netlist/ and every layout into build/gds/ |
-| `make check` | runs the tests and `ophelin paper`, then `signoff run signoff/lognotch.toml` whole, then prints signoff/pending; it fails when the tests, the paper case or sign-off fail |
+| `make check` | runs the tests, `ophelin paper`, `ophelin characterise` on the integrator at tt and 27 C and `ophelin noise`, then `signoff run signoff/lognotch.toml` whole, then prints signoff/pending; it fails when the tests, the paper case, the characterisation, the noise comparison or sign-off fail |
 
 `.venv/bin/ophelin check DESIGN` prints one line for each realization condition and exits non-zero when one fails. `.venv/bin/ophelin design DESIGN` checks, synthesizes and maps a design, and writes build/design/BLOCK.json and build/design/BLOCK_params.spice.
 
 `.venv/bin/ophelin sim BENCH --cell CELL --corner CORNER --temp T` runs a cell bench on the built schematics of the cells it names (`--cell` may be repeated; lossy_integrator by default) and prints its figures, for work between sign-off runs. `--corner` and `--temp` may be repeated too (tt and 27 C by default), and the bench then runs at every corner and temperature as one batch, with the figures under a heading such as `ss at -40 C` for each run. The batch runner (ophelin/batch.py) keeps `--workers N` ngspice runs going at once (one less than the CPU count by default), each with one thread, in a folder of its worker under build/runs/, and gives run i of a batch the fixed seed 1 + i (as `set rndseed` and `.option seed`, so that the draws of the mc corner repeat too). A failed run keeps its folder (for example build/runs/sim-*/worker-0/ss_m40/), the other runs still finish, and the command exits 1 naming it. A bad `--param` or `--workers` exits 2. `.venv/bin/ophelin layout-check build/gds/CELL.gds` exits 0 when the layout passes, 1 when a group, row or capacitor node fails, and 2 when it cannot read its inputs.
 
 `.venv/bin/ophelin paper` reproduces the reference paper's ideal bipolar notch from designs/paper_bipolar.toml through the same reader, conditions, synthesis and mapping as notch50. It prints the recomputed f0 beside the paper's 83.6 kHz and the simulated notch, and fails when the notch lies more than 1 % from the recomputed f0 (doc/paper_case.rst).
+
+`.venv/bin/ophelin characterise` measures every transistor of the cells at its own bias, with bulk on source and V_DS as in the cell, from the kit through ngspice: the slope factor n, the specific current and the inversion coefficient, the white and flicker drain noise, and the gate capacitance (doc/devices.rst). The bias and V_DS of each transistor come from the cell's op bench at the same corner and temperature. It runs at tt, ss and ff and at 0 C, 27 C and 70 C unless `--corner`, `--temp` or `--cell` narrow it, keeps its results in build/devices/table.json (a case is run again only when the kit, the method or the case changes), reads the kit's threshold mismatch coefficients and checks the PMOS one against 40 pairs of the loop unit. `make devices` runs the whole table and writes doc/device_tables.rst.
+
+`.venv/bin/ophelin noise` forms the output noise of the lossy integrator by hand, from each transistor's densities in the device table and its own transfer to the output, and prints the sum beside a .noise run of benches/integrator_noise.sp. It exits 1 when the two differ by more than 20 %.
 
 `.ci/run` installs what it uses and calls `make check`.
 
@@ -37,7 +41,7 @@ sky130-hdl21 writes an mf parameter on every cap_mim_m3_1, which the kit's combi
 
 | folder | contents |
 |---|---|
-| ophelin/ | the tool: system, conditions, khn, mapping, netlist, devices, spice, batch, paper, integrator, layout and its row plans, layout_check, cli |
+| ophelin/ | the tool: system, conditions, khn, mapping, netlist, devices, characterise, noise, spice, batch, paper, integrator, layout and its row plans, layout_check, cli |
 | generators/ | cell generators, their builder and the Hdl21 and plain SPICE writers |
 | designs/ | design and size files |
 | benches/ | ngspice decks for sign-off and characterisation, and a Magic script for the MIM extraction check |
