@@ -169,7 +169,7 @@ def compare(cell="lossy_integrator", corner="tt", temp=27.0, kit="sky130A", tabl
 
     copy = spice.ROOT / "build" / "noise" / f"{cell}_test_sources.spice"
     copy.parent.mkdir(parents=True, exist_ok=True)
-    copy.write_text(test_sources(source.read_text(), {path: item for path, item in found.items()}, cell))
+    copy.write_text(test_sources(source.read_text(), found, cell))
 
     runs = [
         batch.Run("noise", spice.cell_deck(bench, source, kit=kit, corner=corner, temp=temp), files=("noise.txt",)),
@@ -198,6 +198,13 @@ def compare(cell="lossy_integrator", corner="tt", temp=27.0, kit="sky130A", tabl
 
 def total(shares):
     return math.sqrt(sum(share.power for share in shares))
+
+
+def matches(hand, reference):
+    """Whether a hand sum lies within the tolerance of the .noise figure, both rms."""
+    if not (math.isfinite(hand) and math.isfinite(reference)) or hand < 0 or reference <= 0:
+        raise NoiseError(f"cannot compare a hand sum of {hand!r} with a .noise figure of {reference!r}")
+    return abs(hand / reference - 1) <= TOLERANCE
 
 
 def report(result, lines=12):
@@ -243,8 +250,7 @@ def main(argv=None):
         print(f"ophelin noise: {error}", file=sys.stderr)
         return 1
     print(report(result, args.lines))
-    ratio = total(result["shares"]) / result["noise"]
-    if abs(ratio - 1) > TOLERANCE:
+    if not matches(total(result["shares"]), result["noise"]):
         print(f"the hand sum misses .noise by more than {TOLERANCE:.0%}")
         return 1
     print(f"the hand sum is within {TOLERANCE:.0%} of .noise")

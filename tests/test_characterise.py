@@ -13,7 +13,7 @@ CONDITION = ("tt", 27.0)
 def ekv_sweep(n, specific, temp=27.0, threshold=0.8, step=1e-3):
     """Drain current of the charge-based EKV model, I = I_spec (q^2 + q), on a 1 mV grid of V_GS."""
     ut = devices.thermal_voltage(temp)
-    charge = numpy.logspace(-9, 3, 200001)
+    charge = numpy.logspace(-9, 1.5, 200001)
     gate = threshold + n * ut * (2 * charge + numpy.log(charge))
     voltage = numpy.arange(math.ceil(gate[0] / step) * step, gate[-1], step)
     return voltage, numpy.interp(voltage, gate, specific * (charge ** 2 + charge))
@@ -100,6 +100,13 @@ def test_noise_fit_with_unflat_white_region_fails():
         characterise.noise_fit(frequency, density, 1e-9)
 
 
+def test_noise_fit_just_inside_flatness_reads():
+    # a corner of 1 kHz lifts the density by 1.7 % at 100 kHz and 0.2 % at 1 MHz, and the
+    # median of that band reads the white level 0.6 % high
+    frequency, density = spectrum(1e-28, 1e3)
+    assert characterise.noise_fit(frequency, density, 1e-9)["white_a2_hz"] == pytest.approx(1e-28, rel=0.01, abs=0)
+
+
 def test_noise_fit_without_flicker_region_fails():
     frequency, density = spectrum(1e-28, 1e-4)
     with pytest.raises(spice.SpiceError, match="cannot be fitted"):
@@ -113,12 +120,64 @@ def test_noise_fit_without_white_band_fails():
         characterise.noise_fit(frequency[kept], density[kept], 1e-9)
 
 
+def test_bias_floor_of_one_picoampere():
+    biased = {name: characterise.Device(name, "nfet_g5v0d10v5", 10.0, 10.0, current, 0.5)
+              for name, current in (("x.leak", 0.99e-12), ("x.biased", 1.01e-12))}
+    assert characterise.unbiased(biased) == ["x.leak"]
+    assert [item.bias for item in characterise.cases_of(biased)] == [1.01e-12]
+
+
+# one condition read without ngspice
+
+def synthetic_run(current_error=0.0):
+    item = characterise.case("pfet_g5v0d10v5", 5, 10, 0.4e-9, 0.2)
+    voltage, diode = ekv_sweep(1.9, 140e-9, threshold=0.9)
+    ut = devices.thermal_voltage(27.0)
+    case_current = 0.4e-9 * numpy.exp((voltage - 0.8) / (1.9 * ut))
+    sweep = "v-sweep i(vd0) i(vk0)\n" + "\n".join(f"{v:.6f} {-a:.6e} {-b:.6e}" for v, a, b in zip(voltage, case_current, diode))
+    frequency, density = spectrum(0.3 * 2 * devices.CHARGE * 0.4e-9, 1.5)
+    noise = "\n".join(f"{f:.6e} {d:.6e}" for f, d in zip(frequency, density))
+    figures = {"vgs0": 0.8, "c0_id": -0.4e-9 * (1 + current_error), "c0_vds": 0.2, "c0_gm": 0.4e-9 / (1.9 * ut),
+               "c0_cgg": 48e-15, "c0_cgate": 50e-15}
+    return [item], figures, {"sweep.txt": sweep, "noise0.txt": noise}
+
+
+def test_condition_read_by_hand():
+    cases, figures, texts = synthetic_run()
+    result = characterise.read_condition(cases, figures, texts, 27.0)[cases[0]]
+    assert result["n"] == pytest.approx(1.9, rel=1e-3)
+    assert result["i_spec_a"] == pytest.approx(140e-9, rel=0.02, abs=0)
+    assert result["white_share"] == pytest.approx(0.3, rel=1e-3)
+    # (1 - 1/1.9) 2.939 fF/um^2 50 um^2 = 69.6 fF
+    assert result["c_gate_over_hand"] == pytest.approx(50 / 69.6, rel=2e-3)
+
+
+@pytest.mark.parametrize("error, fails", [(0.9e-3, False), (-0.9e-3, False), (1.1e-3, True), (-1.1e-3, True)])
+def test_case_off_its_bias_fails(error, fails):
+    cases, figures, texts = synthetic_run(error)
+    if fails:
+        with pytest.raises(spice.SpiceError, match="carries"):
+            characterise.read_condition(cases, figures, texts, 27.0)
+    else:
+        characterise.read_condition(cases, figures, texts, 27.0)
+
+
+@pytest.mark.parametrize("drop", ["c0_cgate", "vgs0", "noise0.txt", "sweep.txt"])
+def test_condition_with_a_missing_figure_fails(drop):
+    cases, figures, texts = synthetic_run()
+    figures.pop(drop, None)
+    texts.pop(drop, None)
+    with pytest.raises(spice.SpiceError):
+        characterise.read_condition(cases, figures, texts, 27.0)
+
+
 # tables that ngspice writes
 
 @pytest.mark.parametrize("text, match", [
     ("", "too few rows"),
     ("v-sweep i(vd0)\n0 1\n0.001 2\n", "too few rows"),
     ("0 1\n0.001 2\n0.002 x\n", "cannot read line 3"),
+    ("x 1\n0 1\n0.001 2\n0.002 4\n", "cannot read line 1"),
     ("0 1\n0.001 2 3\n0.002 4\n", "3 columns"),
     ("0 1\n0.001 nan\n0.002 4\n", "not finite"),
     ("0 1\n0.002 2\n0.001 4\n", "does not rise"),
@@ -224,29 +283,35 @@ def test_flicker_corner_doubles_the_white_density(characterised, item):
     assert level == pytest.approx(2 * result["white_a2_hz"], rel=1e-6, abs=0)
 
 
-def second_run(item, result, kit="sky130A"):
-    """Gate capacitance from an ac run at 1 kHz, and gm n UT / I_D of a diode fed with I_spec."""
-    pmos = item.device.startswith("pfet")
-    rail = "top" if pmos else "0"
-    lines = [
-        "second reading of the gate capacitance and the specific current",
-        spice.model_library(kit, "tt"), f".option {spice.OPTIONS}", ".temp 27", "vdd top 0 3.3",
-        f"vg {'top g' if pmos else 'g 0'} dc {result['vgs_v']:.7f} ac 1",
-        f"vd {'top d' if pmos else 'd 0'} {item.vds:g}",
-        characterise.device_line("a", "d", "g", rail, item.device, item.w, item.l),
-        f"ik {'k 0' if pmos else 'top k'} {result['i_spec_a']:.6e}",
-        characterise.device_line("b", "k", "k", rail, item.device, item.w, item.l),
-        ".control", "op",
-        f"let ratio = @m.xb.msky130_fd_pr__{item.device}[gm]/@m.xb.msky130_fd_pr__{item.device}[id]",
-        "print ratio", "ac lin 1 1e3 1e3", "let cap = abs(imag(i(vg)))/(2*pi*1e3)", "print cap", ".endc", ".end",
-    ]
-    return spice.run("\n".join(lines) + "\n", need=("ratio", "cap"))
+@pytest.fixture(scope="module")
+def second_runs(characterised):
+    """Gate capacitance from an ac run at 1 kHz, and gm n UT / I_D of a diode fed with I_spec, in one deck."""
+    lines = ["second reading of the gate capacitance and the specific current",
+             spice.model_library("sky130A", "tt"), f".option {spice.OPTIONS}", ".temp 27", "vdd top 0 3.3"]
+    control = [".control", "op"]
+    for index, item in enumerate([LOOP, MIRROR]):
+        result = characterised[item]
+        pmos = item.device.startswith("pfet")
+        rail = "top" if pmos else "0"
+        lines += [
+            f"vg{index} {f'top g{index}' if pmos else f'g{index} 0'} dc {result['vgs_v']:.7f} ac 1",
+            f"vd{index} {f'top d{index}' if pmos else f'd{index} 0'} {item.vds:g}",
+            characterise.device_line(f"a{index}", f"d{index}", f"g{index}", rail, item.device, item.w, item.l),
+            f"ik{index} {f'k{index} 0' if pmos else f'top k{index}'} {result['i_spec_a']:.6e}",
+            characterise.device_line(f"b{index}", f"k{index}", f"k{index}", rail, item.device, item.w, item.l),
+        ]
+        element = f"@m.xb{index}.msky130_fd_pr__{item.device}"
+        control += [f"let ratio{index} = {element}[gm]/{element}[id]", f"print ratio{index}"]
+    control += ["ac lin 1 1e3 1e3"]
+    control += [f"let cap{index} = abs(imag(i(vg{index})))/(2*pi*1e3)\nprint cap{index}" for index in range(2)]
+    figures = spice.run("\n".join(lines + control + [".endc", ".end"]) + "\n", need=("ratio0", "ratio1", "cap0", "cap1"))
+    return {item: {"ratio": figures[f"ratio{index}"], "cap": figures[f"cap{index}"]} for index, item in enumerate([LOOP, MIRROR])}
 
 
 @pytest.mark.parametrize("item", [LOOP, MIRROR], ids=["pfet", "nfet"])
-def test_gate_capacitance_and_specific_current_by_a_second_run(characterised, item):
+def test_gate_capacitance_and_specific_current_by_a_second_run(characterised, second_runs, item):
     result = characterised[item]
-    figures = second_run(item, result)
+    figures = second_runs[item]
     assert figures["cap"] == pytest.approx(result["c_gate_f"], rel=0.01, abs=0)
     # the op's cgg leaves out the overlaps, 3 % to 4 % of the whole here
     assert result["cgg_f"] == pytest.approx(result["c_gate_f"], rel=0.06, abs=0)

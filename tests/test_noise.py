@@ -3,7 +3,7 @@ import math
 import numpy
 import pytest
 
-from ophelin import characterise, devices, noise
+from ophelin import characterise, devices, netlist, noise, spice
 
 LINEAR = numpy.linspace(0.5, 150, 300)
 LOGARITHMIC = numpy.logspace(math.log10(0.5), math.log10(150), 51)
@@ -77,7 +77,7 @@ def test_density_scales_with_current_and_takes_shot_noise():
 
 
 def biased(*currents):
-    return {f"x.m{index}": characterise.Device(f"x.m{index}", "pfet_g5v0d10v5", 5.0, 10.0, current, 0.2, 0.0)
+    return {f"x.m{index}": characterise.Device(f"x.m{index}", "pfet_g5v0d10v5", 5.0, 10.0, current, 0.2)
             for index, current in enumerate(currents)}
 
 
@@ -142,6 +142,17 @@ def test_netlist_must_close_one_subcircuit(text):
         noise.test_sources(text, {}, "a")
 
 
+@pytest.mark.parametrize("ratio, within", [(1.19, True), (0.81, True), (1.21, False), (0.79, False)])
+def test_match_just_inside_and_past_the_tolerance(ratio, within):
+    assert noise.matches(ratio * 2e-13, 2e-13) is within
+
+
+@pytest.mark.parametrize("hand, reference", [(1e-13, 0.0), (math.nan, 1e-13), (1e-13, math.inf), (-1e-13, 1e-13)])
+def test_match_of_bad_figures_fails(hand, reference):
+    with pytest.raises(noise.NoiseError):
+        noise.matches(hand, reference)
+
+
 # the integrator at tt and 27 C
 
 @pytest.fixture(scope="module")
@@ -150,20 +161,22 @@ def integrator():
 
 
 def test_hand_sum_matches_noise_analysis(integrator):
-    assert noise.total(integrator["shares"]) / integrator["noise"] == pytest.approx(1.0, abs=noise.TOLERANCE)
+    assert noise.matches(noise.total(integrator["shares"]), integrator["noise"])
 
 
 def test_shot_noise_sum_misses_noise_analysis(integrator):
     # review row R9: 2qI overstates the kit's white drain noise in weak inversion
-    assert abs(noise.total(integrator["shot_shares"]) / integrator["noise"] - 1) > noise.TOLERANCE
+    assert not noise.matches(noise.total(integrator["shot_shares"]), integrator["noise"])
 
 
 def test_band_integral_agrees_with_ngspice(integrator):
     assert integrator["noise"] == pytest.approx(integrator["noise_own"], rel=5e-3, abs=0)
 
 
-def test_shares_cover_every_biased_transistor(integrator):
+def test_shares_cover_every_transistor(integrator):
     shares = integrator["shares"]
-    assert len(shares) == 50
+    found = netlist.read_instances(spice.ROOT / "build" / "netlist" / "lossy_integrator.spice")
+    transistors = [name for name, item in found.items() if "fet_g5v0d10v5" in str(item["model"])]
+    assert len(shares) + len(integrator["unbiased"]) == len(transistors)
     assert not integrator["unbiased"]
     assert all(first.power >= second.power for first, second in zip(shares, shares[1:]))
