@@ -644,6 +644,9 @@ def main(argv=None):
         table = Table(args.table, args.kit)
         biased = cell_bias(args.cell or list(OP_BENCHES), conditions, args.kit, args.workers)
         wanted = {condition: cases_of(found) for condition, found in biased.items()}
+        empty = [f"{corner} at {temp:g} C" for (corner, temp), cases in wanted.items() if not cases]
+        if empty:
+            raise spice.SpiceError(f"no biased transistor to characterise at {', '.join(empty)}")
         results = characterise(wanted, args.kit, table, args.workers, run=command)
         coefficients = {device: mismatch_coefficient(device, args.kit) for device in KINDS}
         unit = design_unit()

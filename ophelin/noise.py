@@ -88,22 +88,22 @@ def test_sources(text, found, cell):
     return text[:ends[0].start()] + "\n".join(lines) + "\n" + text[ends[0].start():]
 
 
-def noise_input(bench):
-    """The input source that the bench's .noise analysis names."""
-    found = re.findall(r"^\s*noise\s+v\([^)]*\)\s+(\w+)", Path(bench).read_text(), re.IGNORECASE | re.MULTILINE)
+def noise_analysis(bench):
+    """The output node and the input source of the bench's one noise analysis."""
+    found = re.findall(r"^\s*noise\s+v\((\w+)\)\s+(\w+)", Path(bench).read_text(), re.IGNORECASE | re.MULTILINE)
     if len(found) != 1:
-        raise NoiseError(f"{bench} must run one noise analysis, not {len(found)}")
-    return found[0].lower()
+        raise NoiseError(f"{bench} must run one noise analysis of a node voltage, not {len(found)}")
+    return found[0][0].lower(), found[0][1].lower()
 
 
 def transfer_deck(bench, netlist_copy, instance, found, kit, corner, temp):
     deck = characterise.without_control(spice.cell_deck(bench, netlist_copy, kit=kit, corner=corner, temp=temp), bench)
+    output, quiet = noise_analysis(bench)
     # the bench's own input must be quiet while each test source is driven
-    lines = [".control", f"alter @{noise_input(bench)}[acmag] = 0", "op", *characterise.probe_lines(found),
-             "set wr_singlescale"]
+    lines = [".control", f"alter @{quiet}[acmag] = 0", "op", *characterise.probe_lines(found), "set wr_singlescale"]
     for index, path in enumerate(found):
         source = f"@i.{instance}.itest_{path.split('.')[-1]}[acmag]"
-        lines += [f"alter {source} = 1", f"ac {SWEEP}", f"let h{index} = mag(i(vout))",
+        lines += [f"alter {source} = 1", f"ac {SWEEP}", f"let h{index} = mag(v({output}))",
                   f"wrdata transfer{index}.txt h{index}", f"alter {source} = 0"]
     lines.append(".endc")
     return deck.replace("\n.end\n", "\n" + "\n".join(lines) + "\n.end\n")

@@ -383,6 +383,16 @@ def test_bad_arguments_exit_2(argv):
     assert characterise.main(argv) == 2
 
 
+def test_cells_without_biased_transistors_fail(monkeypatch, capsys):
+    def unbiased_cells(cells, conditions, kit, workers):
+        return {condition: {"x.cap": characterise.Device("x.cap", "nfet_g5v0d10v5", 10.0, 10.0, 1e-15, 0.0)}
+                for condition in conditions}
+
+    monkeypatch.setattr(characterise, "cell_bias", unbiased_cells)
+    assert characterise.main(["--corner", "tt", "--temp", "27"]) == 1
+    assert "no biased transistor" in capsys.readouterr().err
+
+
 def test_bench_with_two_control_blocks_fails():
     deck = "title\n.control\nop\n.endc\n.control\nop\n.endc\n.end\n"
     with pytest.raises(spice.SpiceError, match="not 2"):

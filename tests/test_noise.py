@@ -128,12 +128,17 @@ def test_missing_or_garbled_noise_run_fails(figures, texts, match):
 
 
 @pytest.mark.parametrize("text, count", [("title\n.control\nop\n.endc\n", 0),
+                                         ("title\n.control\nnoise i(va) iin lin 3 1 2\n.endc\n", 0),
                                          ("title\n.control\nnoise v(a) iin lin 3 1 2\nnoise v(a) iin lin 3 1 2\n.endc\n", 2)])
 def test_bench_must_run_one_noise_analysis(tmp_path, text, count):
     bench = tmp_path / "bench.sp"
     bench.write_text(text)
     with pytest.raises(noise.NoiseError, match=f"not {count}"):
-        noise.noise_input(bench)
+        noise.noise_analysis(bench)
+
+
+def test_noise_analysis_of_the_integrator_bench():
+    assert noise.noise_analysis(spice.ROOT / "benches" / "integrator_noise.sp") == ("sense", "iac")
 
 
 @pytest.mark.parametrize("text", [".subckt a x\nr1 x 0 1\n", ".subckt a x\n.ends\n.subckt b x\n.ends\n"])
