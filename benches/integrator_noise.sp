@@ -23,6 +23,7 @@ let noise_pct = 100*onoise_total/op1.i_f_a
 print noise_pct
 setplot noise1
 set wr_singlescale
+set wr_vecnames
 wrdata noise.txt onoise_spectrum
 .endc
 .end

@@ -143,7 +143,7 @@ This table holds the findings of the design review of the lognotch plan (R1 to R
      - None in this step. The sizing step must bring every device below IC 0.1, and the noise sum takes each of these devices from its own case, so its triode noise is counted.
      - ``ophelin characterise`` lists the IC of every case (doc/device_tables.rst). Sizing to IC 0.1 not covered yet (step 5, sizing).
    * - P15
-     - The BSIM4 op value cgg leaves out the gate overlaps, 3 % to 4 % of the gate capacitance of the 5/10 PMOS and the 2.5/10 NMOS, so a parasitic budget built on it runs short.
+     - The BSIM4 op value cgg leaves out the gate overlaps, 3.2 % to 4.1 % of the gate capacitance of the 5/10 PMOS and the 2.5/10 NMOS at tt and 27 C (``make devices``), so a parasitic budget built on it runs short.
      - minor
      - The gate capacitance of every case comes from its gate current in an AC run at 1 kHz, and cgg is kept beside it.
      - ``tests/test_characterise.py``: ``test_gate_capacitance_and_specific_current_by_a_second_run`` (a separate AC run within 1 %, cgg below it and within 6 %).

@@ -48,8 +48,9 @@ All cases of one corner and temperature then run as one ngspice deck.
    * - gate capacitance
      - The gate current of each case in an AC run at 1 kHz about its
        operating point, with drain, source and bulk held. This includes
-       the overlaps, which the BSIM4 op value cgg leaves out (3 % to 4 %
-       of the whole for the 5/10 PMOS and the 2.5/10 NMOS). It is
+       the overlaps, which the BSIM4 op value cgg leaves out (3.2 % to
+       4.1 % of the whole for the 5/10 PMOS and the 2.5/10 NMOS at tt and
+       27 C, in the table of ``make devices``). It is
        compared with (1 - 1/n) C_ox W L, with C_ox = 2.94 fF/um^2 from
        the kit's toxe of 11.75 nm.
    * - threshold mismatch
@@ -125,7 +126,8 @@ model bins are read from the kit by ``ophelin netlist`` (doc/lossy_integrator.rs
 Findings
 --------
 
-The flicker noise of the NMOS is far stronger than that of the PMOS. Its
+These figures are from the same ``make devices`` run. The flicker noise
+of the NMOS is far stronger than that of the PMOS. Its
 corner is 16 Hz to 23 Hz for the 2.5/10 mirror unit and up to 145 Hz for
 the 4/2.5 cascode, against 1.3 Hz to 2.3 Hz for the 5/10 loop unit. The
 fitted exponents are the kit's ef (0.88 for the PMOS, 0.89 for the NMOS).

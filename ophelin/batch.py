@@ -49,6 +49,11 @@ class Run:
         object.__setattr__(self, "files", tuple(self.files))
 
 
+def condition_label(corner, temp):
+    """A run name for a corner and temperature, such as ss_m40 or tt_27p5."""
+    return f"{corner}_{temp:g}".replace("-", "m").replace(".", "p").replace("+", "")
+
+
 def to_stderr(line):
     print(line, file=sys.stderr, flush=True)
 

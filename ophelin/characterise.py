@@ -208,7 +208,7 @@ def cell_bias(cells, conditions, kit="sky130A", workers=None, echo=batch.to_stde
             missing = sorted(set(wanted) - set(instances.values()))
             if missing:
                 raise spice.SpiceError(f"{bench} holds no instance of {', '.join(missing)}")
-            label = f"op_{Path(bench).stem}_{condition_label(corner, temp)}"
+            label = f"op_{Path(bench).stem}_{batch.condition_label(corner, temp)}"
             found = transistors(instances, read)
             plans[label] = (corner, temp, found)
             runs.append(batch.Run(label, operating_deck(spice.ROOT / bench, found, netlists, kit, corner, temp)))
@@ -218,10 +218,6 @@ def cell_bias(cells, conditions, kit="sky130A", workers=None, echo=batch.to_stde
     for label, (corner, temp, found) in plans.items():
         biased.setdefault((corner, temp), {}).update(read_operating(results[label], found))
     return biased
-
-
-def condition_label(corner, temp):
-    return f"{corner}_{temp:g}".replace("-", "m").replace(".", "p")
 
 
 def cases_of(biased):
@@ -294,27 +290,6 @@ def condition_deck(cases, kit, corner, temp):
                   f"wrdata noise{index}.txt noise{2 * index + 1}.onoise_spectrum"]
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
-
-
-def read_table(text, columns, what):
-    rows = []
-    for number, line in enumerate(text.splitlines()):
-        words = line.split()
-        if not words or (number == 0 and not any(re.fullmatch(spice.NUMBER, word) for word in words)):
-            continue
-        try:
-            values = [float(word) for word in words]
-        except ValueError:
-            raise spice.SpiceError(f"{what}: cannot read line {number + 1}: {line.strip()!r}") from None
-        if len(values) != columns:
-            raise spice.SpiceError(f"{what}: line {number + 1} has {len(values)} columns, not {columns}")
-        rows.append(values)
-    table = numpy.array(rows)
-    if len(rows) < 3 or not numpy.all(numpy.isfinite(table)):
-        raise spice.SpiceError(f"{what} holds too few rows or a number that is not finite")
-    if not numpy.all(numpy.diff(table[:, 0]) > 0):
-        raise spice.SpiceError(f"{what}: the first column does not rise")
-    return table
 
 
 # measurements
@@ -403,9 +378,10 @@ def read_condition(cases, figures, texts, temp, kit="sky130A"):
     missing = [name for name in ["sweep.txt", *(f"noise{index}.txt" for index in range(len(cases)))] if name not in texts]
     if missing:
         raise spice.SpiceError(f"the characterisation run wrote no {', '.join(missing)}")
-    sweep = read_table(texts["sweep.txt"], 1 + len(cases) + len(sizes), "sweep.txt")
-    voltage = sweep[:, 0]
-    diodes = {size: sweep[:, 1 + len(cases) + index] for index, size in enumerate(sizes)}
+    names = ["v-sweep"] + [f"i(vd{index})" for index in range(len(cases))] + [f"i(vk{index})" for index in range(len(sizes))]
+    sweep = spice.read_wrdata(texts["sweep.txt"], names, "sweep.txt")
+    voltage = sweep[0]
+    diodes = {size: sweep[1 + len(cases) + index] for index, size in enumerate(sizes)}
     oxide = {device: oxide_capacitance(device, kit) for device in {item.device for item in cases}}
 
     results = {}
@@ -420,9 +396,10 @@ def read_condition(cases, figures, texts, temp, kit="sky130A"):
         if abs(current / item.bias - 1) > 1e-3:
             raise spice.SpiceError(f"{item.label()} carries {current:.4e} A at its measured gate voltage")
 
-        n = slope(voltage, sweep[:, 1 + index], item.bias, temp)
+        n = slope(voltage, sweep[1 + index], item.bias, temp)
         i_spec, diode_n = specific_current(voltage, diodes[(item.device, item.w, item.l)], item.bias, temp)
-        spectrum = read_table(texts[f"noise{index}.txt"], 2, f"noise{index}.txt")
+        frequency, density = spice.read_wrdata(texts[f"noise{index}.txt"],
+                                               ["frequency", f"noise{2 * index + 1}.onoise_spectrum"], f"noise{index}.txt")
         area = item.w * item.l * 1e-12
         results[item] = {
             "n": n,
@@ -439,7 +416,7 @@ def read_condition(cases, figures, texts, temp, kit="sky130A"):
             "c_gate_f": cgate,
             "cox_wl_f": oxide[item.device] * area,
             "c_gate_over_hand": cgate / ((1 - 1 / n) * oxide[item.device] * area),
-            **noise_fit(spectrum[:, 0], spectrum[:, 1], current),
+            **noise_fit(frequency, density, current),
         }
     return results
 
@@ -490,14 +467,14 @@ def characterise(wanted, kit="sky130A", table=None, workers=None, run="ophelin c
     missing = {condition: cases for condition, cases in missing.items() if cases}
 
     if missing:
-        runs = [batch.Run(f"devices_{condition_label(corner, temp)}", condition_deck(cases, kit, corner, temp),
+        runs = [batch.Run(f"devices_{batch.condition_label(corner, temp)}", condition_deck(cases, kit, corner, temp),
                           files=("sweep.txt", *(f"noise{index}.txt" for index in range(len(cases)))))
                 for (corner, temp), cases in missing.items()]
         results = batch.run(runs, workers=workers, name="devices", echo=echo)
         stamp = f"{run}, {datetime.date.today().isoformat()}"
         found = {}
         for (corner, temp), cases in missing.items():
-            figures, texts = results[f"devices_{condition_label(corner, temp)}"]
+            figures, texts = results[f"devices_{batch.condition_label(corner, temp)}"]
             found[(corner, temp)] = read_condition(cases, figures, texts, temp, kit)
         table.put(found, stamp)
 

@@ -97,7 +97,7 @@ def main(argv=None):
         conditions = {}
         for corner in args.corner or ["tt"]:
             for temp in args.temp or [27.0]:
-                label = f"{corner}_{temp:g}".replace("-", "m").replace(".", "p").replace("+", "")
+                label = batch.condition_label(corner, temp)
                 conditions.setdefault(label, (corner, temp))
         try:
             for netlist in netlists:

@@ -100,7 +100,8 @@ def transfer_deck(bench, netlist_copy, instance, found, kit, corner, temp):
     deck = characterise.without_control(spice.cell_deck(bench, netlist_copy, kit=kit, corner=corner, temp=temp), bench)
     output, quiet = noise_analysis(bench)
     # the bench's own input must be quiet while each test source is driven
-    lines = [".control", f"alter @{quiet}[acmag] = 0", "op", *characterise.probe_lines(found), "set wr_singlescale"]
+    lines = [".control", f"alter @{quiet}[acmag] = 0", "op", *characterise.probe_lines(found),
+             "set wr_singlescale", "set wr_vecnames"]
     for index, path in enumerate(found):
         source = f"@i.{instance}.itest_{path.split('.')[-1]}[acmag]"
         lines += [f"alter {source} = 1", f"ac {SWEEP}", f"let h{index} = mag(v({output}))",
@@ -109,12 +110,11 @@ def transfer_deck(bench, netlist_copy, instance, found, kit, corner, temp):
     return deck.replace("\n.end\n", "\n" + "\n".join(lines) + "\n.end\n")
 
 
-def read_spectrum(text, what):
+def read_spectrum(text, name, what):
     try:
-        table = characterise.read_table(text, 2, what)
-    except spice.SpiceError as error:
+        return spice.read_wrdata(text, ["frequency", name], what)
+    except spice.TableError as error:
         raise NoiseError(str(error)) from None
-    return table[:, 0], table[:, 1]
 
 
 def read_noise(figures, texts):
@@ -124,7 +124,7 @@ def read_noise(figures, texts):
         raise NoiseError(f"the .noise run printed no {', '.join(missing)}")
     if "noise.txt" not in texts:
         raise NoiseError("the .noise run wrote no noise.txt")
-    frequency, density = read_spectrum(texts["noise.txt"], "noise.txt")
+    frequency, density = read_spectrum(texts["noise.txt"], "onoise_spectrum", "noise.txt")
     return frequency, density, figures["onoise_total"], abs(figures["i_f_a"])
 
 
@@ -180,7 +180,7 @@ def compare(cell="lossy_integrator", corner="tt", temp=27.0, kit="sky130A", tabl
     frequency, density, own_total, i_f = read_noise(*results["noise"])
     figures, texts = results["transfers"]
     biased = characterise.read_operating(figures, found)
-    transfers = {path: read_spectrum(texts[f"transfer{index}.txt"], f"transfer{index}.txt")
+    transfers = {path: read_spectrum(texts[f"transfer{index}.txt"], f"h{index}", f"transfer{index}.txt")
                  for index, path in enumerate(found)}
 
     cases = characterise.cases_of(biased)

@@ -30,31 +30,6 @@ class MeasureError(RuntimeError):
     pass
 
 
-def read_table(text, columns, where):
-    """Columns of a wrdata file with its vector names, as arrays."""
-    if text is None or not text.strip():
-        raise MeasureError(f"{where} is missing or empty")
-    lines = text.strip().splitlines()
-    names = lines[0].split()
-    if names != list(columns):
-        raise MeasureError(f"{where}: columns are {names}, expected {list(columns)}")
-    rows = []
-    for number, line in enumerate(lines[1:], start=2):
-        try:
-            row = [float(word) for word in line.split()]
-        except ValueError:
-            row = []
-        if len(row) != len(columns) or not all(math.isfinite(value) for value in row):
-            raise MeasureError(f"{where}, line {number}: cannot read {line.strip()!r}")
-        rows.append(row)
-    if len(rows) < 3:
-        raise MeasureError(f"{where} holds {len(rows)} rows, too few to measure")
-    table = numpy.array(rows).T
-    if numpy.any(numpy.diff(table[0]) <= 0):
-        raise MeasureError(f"{where}: {columns[0]} does not rise from row to row")
-    return table
-
-
 def notch(frequency, gain):
     """Frequency and gain of the least gain of a sweep, which must lie inside it."""
     least = int(numpy.argmin(gain))
@@ -114,12 +89,12 @@ def measure(result, figures):
     """The notch and the settled gains, from the ac and transient runs."""
     f0, i_f = result["f0_hz"], result["reference"]["i_f_a"]
     _, texts = figures["ac"]
-    frequency, gain = read_table(texts["notch.txt"], ("frequency", "h_mag"), "ac sweep notch.txt")
+    frequency, gain = spice.read_wrdata(texts["notch.txt"], ("frequency", "h_mag"), "ac sweep notch.txt")
     found, depth = notch(frequency, gain)
     measured = {"notch_hz": found, "notch_gain": depth, "ac_gain_f0": figures["ac"][0]["gain_f0"],
                 "ac_gain_tenth": figures["ac"][0]["gain_tenth"]}
     for name, (_, fitted, ratio) in SETTLING.items():
-        time, value = read_table(figures[f"tran_{name}"][1]["response.txt"], ("time", "iout"),
+        time, value = spice.read_wrdata(figures[f"tran_{name}"][1]["response.txt"], ("time", "iout"),
                                  f"transient at {ratio:g} f0, response.txt")
         measured[f"tran_gain_{name}"] = settled_amplitude(time, value, f0 * ratio, fitted) / (AMPLITUDE * i_f)
     return measured

@@ -1,9 +1,12 @@
+import math
 import os
 import re
 import shutil
 import subprocess
 import tempfile
 from pathlib import Path
+
+import numpy
 
 ROOT = Path(__file__).resolve().parents[1]
 RUNS = ROOT / "build" / "runs"
@@ -37,6 +40,10 @@ class SpiceError(RuntimeError):
 
 
 class KitError(RuntimeError):
+    pass
+
+
+class TableError(SpiceError):
     pass
 
 
@@ -196,3 +203,28 @@ def cell_deck(bench, netlist, kit="sky130A", corner="tt", temp=27.0, vdd=3.3,
     ]
     tail = [f".param {name}={setting}" for name, setting in overrides.items()]
     return "\n".join(header + body + tail + [".end"]) + "\n"
+
+
+def read_wrdata(text, columns, where):
+    """Columns of a file that wrdata wrote with wr_vecnames and wr_singlescale, as arrays."""
+    if text is None or not text.strip():
+        raise TableError(f"{where} is missing or empty")
+    lines = text.strip().splitlines()
+    names = lines[0].split()
+    if names != list(columns):
+        raise TableError(f"{where}: columns are {names}, expected {list(columns)}")
+    rows = []
+    for number, line in enumerate(lines[1:], start=2):
+        try:
+            row = [float(word) for word in line.split()]
+        except ValueError:
+            row = []
+        if len(row) != len(columns) or not all(math.isfinite(value) for value in row):
+            raise TableError(f"{where}, line {number}: cannot read {line.strip()!r}")
+        rows.append(row)
+    if len(rows) < 3:
+        raise TableError(f"{where} holds {len(rows)} rows, too few to measure")
+    table = numpy.array(rows).T
+    if numpy.any(numpy.diff(table[0]) <= 0):
+        raise TableError(f"{where}: {columns[0]} does not rise from row to row")
+    return table

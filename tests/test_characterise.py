@@ -136,7 +136,7 @@ def synthetic_run(current_error=0.0):
     case_current = 0.4e-9 * numpy.exp((voltage - 0.8) / (1.9 * ut))
     sweep = "v-sweep i(vd0) i(vk0)\n" + "\n".join(f"{v:.6f} {-a:.6e} {-b:.6e}" for v, a, b in zip(voltage, case_current, diode))
     frequency, density = spectrum(0.3 * 2 * devices.CHARGE * 0.4e-9, 1.5)
-    noise = "\n".join(f"{f:.6e} {d:.6e}" for f, d in zip(frequency, density))
+    noise = "frequency noise1.onoise_spectrum\n" + "\n".join(f"{f:.6e} {d:.6e}" for f, d in zip(frequency, density))
     figures = {"vgs0": 0.8, "c0_id": -0.4e-9 * (1 + current_error), "c0_vds": 0.2, "c0_gm": 0.4e-9 / (1.9 * ut),
                "c0_cgg": 48e-15, "c0_cgate": 50e-15}
     return [item], figures, {"sweep.txt": sweep, "noise0.txt": noise}
@@ -169,27 +169,6 @@ def test_condition_with_a_missing_figure_fails(drop):
     texts.pop(drop, None)
     with pytest.raises(spice.SpiceError):
         characterise.read_condition(cases, figures, texts, 27.0)
-
-
-# tables that ngspice writes
-
-@pytest.mark.parametrize("text, match", [
-    ("", "too few rows"),
-    ("v-sweep i(vd0)\n0 1\n0.001 2\n", "too few rows"),
-    ("0 1\n0.001 2\n0.002 x\n", "cannot read line 3"),
-    ("x 1\n0 1\n0.001 2\n0.002 4\n", "cannot read line 1"),
-    ("0 1\n0.001 2 3\n0.002 4\n", "3 columns"),
-    ("0 1\n0.001 nan\n0.002 4\n", "not finite"),
-    ("0 1\n0.002 2\n0.001 4\n", "does not rise"),
-])
-def test_garbled_table_fails(text, match):
-    with pytest.raises(spice.SpiceError, match=match):
-        characterise.read_table(text, 2, "sweep.txt")
-
-
-def test_table_with_header_reads():
-    table = characterise.read_table("v-sweep i(vd0)\n0 1\n0.001 2\n0.002 4\n", 2, "sweep.txt")
-    assert table.shape == (3, 2)
 
 
 # mismatch

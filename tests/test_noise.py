@@ -119,8 +119,9 @@ GOOD_SPECTRUM = "frequency onoise_spectrum\n0.5 1e-14\n1.0 1e-14\n150 1e-14\n"
     ({"i_f_a": 1e-9}, {"noise.txt": GOOD_SPECTRUM}, "onoise_total"),
     ({"onoise_total": 1e-13}, {"noise.txt": GOOD_SPECTRUM}, "i_f_a"),
     ({"onoise_total": 1e-13, "i_f_a": 1e-9}, {}, "noise.txt"),
-    ({"onoise_total": 1e-13, "i_f_a": 1e-9}, {"noise.txt": ""}, "too few rows"),
-    ({"onoise_total": 1e-13, "i_f_a": 1e-9}, {"noise.txt": "0.5 1e-14\n1.0 garbled\n150 1e-14\n"}, "cannot read"),
+    ({"onoise_total": 1e-13, "i_f_a": 1e-9}, {"noise.txt": ""}, "missing or empty"),
+    ({"onoise_total": 1e-13, "i_f_a": 1e-9}, {"noise.txt": GOOD_SPECTRUM.replace("1.0 1e-14", "1.0 garbled")}, "cannot read"),
+    ({"onoise_total": 1e-13, "i_f_a": 1e-9}, {"noise.txt": GOOD_SPECTRUM.split("\n", 1)[1]}, "columns are"),
 ])
 def test_missing_or_garbled_noise_run_fails(figures, texts, match):
     with pytest.raises(noise.NoiseError, match=match):

@@ -4,7 +4,7 @@ from pathlib import Path
 
 import pytest
 
-from ophelin import paper
+from ophelin import paper, spice
 from ophelin.system import read_system
 
 CASES = Path(__file__).parent / "cases"
@@ -17,7 +17,7 @@ F0 = paper_tables.F0
 
 
 def measured_notch(text):
-    return paper.notch(*paper.read_table(text, ("frequency", "h_mag"), "sweep"))
+    return paper.notch(*spice.read_wrdata(text, ("frequency", "h_mag"), "sweep"))
 
 
 def test_recomputed_f0_by_hand(tmp_path):
@@ -80,17 +80,17 @@ def test_deeper_of_two_dips_is_taken(notches, deeper):
     ("frequency h_mag\n1 2\n3 1\n2 2\n", "does not rise"),
 ])
 def test_missing_or_garbled_sweep_fails(text, message):
-    with pytest.raises(paper.MeasureError, match=message):
+    with pytest.raises(spice.TableError, match=message):
         measured_notch(text)
 
 
 def test_settled_amplitude_of_a_known_sine():
-    time, value = paper.read_table(paper_tables.record(2e-7, F0, 20, decay=5e-7), ("time", "iout"), "record")
+    time, value = spice.read_wrdata(paper_tables.record(2e-7, F0, 20, decay=5e-7), ("time", "iout"), "record")
     assert paper.settled_amplitude(time, value, F0, 10) == pytest.approx(2e-7, rel=1e-3)
 
 
 def test_record_shorter_than_the_fit_fails():
-    time, value = paper.read_table(paper_tables.record(2e-7, F0, 5), ("time", "iout"), "record")
+    time, value = spice.read_wrdata(paper_tables.record(2e-7, F0, 5), ("time", "iout"), "record")
     with pytest.raises(paper.MeasureError, match="shorter than 10 cycles"):
         paper.settled_amplitude(time, value, F0, 10)
 
