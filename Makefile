@@ -12,7 +12,7 @@ export OPHELIN_WRITER := $(WRITER)
 WRITER_VENV := $(if $(filter hdl21,$(WRITER)),$(HDL21)/.done)
 GENERATED := generators/parts.py generators/hdl21_writer.py generators/spice_writer.py build/netlist/.writer
 
-.PHONY: all venvs design netlist layout test paper devices noise signoff check clean FORCE
+.PHONY: all venvs design netlist layout test paper devices noise weights size signoff check clean FORCE
 
 all: venvs design netlist layout
 
@@ -67,11 +67,21 @@ noise: all
 	$(VENV)/bin/ophelin characterise --cell lossy_integrator --corner tt --temp 27
 	$(VENV)/bin/ophelin noise
 
+# the integrator's threshold weights, with the predicted sigmas held to 40 fixed-seed mismatch samples
+weights: all
+	$(VENV)/bin/ophelin weights lossy_integrator --check
+
+# the committed design file of the integrator must be what ophelin size writes from its sizing source
+size: all
+	$(VENV)/bin/ophelin size lossy_integrator --output build/size/lossy_integrator.toml
+	@cmp -s designs/lossy_integrator.toml build/size/lossy_integrator.toml || { \
+	  echo "designs/lossy_integrator.toml is not what ophelin size writes now; run ophelin size lossy_integrator"; exit 1; }
+
 signoff: all
 	signoff run signoff/lognotch.toml
 
 # pending is printed whatever the verdict, and the verdict sets the exit status
-check: test paper noise
+check: test paper noise weights size
 	@signoff run signoff/lognotch.toml; status=$$?; \
 	echo "signoff/pending:"; cat signoff/pending; exit $$status
 

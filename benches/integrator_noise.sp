@@ -1,5 +1,5 @@
 lossy integrator, output noise from 0.5 Hz to 150 Hz with the input at I_f
-.param iref0=0.7823n vout=0.7
+.param iref0=1.567n vout=0.7
 
 * ptat reference
 vdd VDD 0 {vdd}

@@ -1,5 +1,5 @@
 translinear scalers, small-signal gain at 10 Hz and dc ratio
-.param iref0=0.7823n vout=0.7
+.param iref0=1.567n vout=0.7
 
 * ptat reference, one for each cell
 vdd VDD 0 {vdd}

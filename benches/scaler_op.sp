@@ -1,5 +1,5 @@
 translinear scalers, operating point of the pins, the rail, the follower and the loop devices
-.param iref0=0.7823n vout=0.7
+.param iref0=1.567n vout=0.7
 
 * ptat reference, one for each cell
 vdd VDD 0 {vdd}

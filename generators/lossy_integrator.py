@@ -15,7 +15,6 @@ def lossy_integrator(design, name, Cell):
     cell = Cell(name, ["VDD", "VSS", "IREF", "IIN", "IOUT"])
     nunit, pcas, ncas = design["nmos_unit"], design["pmos_cascode"], design["nmos_cascode"]
     punit, loop, lcas = design["pmos_unit"], design["loop"], design["loop_cascode"]
-    pwide = {"w": punit["w"] * punit["units"], "l": punit["l"]}
 
     # nmos reference bank on IREF
     cell.units("NREF", NMOS, "nr", "IREF", "VSS", "VSS", nunit)
@@ -25,14 +24,15 @@ def lossy_integrator(design, name, Cell):
         cell.units(f"NVB{index + 1}", NMOS, "vb", "IREF", "VSS", "VSS", nunit)
     cell.units("NBP", NMOS, "vcp", "IREF", "VSS", "VSS", nunit)
 
-    # input mirror
-    cell.units("NIN", NMOS, "ni", "IIN", "VSS", "VSS", nunit)
-    cell.units("NO", NMOS, "no", "IIN", "VSS", "VSS", nunit)
+    # input mirror, whose gates sit on the signal pin IIN
+    iunit = design["input_unit"]
+    cell.units("NIN", NMOS, "ni", "IIN", "VSS", "VSS", iunit)
+    cell.units("NO", NMOS, "no", "IIN", "VSS", "VSS", iunit)
 
     # nmos cascodes and their gate bias
-    for name, drain, source in [("NREFC", "IREF", "nr"), ("NEC", "e", "ne"), ("NPC", "gp", "np"),
-                                ("NINC", "IIN", "ni"), ("NOC", "a", "no")]:
-        cell.mos(name, NMOS, drain, "vcn", source, "VSS", ncas["w"], ncas["l"])
+    for device, drain, source in [("NREF", "IREF", "nr"), ("NE", "e", "ne"), ("NP", "gp", "np"),
+                                  ("NIN", "IIN", "ni"), ("NO", "a", "no")]:
+        cell.mos(f"{device}CAS", NMOS, drain, "vcn", source, "VSS", ncas["w"], ncas["l"])
     bias = design["nmos_cascode_bias"]
     cell.mos("NBN", NMOS, "vcn", "vcn", "VSS", "VSS", bias["w"], bias["l"])
 
@@ -40,9 +40,9 @@ def lossy_integrator(design, name, Cell):
     cell.units("PREF", PMOS, "pr", "gp", "VDD", "VDD", punit)
     cell.units("PS1", PMOS, "ps1", "gp", "VDD", "VDD", punit)
     cell.units("PS2", PMOS, "ps2", "gp", "VDD", "VDD", punit)
-    cell.mos("PBN", PMOS, "vcn", "gp", "VDD", "VDD", **pwide)
-    for name, drain, source in [("PREFC", "gp", "pr"), ("PS1C", "c", "ps1"), ("PS2C", "c", "ps2")]:
-        cell.mos(name, PMOS, drain, "vcp", source, "VDD", pcas["w"], pcas["l"])
+    cell.units("PBN", PMOS, "vcn", "gp", "VDD", "VDD", punit)
+    for device, drain, source in [("PREF", "gp", "pr"), ("PS1", "c", "ps1"), ("PS2", "c", "ps2")]:
+        cell.mos(f"{device}CAS", PMOS, drain, "vcp", source, "VDD", pcas["w"], pcas["l"])
     bias = design["pmos_cascode_bias"]
     cell.mos("PBP", PMOS, "vcp", "vcp", "VDD", "VDD", bias["w"], bias["l"])
 
@@ -58,8 +58,8 @@ def lossy_integrator(design, name, Cell):
     cell.units("D2", PMOS, "d2", "e", "c", "c", loop)
 
     # loop cascodes on one gate
-    for name, drain, source in [("D1C", "a", "d1"), ("M3C", "VSS", "d3"), ("D2C", "e", "d2"), ("M4C", "IOUT", "d4")]:
-        cell.mos(name, PMOS, drain, "vb", source, "vr", lcas["w"], lcas["l"])
+    for device, drain, source in [("D1", "a", "d1"), ("M3", "VSS", "d3"), ("D2", "e", "d2"), ("M4", "IOUT", "d4")]:
+        cell.mos(f"{device}CAS", PMOS, drain, "vb", source, "vr", lcas["w"], lcas["l"])
 
     # cascode gate, a stack of long devices below the rail
     stack = design["cascode_bias"]

@@ -316,7 +316,8 @@ def slope(voltage, current, bias, temp):
 
 
 def specific_current(voltage, current, bias, temp):
-    """I_spec of a diode-connected device, where gm n UT / I_D falls to 0.618, with n read at I_spec / 300.
+    """I_spec of a diode-connected device, where gm n UT / I_D falls to 0.618 for the last time, with n read at
+    I_spec / 300.
 
     The first n is read a decade below the bias, and the reading is repeated until I_spec settles.
     """
@@ -330,10 +331,12 @@ def specific_current(voltage, current, bias, temp):
         start = numpy.nonzero(magnitude >= level)[0][0]
         if not ratio[start] > target:
             raise spice.SpiceError(f"gm/I_D of the diode is below 0.618/(n UT) already at {level:.3e} A")
-        below = numpy.nonzero(ratio[start:] <= target)[0]
-        if not len(below):
+        # the kit's nfet_g5v0d10v5 has a hump in gm/I_D below moderate inversion, which can dip under the
+        # target and rise again, so the crossing taken is the last one, after which gm/I_D stays below
+        crossings = [index for index in range(start + 1, len(ratio)) if ratio[index - 1] > target >= ratio[index]]
+        if not crossings:
             raise spice.SpiceError("gm/I_D of the diode sweep never falls to 0.618/(n UT)")
-        high = start + below[0]
+        high = crossings[-1]
         low = high - 1
         share = (ratio[low] - target) / (ratio[low] - ratio[high])
         update = float(math.exp(logs[low] + share * (logs[high] - logs[low])))

@@ -9,6 +9,10 @@ ROOT = Path(__file__).resolve().parent.parent
 DESIGNS = ROOT / "designs"
 NETLISTS = ROOT / "build" / "netlist"
 
+# most units in a matched row. Units of 20 um length sit at a 21 um pitch, so the integrator's banks of 12 and
+# 16 units a member come out in rows of 12 (about 300 um), a little wider than its capacitor array.
+ROW_UNITS = 16
+
 
 @dataclass(frozen=True)
 class Variant:
@@ -85,101 +89,96 @@ class Plan:
 def lossy_integrator(design=DESIGNS / "lossy_integrator.toml"):
     with open(design, "rb") as file:
         sizes = tomllib.load(file)
-    size = lambda kind, key, units=1: Variant(kind, sizes[key]["w"] * units, sizes[key]["l"])
+    size = lambda kind, key: Variant(kind, sizes[key]["w"], sizes[key]["l"])
     nunit, ncas, nbias = size("nfet", "nmos_unit"), size("nfet", "nmos_cascode"), size("nfet", "nmos_cascode_bias")
+    iunit = size("nfet", "input_unit")
     punit, pcas, pbias = size("pfet", "pmos_unit"), size("pfet", "pmos_cascode"), size("pfet", "pmos_cascode_bias")
-    pwide = size("pfet", "pmos_unit", sizes["pmos_unit"]["units"])
     rail, loop, lcas, stack = size("pfet", "rail"), size("pfet", "loop"), size("pfet", "loop_cascode"), size("pfet", "cascode_bias")
-    table = [
-        # name, variant, drain, gate, source, bulk
-        ("NREFA", nunit, "nr", "IREF", "VSS", "VSS"),
-        ("NREFB", nunit, "nr", "IREF", "VSS", "VSS"),
-        ("NEA", nunit, "ne", "IREF", "VSS", "VSS"),
-        ("NEB", nunit, "ne", "IREF", "VSS", "VSS"),
-        ("NPA", nunit, "np", "IREF", "VSS", "VSS"),
-        ("NPB", nunit, "np", "IREF", "VSS", "VSS"),
-        ("NVB1A", nunit, "vb", "IREF", "VSS", "VSS"),
-        ("NVB1B", nunit, "vb", "IREF", "VSS", "VSS"),
-        ("NVB2A", nunit, "vb", "IREF", "VSS", "VSS"),
-        ("NVB2B", nunit, "vb", "IREF", "VSS", "VSS"),
-        ("NBPA", nunit, "vcp", "IREF", "VSS", "VSS"),
-        ("NBPB", nunit, "vcp", "IREF", "VSS", "VSS"),
-        ("NINA", nunit, "ni", "IIN", "VSS", "VSS"),
-        ("NINB", nunit, "ni", "IIN", "VSS", "VSS"),
-        ("NOA", nunit, "no", "IIN", "VSS", "VSS"),
-        ("NOB", nunit, "no", "IIN", "VSS", "VSS"),
-        ("NREFC", ncas, "IREF", "vcn", "nr", "VSS"),
-        ("NEC", ncas, "e", "vcn", "ne", "VSS"),
-        ("NPC", ncas, "gp", "vcn", "np", "VSS"),
-        ("NINC", ncas, "IIN", "vcn", "ni", "VSS"),
-        ("NOC", ncas, "a", "vcn", "no", "VSS"),
-        ("NBN", nbias, "vcn", "vcn", "VSS", "VSS"),
-        ("PREFA", punit, "pr", "gp", "VDD", "VDD"),
-        ("PREFB", punit, "pr", "gp", "VDD", "VDD"),
-        ("PS1A", punit, "ps1", "gp", "VDD", "VDD"),
-        ("PS1B", punit, "ps1", "gp", "VDD", "VDD"),
-        ("PS2A", punit, "ps2", "gp", "VDD", "VDD"),
-        ("PS2B", punit, "ps2", "gp", "VDD", "VDD"),
-        ("PBN", pwide, "vcn", "gp", "VDD", "VDD"),
-        ("PREFC", pcas, "gp", "vcp", "pr", "VDD"),
-        ("PS1C", pcas, "c", "vcp", "ps1", "VDD"),
-        ("PS2C", pcas, "c", "vcp", "ps2", "VDD"),
-        ("PBP", pbias, "vcp", "vcp", "VDD", "VDD"),
-        ("R1", rail, "vr", "vr", "VDD", "VDD"),
-        ("R2", rail, "vr", "vr", "VDD", "VDD"),
-        ("D1A", loop, "d1", "a", "vr", "vr"),
-        ("D1B", loop, "d1", "a", "vr", "vr"),
-        ("M4A", loop, "d4", "e", "vr", "vr"),
-        ("M4B", loop, "d4", "e", "vr", "vr"),
-        ("M3A", loop, "d3", "a", "c", "c"),
-        ("M3B", loop, "d3", "a", "c", "c"),
-        ("D2A", loop, "d2", "e", "c", "c"),
-        ("D2B", loop, "d2", "e", "c", "c"),
-        ("D1C", lcas, "a", "vb", "d1", "vr"),
-        ("M3C", lcas, "VSS", "vb", "d3", "vr"),
-        ("D2C", lcas, "e", "vb", "d2", "vr"),
-        ("M4C", lcas, "IOUT", "vb", "d4", "vr"),
-        ("VB1", stack, "vb1", "vb", "vr", "vr"),
-        ("VB2", stack, "vb2", "vb", "vb1", "vr"),
-        ("VB3", stack, "vb", "vb", "vb2", "vr"),
-    ]
+    sinks = [f"NVB{index + 1}" for index in range(sizes["cascode_bias"]["sinks"])]
+    rails = [f"R{index + 1}" for index in range(sizes["rail"]["units"])]
+    stack_names = [f"VB{index + 1}" for index in range(sizes["cascode_bias"]["stack"])]
+    nodes = ["vr"] + [f"vb{index + 1}" for index in range(len(stack_names) - 1)] + ["vb"]
+
+    # unit banks: prefix, unit, drain, gate, source, bulk, units
+    banks = [(prefix, nunit, drain, "IREF", "VSS", "VSS", sizes["nmos_unit"]["units"])
+             for prefix, drain in [("NREF", "nr"), ("NE", "ne"), ("NP", "np"), *((sink, "vb") for sink in sinks), ("NBP", "vcp")]]
+    banks += [(prefix, iunit, drain, "IIN", "VSS", "VSS", sizes["input_unit"]["units"]) for prefix, drain in [("NIN", "ni"), ("NO", "no")]]
+    banks += [(prefix, punit, drain, "gp", "VDD", "VDD", sizes["pmos_unit"]["units"])
+              for prefix, drain in [("PREF", "pr"), ("PS1", "ps1"), ("PS2", "ps2"), ("PBN", "vcn")]]
+    banks += [(prefix, loop, drain, gate, source, source, sizes["loop"]["units"])
+              for prefix, drain, gate, source in [("D1", "d1", "a", "vr"), ("M4", "d4", "e", "vr"), ("M3", "d3", "a", "c"), ("D2", "d2", "e", "c")]]
+    count = {bank[0]: bank[-1] for bank in banks}
+
+    # name, variant, drain, gate, source, bulk
+    table = []
+    for prefix, variant, drain, gate, source, bulk, units in banks:
+        table += [(f"{prefix}{chr(ord('A') + index)}", variant, drain, gate, source, bulk) for index in range(units)]
+    table += [(f"{prefix}CAS", ncas, drain, "vcn", source, "VSS") for prefix, drain, source in
+              [("NREF", "IREF", "nr"), ("NE", "e", "ne"), ("NP", "gp", "np"), ("NIN", "IIN", "ni"), ("NO", "a", "no")]]
+    table += [("NBN", nbias, "vcn", "vcn", "VSS", "VSS")]
+    table += [(f"{prefix}CAS", pcas, drain, "vcp", source, "VDD") for prefix, drain, source in
+              [("PREF", "gp", "pr"), ("PS1", "c", "ps1"), ("PS2", "c", "ps2")]]
+    table += [("PBP", pbias, "vcp", "vcp", "VDD", "VDD")]
+    table += [(name, rail, "vr", "vr", "VDD", "VDD") for name in rails]
+    table += [(f"{prefix}CAS", lcas, drain, "vb", source, "vr") for prefix, drain, source in
+              [("D1", "a", "d1"), ("M3", "VSS", "d3"), ("D2", "e", "d2"), ("M4", "IOUT", "d4")]]
+    table += [(name, stack, nodes[index + 1], "vb", nodes[index], "vr") for index, name in enumerate(stack_names)]
     devices = {row[0]: Device(*row) for row in table}
 
     def segment(name, well, units, left=None, right=None):
         return Segment(name, well, tuple(units), (left or devices[units[0]].variant, right or devices[units[-1]].variant))
 
+    # matched banks, each in rows of equal shares
+    members = {"iref_bank": ["NREF", "NE", "NP"], "iref_single": [*sinks[:1], "NBP", *sinks[1:]], "iin_mirror": ["NIN", "NO"],
+               "p_bank": ["PS1", "PREF", "PS2"], "vr_loop": ["D1", "M4"], "c_loop": ["M3", "D2"]}
+    rows = {bank: banded({prefix: count[prefix] for prefix in prefixes}) for bank, prefixes in members.items()}
+    groups = {bank: {prefix: [name for row in rows[bank] for name in row if re.fullmatch(rf"{prefix}[A-Z]", name)]
+                     for prefix in prefixes} for bank, prefixes in members.items()}
+
+    # the rail devices sit at the centre of the PBN units, one in each row
+    rows["p_rail"] = [[re.sub(r"^R([A-Z])$", lambda match: f"R{ord(match[1]) - ord('A') + 1}", name) for name in row]
+                      for row in banded({"R": len(rails), "PBN": count["PBN"]})]
+    groups["p_rail"] = {"R": rails, "PBN": [name for row in rows["p_rail"] for name in row if name.startswith("PBN")]}
+
+    def matched(bank, well):
+        named = lambda index: bank if len(rows[bank]) == 1 else f"{bank}_{index + 1}"
+        return [segment(named(index), well, row) for index, row in enumerate(rows[bank])]
+
+    n_cascode = segment("n_cascode", "VSS", ["NREFCAS", "NECAS", "NPCAS", "NINCAS", "NOCAS", "NBN"], ncas, ncas)
+    vr_cascode = segment("vr_cascode", "vr", ["D1CAS", "M3CAS", "D2CAS", "M4CAS", *stack_names], lcas, lcas)
+    p_cascode = segment("p_cascode", "VDD", ["PREFCAS", "PS1CAS", "PS2CAS", "PBP"], pcas, pcas)
+    p_rail = matched("p_rail", "VDD")
+
+    # each row of a split bank takes a band of its own, and a short row shares one with the cascodes of its well
     bands = [
-        BandPlan((segment("iref_bank", "VSS", ["NREFA", "NEA", "NPA", "NPB", "NEB", "NREFB"]),
-                  segment("iin_mirror", "VSS", ["NINA", "NOA", "NOB", "NINB"]))),
-        BandPlan((segment("iref_single", "VSS", ["NVB1A", "NBPA", "NVB2A", "NVB2B", "NBPB", "NVB1B"]),
-                  segment("n_cascode", "VSS", ["NREFC", "NEC", "NPC", "NINC", "NOC", "NBN"], ncas, ncas))),
-        BandPlan((segment("vr_loop", "vr", ["D1A", "M4A", "M4B", "D1B"]),
-                  segment("vr_cascode", "vr", ["D1C", "M3C", "D2C", "M4C", "VB1", "VB2", "VB3"], lcas, lcas))),
-        BandPlan((segment("c_loop", "c", ["M3A", "D2A", "D2B", "M3B"]),), ring=True),
-        BandPlan((segment("p_bank", "VDD", ["PS1A", "PREFA", "PS2A", "PS2B", "PREFB", "PS1B"]),
-                  segment("p_rail", "VDD", ["R1", "PBN", "R2"], rail, rail),
-                  segment("p_cascode", "VDD", ["PREFC", "PS1C", "PS2C", "PBP"], pcas, pcas))),
+        *(BandPlan((part,)) for part in matched("iref_bank", "VSS")),
+        *(BandPlan((part,)) for part in matched("iref_single", "VSS")),
+        BandPlan((*matched("iin_mirror", "VSS"), n_cascode)),
+        BandPlan((*matched("vr_loop", "vr"), vr_cascode)),
+        BandPlan(tuple(matched("c_loop", "c")), ring=True),
+        *(BandPlan((part,)) for part in matched("p_bank", "VDD")),
+        *(BandPlan((part,)) for part in p_rail[:-1]),
+        BandPlan((p_rail[-1], p_cascode)),
     ]
-    groups = {
-        "iref_bank": {"NREF": ["NREFA", "NREFB"], "NE": ["NEA", "NEB"], "NP": ["NPA", "NPB"]},
-        "iref_single": {"NVB1": ["NVB1A", "NVB1B"], "NVB2": ["NVB2A", "NVB2B"], "NBP": ["NBPA", "NBPB"]},
-        "iin_mirror": {"NIN": ["NINA", "NINB"], "NO": ["NOA", "NOB"]},
-        "p_bank": {"PREF": ["PREFA", "PREFB"], "PS1": ["PS1A", "PS1B"], "PS2": ["PS2A", "PS2B"]},
-        "p_rail": {"R": ["R1", "R2"], "PBN": ["PBN"]},
-        "vr_loop": {"D1": ["D1A", "D1B"], "M4": ["M4A", "M4B"]},
-        "c_loop": {"M3": ["M3A", "M3B"], "D2": ["D2A", "D2B"]},
-    }
     wells = {"VSS": "nfet", "VDD": "pfet", "vr": "pfet", "c": "pfet"}
+
+    placed = [name for band in bands for part in band.segments for name in part.units]
+    missing = sorted(set(devices) - set(placed))
+    if missing or len(placed) != len(set(placed)):
+        raise ValueError(f"lossy_integrator: the row plan leaves out {', '.join(missing) or 'nothing'} or places a device twice")
     for band in bands:
         for part in band.segments:
             for name in part.units:
                 if devices[name].bulk != part.well:
                     raise ValueError(f"{name} has its bulk on {devices[name].bulk} but sits in the {part.well} row")
-    capacitor, array = Capacitor(sizes["capacitor"]["w"], sizes["capacitor"]["l"], cover=12), (7, 4)
-    if array[0] * array[1] != sizes["capacitor"]["units"]:
-        raise ValueError(f"the {array[0]} x {array[1]} capacitor array does not hold {sizes['capacitor']['units']} units")
+
+    # the array is seven columns wide and grows in rows
+    units = sizes["capacitor"]["units"]
+    if units <= 0 or units % 7:
+        raise ValueError(f"the 7-column capacitor array does not hold {units} units")
+    capacitor = Capacitor(sizes["capacitor"]["w"], sizes["capacitor"]["l"], cover=12)
     return Plan("lossy_integrator", ("VDD", "VSS", "IREF", "IIN", "IOUT"), devices, bands, groups,
-                capacitor, array, wells)
+                capacitor, (7, units // 7), wells)
 
 
 def read_devices(path):
@@ -212,6 +211,32 @@ def centred(counts):
         seen[name] = seen.get(name, 0) + 1
         names.append(f"{name}{chr(ord('A') + seen[name] - 1)}")
     return names
+
+
+def banded(counts, limit=ROW_UNITS):
+    """Rows of a matched bank: the fewest rows of at most limit units, each holding an equal share of every
+    member in centred order, with the unit letters of a member running on from row to row."""
+    total = sum(counts.values())
+    for split in range(1, min(counts.values()) + 1):
+        if any(count % split for count in counts.values()) or total > split * limit:
+            continue
+        shares = {name: count // split for name, count in counts.items()}
+        if sum(share % 2 for share in shares.values()) <= 1:
+            break
+    else:
+        raise ValueError(f"members {', '.join(counts)} cannot be split into rows of at most {limit} units "
+                         f"with an equal share of each and one centroid")
+
+    used = dict.fromkeys(counts, 0)
+    rows = []
+    for _ in range(split):
+        row = []
+        for name in centred(shares):
+            member = name[:-1]
+            row.append(f"{member}{chr(ord('A') + used[member])}")
+            used[member] += 1
+        rows.append(row)
+    return rows
 
 
 def units_of(devices, prefix):

@@ -63,6 +63,23 @@ def test_specific_current_of_ekv_curve(specific):
     assert n == pytest.approx(1.9, rel=0.01)
 
 
+def test_specific_current_past_a_hump_in_gm_over_id():
+    # an edge device of low threshold and small specific current in parallel reaches strong inversion first,
+    # so gm/I_D dips under the target and rises again before the main device leaves weak inversion, as in
+    # the kit's nfet_g5v0d10v5; the crossing taken is the last one
+    voltage, main = ekv_sweep(1.9, 200e-9)
+    edge_voltage, edge = ekv_sweep(1.9, 2e-12, threshold=0.1)
+    humped = main + numpy.interp(voltage, edge_voltage, edge)
+    ratio = numpy.gradient(numpy.log(humped), voltage) * 1.9 * devices.thermal_voltage(27.0)
+    target = characterise.SPECIFIC_RATIO
+    downward = [index for index in range(1, len(ratio)) if ratio[index - 1] > target >= ratio[index]]
+    assert len(downward) >= 2
+    found, n = characterise.specific_current(voltage, humped, 1e-11, 27.0)
+    # the main device's 200 nA, read with the edge device's current still in the slope, not the edge's pA
+    assert found == pytest.approx(200e-9, rel=0.2)
+    assert found > 1000 * humped[downward[0]]
+
+
 def test_diode_that_never_leaves_weak_inversion_fails():
     ut = devices.thermal_voltage(27.0)
     voltage = numpy.arange(0.0, 1.5, 1e-3)

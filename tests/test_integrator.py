@@ -34,12 +34,32 @@ def simulated(tmp_path_factory):
     return spice.run(deck, tmp_path_factory.mktemp("bench"), need=FIGURES)
 
 
+def loop_deck(design, path):
+    """The loop device of the design, its units in parallel, sinking iref at the set source-drain voltage."""
+    units = range(design.loop_units)
+    element = "@m.x{}.msky130_fd_pr__pfet_g5v0d10v5[{}]"
+    path.write_text("\n".join([
+        "loop device at the bench current, gm and drain current of its units",
+        ".param iref=1n vsd=0.2",
+        "* the gate follows the drain",
+        "vs s 0 {vdd}", "vref s dref {vsd}", "idrain d 0 {iref}", "egate g 0 d dref 1e6",
+        *(f"x{k} d g s s sky130_fd_pr__pfet_g5v0d10v5 w={design.loop_w:g} l={design.loop_l:g}" for k in units),
+        ".control", "op",
+        "let gm_s = " + " + ".join(element.format(k, "gm") for k in units),
+        "let id_a = " + " + ".join(element.format(k, "id") for k in units),
+        "print gm_s id_a", ".endc", ".end",
+    ]) + "\n")
+    return path
+
+
 def test_hand_calculation(hand, tmp_path):
-    assert hand.c_int == pytest.approx(28 * 2e-15 * 30.15**2, rel=1e-9)
+    design = integrator.read_design()
+    assert hand.c_int == pytest.approx(design.cap_units * 2e-15 * 30.15**2, rel=1e-9)
     assert 1.85 < hand.n < 1.95
 
     # n again, from I_D / (gm UT) of the loop device at the bench current
-    deck = spice.cell_deck(CASES / "loop_gm.sp", CASES / "empty.spice", params={"iref": bench_iref0()})
+    deck = spice.cell_deck(loop_deck(design, tmp_path / "loop_gm.sp"), CASES / "empty.spice",
+                           params={"iref": bench_iref0()})
     device = spice.run(deck, tmp_path / "run", need=("gm_s", "id_a"))
     n = device["id_a"] / (device["gm_s"] * hand.ut)
     assert agrees(n, hand.n)

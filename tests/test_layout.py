@@ -1,8 +1,10 @@
+import sys
+import tomllib
 from pathlib import Path
 
 import pytest
 
-from ophelin import layout, layout_plans
+from ophelin import layout, layout_plans, netlist
 
 ROOT = Path(__file__).resolve().parent.parent
 CELLS = ["lossy_integrator", "tl_scaler_k", "tl_scaler_a"]
@@ -61,6 +63,27 @@ def test_centred_rows_share_one_centroid(counts, order):
 def test_two_odd_members_have_no_centroid():
     with pytest.raises(ValueError, match="NE, NS each have an odd number"):
         layout_plans.centred({"NE": 3, "NS": 1})
+
+
+def test_long_bank_splits_into_centred_rows():
+    rows = layout_plans.banded({"NREF": 12, "NE": 12, "NP": 12})
+    assert [len(row) for row in rows] == [12, 12, 12]
+    for row in rows:
+        for member in ("NREF", "NE", "NP"):
+            places = [index for index, name in enumerate(row) if name[:-1] == member]
+            assert len(places) == 4
+            assert sum(places) / len(places) == (len(row) - 1) / 2
+    names = [name for row in rows for name in row]
+    assert sorted(names) == sorted(f"{member}{chr(ord('A') + index)}" for member in ("NREF", "NE", "NP") for index in range(12))
+
+
+def test_short_bank_keeps_one_row():
+    assert layout_plans.banded({"D1": 4, "M4": 4}) == [layout_plans.centred({"D1": 4, "M4": 4})]
+
+
+def test_bank_without_equal_centred_rows_fails():
+    with pytest.raises(ValueError, match="cannot be split into rows of at most 16 units"):
+        layout_plans.banded({"NE": 13, "NS": 13})
 
 
 def test_scaler_plan_reads_the_schematic(tmp_path):
@@ -125,16 +148,55 @@ def test_magic_drawing_nothing_fails(tmp_path, monkeypatch):
 
 def test_plan_takes_sizes_from_the_design(tmp_path):
     text = (ROOT / "designs" / "lossy_integrator.toml").read_text()
+    loop = tomllib.loads(text)["loop"]
     design = tmp_path / "lossy_integrator.toml"
-    design.write_text(text.replace("[loop]\ndevice = \"pfet_g5v0d10v5\"\nw = 5\n", "[loop]\ndevice = \"pfet_g5v0d10v5\"\nw = 6\n"))
+    old = f"[loop]\ndevice = \"pfet_g5v0d10v5\"\nw = {loop['w']!r}\n"
+    assert old in text
+    design.write_text(text.replace(old, f"[loop]\ndevice = \"pfet_g5v0d10v5\"\nw = {loop['w'] + 1!r}\n"))
     plan = layout_plans.lossy_integrator(design)
-    assert plan.devices["D1A"].variant == layout_plans.Variant("pfet", 6, 10)
-    assert plan.devices["M4C"].variant == layout_plans.lossy_integrator().devices["M4C"].variant
+    assert plan.devices["D1A"].variant == layout_plans.Variant("pfet", loop["w"] + 1, loop["l"])
+    assert plan.devices["M4CAS"].variant == layout_plans.lossy_integrator().devices["M4CAS"].variant
+
+
+@pytest.mark.parametrize("units", [2, 4, 6])
+def test_integrator_plan_matches_its_schematic(tmp_path, units):
+    design = tomllib.loads((ROOT / "designs" / "lossy_integrator.toml").read_text())
+    for key in ("nmos_unit", "input_unit", "pmos_unit", "loop"):
+        design[key]["units"] = units
+    path = tmp_path / "lossy_integrator.toml"
+    path.write_text(toml(design))
+    schematic = netlist.generate("lossy_integrator", design=path, output=tmp_path / "lossy_integrator.spice",
+                                 writer="plain", python=sys.executable)
+    plan = layout_plans.lossy_integrator(path)
+    drawn = {f"x{name.lower()}": {"nets": (device.drain, device.gate, device.source, device.bulk),
+                                  "size": (device.variant.w, device.variant.l)} for name, device in plan.devices.items()}
+    instances = netlist.read_instances(schematic)
+    assert drawn == {name: {"nets": item["nets"], "size": (item["params"]["w"], item["params"]["l"])}
+                     for name, item in instances.items() if "fet" in item["model"]}
+    assert plan.capacitor_array[0] * plan.capacitor_array[1] == sum("cap_mim" in item["model"] for item in instances.values())
+    assert plan.groups["p_rail"]["PBN"] == [f"PBN{chr(ord('A') + index)}" for index in range(units)]
+    for row, members in plan.groups.items():
+        assert all(len(names) == (2 if member == "R" else units) for member, names in members.items()), row
+
+
+def toml(design):
+    return "".join(f"[{key}]\n" + "".join(f"{name} = {value!r}\n" for name, value in table.items()) + "\n"
+                   for key, table in design.items())
+
+
+def with_capacitors(tmp_path, units):
+    design = tomllib.loads((ROOT / "designs" / "lossy_integrator.toml").read_text())
+    design["capacitor"]["units"] = units
+    path = tmp_path / "lossy_integrator.toml"
+    path.write_text(toml(design))
+    return path
 
 
 def test_capacitor_count_off_the_array_fails(tmp_path):
-    text = (ROOT / "designs" / "lossy_integrator.toml").read_text()
-    design = tmp_path / "lossy_integrator.toml"
-    design.write_text(text.replace("units = 28", "units = 27"))
     with pytest.raises(ValueError, match="does not hold 27 units"):
-        layout_plans.lossy_integrator(design)
+        layout_plans.lossy_integrator(with_capacitors(tmp_path, 27))
+
+
+@pytest.mark.parametrize("units, rows", [(28, 4), (56, 8)])
+def test_capacitor_array_grows_in_rows(tmp_path, units, rows):
+    assert layout_plans.lossy_integrator(with_capacitors(tmp_path, units)).capacitor_array == (7, rows)

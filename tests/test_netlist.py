@@ -1,4 +1,5 @@
 import sys
+import tomllib
 from pathlib import Path
 
 import pytest
@@ -53,15 +54,26 @@ def test_unknown_cell_fails():
         generate("nokit_cell")
 
 
+def integrator_transistors(design):
+    """The integrator's transistors by hand from its design: six NMOS bank devices (NREF, NE, NP, two vb sinks
+    and NBP), the input mirror's two, the PMOS bank's four (PREF, PS1, PS2, PBN), the loop's four, each of
+    its units; twelve cascodes, the vb stack, the rail and the two cascode-bias diodes."""
+    units = {key: design[key]["units"] for key in ("nmos_unit", "input_unit", "pmos_unit", "loop")}
+    return (6 * units["nmos_unit"] + 2 * units["input_unit"] + 4 * units["pmos_unit"] + 4 * units["loop"]
+            + 12 + design["cascode_bias"]["stack"] + design["rail"]["units"] + 2)
+
+
 def test_built_netlist_has_every_device():
     path = ROOT / "build" / "netlist" / "lossy_integrator.spice"
     if not path.exists():
         pytest.fail(f"{path} missing; run make first")
     check(path, "lossy_integrator")
+    design = tomllib.loads((ROOT / "designs" / "lossy_integrator.toml").read_text())
     text = path.read_text().lower()
-    assert text.count("sky130_fd_pr__cap_mim_m3_1") == 28
+    assert text.count("sky130_fd_pr__cap_mim_m3_1") == design["capacitor"]["units"]
     assert "mf=" not in text
-    assert text.count("sky130_fd_pr__pfet_g5v0d10v5") + text.count("sky130_fd_pr__nfet_g5v0d10v5") == 50
+    count = text.count("sky130_fd_pr__pfet_g5v0d10v5") + text.count("sky130_fd_pr__nfet_g5v0d10v5")
+    assert count == integrator_transistors(design)
 
 
 @pytest.mark.parametrize("cell, devices", [("tl_scaler_k", 74), ("tl_scaler_a", 60)])

@@ -24,7 +24,7 @@ def differences(first, second):
     return named + changed
 
 
-@pytest.mark.parametrize("cell, count", [("lossy_integrator", 78), ("tl_scaler_k", 74), ("tl_scaler_a", 60)])
+@pytest.mark.parametrize("cell, count", [("lossy_integrator", 231), ("tl_scaler_k", 74), ("tl_scaler_a", 60)])
 def test_writers_agree_device_by_device(cell, count, tmp_path):
     hdl21, plain = both(cell, tmp_path)
     assert len(hdl21) == count
@@ -48,7 +48,7 @@ def test_plain_writer_needs_no_hdl21(tmp_path):
     assert "import hdl21" not in (ROOT / "generators" / "parts.py").read_text()
 
 
-@pytest.mark.parametrize("change", [("w='2.5'", "w='2.6'"), (" nr IREF ", " nr IIN "),
+@pytest.mark.parametrize("change", [("w='", "w='1"), (" nr IREF ", " nr IIN "),
                                     ("nfet_g5v0d10v5 w", "pfet_g5v0d10v5 w")])
 def test_a_changed_device_is_told_apart(change, tmp_path):
     path = netlist.generate("lossy_integrator", output=tmp_path / "plain.spice", writer="plain")

@@ -1,0 +1,4 @@
+cell = "lossy_integrator"
+
+[targets
+margin = 0.9
