@@ -1,7 +1,7 @@
 Design review
 =============
 
-This table holds the findings of the design review of the lognotch plan (R1 to R12) and the findings that the project added as the design moved on (P1 onward). P1 and P2 came from ngspice runs of the integrator cell with the kit's combined models, P3 to P5 from a second review of the plan, P6 and P7 from the first sign-off runs of the integrator layout, P8 to P11 from the scaler cells and the layout check, P12 and P13 from the netlist writers and the batch runner, and P14 and P15 from the device characterisation. Each row gives the failing case, its severity, the fix and the test or run that covers it. A finding that no test covers yet names the build step that will cover it. Every later change of the lognotch architecture gets a row here.
+This table holds the findings of the design review of the lognotch plan (R1 to R12) and the findings that the project added as the design moved on (P1 onward). P1 and P2 came from ngspice runs of the integrator cell with the kit's combined models, P3 to P5 from a second review of the plan, P6 and P7 from the first sign-off runs of the integrator layout, P8 to P11 from the scaler cells and the layout check, P12 and P13 from the netlist writers and the batch runner, P14 and P15 from the device characterisation, and P16 to P23 from the weights and the sizing of the integrator. Each row gives the failing case, its severity, the fix and the test or run that covers it. A finding that no test covers yet names the build step that will cover it. Every later change of the lognotch architecture gets a row here.
 
 .. list-table::
    :header-rows: 1
@@ -21,17 +21,17 @@ This table holds the findings of the design review of the lognotch plan (R1 to R
      - The residual formula left out the DC gain and excess phase of the integrators. A gain of 0.991 alone limits the depth to 29 dB.
      - serious
      - The formula gains 4 e_g1 and 4 (phi_1 + phi_2). The gain budget is 0.25 % and the phase budget 0.14 degrees after correction (the lognotch architecture, "Notch depth and its sensitivities").
-     - For the cell, covered by rows ``integrator_gain`` (within 0.25 %) and ``integrator_phase`` (stretch row, 1.0 degree), fitted from the magnitude. Ophelin's sensitivity test against the formula not covered yet (step 5).
+     - For the cell, covered by rows ``integrator_gain`` (within 0.25 %) and ``integrator_phase`` (stretch row, 1.0 degree), fitted from the magnitude. ``ophelin weights`` sums each device's weights into the formula's terms for two integrators (Lossy integrator, section "Sizing"); the comparison of the formula with a lognotch run is not covered yet (step 6).
    * - R3
      - Bias currents formed as differences multiply mirror errors by 2 and 2.5. Devices large enough for the mismatch put 20 pF or more on node E and cost 5 dB to 16 dB of depth.
      - serious
      - Weights found numerically from the netlist, large bias units, moderate loop devices, a lightly loaded node E, a correction bank on k1 and a1, and C_int up to 250 pF (the lognotch architecture, "Parasitic capacitance").
-     - In the scalers no loop bias is a difference: M3 is held at I_DC2 by its own sink and a follower takes the rest of node c's feed (``doc/tl_scaler.rst``, rows ``scaler_k_gain`` and ``scaler_k_dc``). The rest is not covered yet: Ophelin's weight test (step 5), ``depth`` and ``depth_mc`` on the schematic at every corner (step 6), and the locked rows after extraction (step 7).
+     - In the scalers no loop bias is a difference: M3 is held at I_DC2 by its own sink and a follower takes the rest of node c's feed (``doc/tl_scaler.rst``, rows ``scaler_k_gain`` and ``scaler_k_dc``). In the integrator the difference at node c stays (row P16), and its weight of 2 is found by ``ophelin weights``, held to 40 mismatch samples within 25 % by ``make weights``, and met by large bias banks (rows ``integrator_gain_spread`` and ``integrator_pole_spread`` after extraction at all seven corners). Not covered yet: ``depth`` and ``depth_mc`` on the schematic at every corner (step 6), and the locked rows after extraction (step 7).
    * - R4
      - A k scaler of four equal devices has a small-signal gain of 1.471 (1.9 % low) although its DC ratio is exact, because n rises with current density.
      - serious
      - All four loop devices run at one current density, and Ophelin measures each scaler's small-signal gain and corrects the rest (the lognotch architecture, "Translinear scaler").
-     - The loop units follow the currents, one unit to each half unit of I_f (D1 and M3 of two units, D2 and M4 of three in tl_scaler_k). Covered by rows ``scaler_k_gain`` and ``scaler_a_gain`` (within 0.3 % at 10 Hz, all seven corners, after extraction) and by ``tests/test_scaler.py``, which holds the gain of tl_scaler_k within 0.3 % of its bias ratio at tt and shows a denser output side 0.8 % low and a sparser one 0.7 % high. The correction of the remainder in lognotch is not covered yet (steps 6 and 7).
+     - The loop units follow the currents, one unit to each half unit of I_f (D1 and M3 of two units, D2 and M4 of three in tl_scaler_k). Covered by rows ``scaler_k_gain`` and ``scaler_a_gain`` (within 0.3 % at 10 Hz, all seven corners, after extraction) and by ``tests/test_scaler.py``, which holds the gain of tl_scaler_k within 0.3 % of its bias ratio at tt and shows a denser output side 0.85 % low and a sparser one 0.74 % high (at the benches' 1.567 nA). The correction of the remainder in lognotch is not covered yet (steps 6 and 7).
    * - R5
      - The MIM corners move f0 to 44.8 Hz and 56.2 Hz with an untrimmed reference, leaving about 8 dB at 50 Hz.
      - serious
@@ -113,9 +113,9 @@ This table holds the findings of the design review of the lognotch plan (R1 to R
      - Each half unit of a scaler's bias copies has its own cascode unit, so every unit drain sits at one voltage.
      - Rows ``scaler_k_gain``, ``scaler_a_gain`` and ``scaler_k_dc`` after extraction at all seven corners.
    * - P9
-     - With M3 held by its own sink, the sink's drain f sat 1 V below node a, and the drain dependence of the cascodes left +0.16 % in tl_scaler_k. The loop of c, M3, f and the follower rang: a step of 0.1 I_f overshot by 17.4 % to 20.2 % (``benches/scaler_step.sp`` with ``units = 0`` under ``[follower_cap]``, five corners).
+     - With M3 held by its own sink, the sink's drain f sat 1 V below node a, and the drain dependence of the cascodes left +0.16 % in tl_scaler_k (runs at 0.7823 nA). The loop of c, M3, f and the follower rang: a step of 0.1 I_f overshot by 17.4 % to 20.2 % (``benches/scaler_step.sp`` with ``units = 0`` under ``[follower_cap]``, five corners).
      - moderate
-     - A diode under the follower lifts f to about 1.5 V (+0.09 % left at tt), and two NMOS gate capacitors of 10/10 on f damp the loop to 2.4 % to 3.9 % of overshoot (``doc/tl_scaler.rst``).
+     - A diode under the follower lifts f to about 1.6 V (+0.07 % left at tt), and two NMOS gate capacitors of 10/10 on f damp the loop to 3.0 % to 4.1 % of overshoot (Translinear scaler page, at the benches' 1.567 nA).
      - The scaler rows after extraction, and ``benches/scaler_step.sp`` run with ``ophelin sim`` at five corners (not a gate).
    * - P10
      - Hdl21 keeps only one of two instances added to a module under the same name, without a warning. In the first scaler the third unit of PS (PSC) and the cascode PSC collided, as did NEC, and tl_scaler_k had a gain of 1.00.
@@ -141,9 +141,49 @@ This table holds the findings of the design review of the lognotch plan (R1 to R
      - The 0.5/20 PMOS of the cascode-bias stacks run at an inversion coefficient of 0.11 to 0.31, outside weak inversion, and the two upper ones of each stack sit at 20 mV to 30 mV of V_DS. There the slope reading gives n of 3.4 to 5.5 and the white noise is 1.2 to 2.5 times 2 q I (the nine conditions of doc/device_tables.rst).
      - minor (at tt and 27 C their share of the integrator's output noise is below 1e-4)
      - None in this step. The sizing step must bring every device below IC 0.1, and the noise sum takes each of these devices from its own case, so its triode noise is counted.
-     - ``ophelin characterise`` lists the IC of every case (doc/device_tables.rst). Sizing to IC 0.1 not covered yet (step 5, sizing).
+     - ``ophelin characterise`` lists the IC of every case (doc/device_tables.rst). Every device of the integrator is now below IC 0.1 at tt and 27 C (row P21), and ``ophelin size`` stops on a device at 0.1 or more.
    * - P15
      - The BSIM4 op value cgg leaves out the gate overlaps, 3.2 % to 4.1 % of the gate capacitance of the 5/10 PMOS and the 2.5/10 NMOS at tt and 27 C (``make devices``), so a parasitic budget built on it runs short.
      - minor
      - The gate capacitance of every case comes from its gate current in an AC run at 1 kHz, and cgg is kept beside it.
      - ``tests/test_characterise.py``: ``test_gate_capacitance_and_specific_current_by_a_second_run`` (a separate AC run within 1 %, cgg below it and within 6 %).
+   * - P16
+     - The integrator's node c is fed 2 I_f and loses I_f through D2, so M3's current, which sets the pole, and the DC gain carry the errors of the PMOS bank and of the NMOS copies twice. Before the sizing XPREFA moved the pole by 1.9 % per mV (``ophelin weights lossy_integrator`` on the cell as first built).
+     - serious (weight 4 of the gain in the residual)
+     - No change of topology. The follower by which the scalers avoid the difference needs, in the integrator, an inverting copy of the signal current i3 back onto node c: a mirror on the signal path whose mismatch enters gain and pole with weight 1 and whose gate load adds excess phase, the cell's binding constraint. The bias banks have static gates and are sized for the difference instead, at 31 000 um^2 of gate area (Lossy integrator, section "Sizing").
+     - Rows ``integrator_gain_spread`` and ``integrator_pole_spread`` after extraction at all seven corners; ``make weights`` (the predicted sigmas against 40 samples within 25 %).
+   * - P17
+     - The first sizing drew bias units of 35.3 um and 49.4 um width, and DRC found 43 LU.2 and 21 LU.3 errors: diffusion more than 15 um from a tap. Rows of units of 13 um or less then made the cell 1514 um wide.
+     - serious (DRC)
+     - ``ophelin size`` splits a unit wider than 13 um into equal units of the same length, and the layout plan splits a bank of more than 16 units into rows that each hold an equal centred share of every member.
+     - Check ``drc`` of ``signoff run``; ``tests/test_sizing.py``: ``test_wide_unit_is_split``; ``tests/test_layout.py``: the tests of ``banded``; ``ophelin layout-check`` (centroids of the groups over several rows).
+   * - P18
+     - A sigma taken from 40 fixed-seed samples scatters far from the sigma itself. One sizing gave a gain sigma of 2.41 % on the schematic and 3.69 % on the extracted netlist at tt from the same seeds 1 to 40, and 4.00 % at ss and 0 C, which failed ``integrator_gain_spread``; 200 samples of the schematic gave 2.55 %. The two netlists draw different samples because their devices stand in a different order.
+     - serious (a row that fails on a draw)
+     - The sizing aims at 0.7 of the limits at 27 C, since the spread also grows by 1.1 at 0 C; five sets of 40 samples of the sized cell give gain sigmas from 0.76 to 1.15 of the 200-sample value.
+     - Rows ``integrator_gain_spread`` and ``integrator_pole_spread`` after extraction at all seven corners; the 200-sample run in Lossy integrator, section "Sizing" (not a gate).
+   * - P19
+     - The PMOS share of the untrimmed residual sigma is 0.79 (0.62 of its variance) for two integrators of the sized cell, against the budget of 0.2: the loop devices are PMOS and reach the residual through 4 e_g1.
+     - moderate (the trimmed residual drifts by about 12 % of the PMOS part from 27 C to 70 C)
+     - None: cutting the PMOS variance fortyfold would need the loop devices, and so their gate load on nodes a and e, that much larger. The figure stands on ``signoff/pending`` (ophelin:budget:pmos_share), and the drift is to be measured by the mc bench with the trim (step 6).
+     - ``ophelin weights lossy_integrator`` prints the share. Not covered as a gate.
+   * - P20
+     - The characterisation of an 11.35/20 nfet_g5v0d10v5 at 27 C did not settle: its gm/I_D has a hump below moderate inversion that dips under 0.618/(n UT) and rises again, and the first crossing jumped between readings.
+     - moderate (CI stopped)
+     - The specific current is read at the last downward crossing, after which gm/I_D stays below.
+     - ``tests/test_characterise.py``: ``test_specific_current_past_a_hump_in_gm_over_id``.
+   * - P21
+     - With I_f doubled the cascode-bias devices ran outside weak inversion: the vcp diode at IC 0.26 and the vb stack at 0.52 (``ophelin characterise``, tt, 27 C), where the sizing step must hold every device below 0.1 (row P14).
+     - moderate
+     - The vb stack is four devices of 3.2/20 and the vcp diode 1.5/20, and the loop and PMOS-bank cascodes are 12/3, so that the loop devices keep 170 mV to 220 mV of V_SD and the PMOS bank about 0.1 V. ``ophelin size`` characterises the sized netlist at the design's corner and stops on a device at IC 0.1 or more.
+     - ``make size``; ``tests/test_sizing.py``: ``test_device_outside_weak_inversion_stops_the_sizing`` and ``test_inversion_just_inside_weak_passes``. Other corners not held by a gate (``make devices`` lists them).
+   * - P22
+     - ngspice writes its own errors to stderr, which the log holds after the bench's output, so the first weight session named the last device as the failed one.
+     - minor
+     - A failed weight session is run again one device at a time, and the first device whose runs fail is named.
+     - ``tests/test_weights.py``: ``test_failed_stepped_run_names_its_device`` (an echoed error and a division by zero).
+   * - P23
+     - C_int was doubled to 101.8 pF, so I_f and the reference of every bench doubled to 1.567 nA, and the scalers now run at twice their first current.
+     - minor
+     - Every bench holds one iref0, the scalers' figures were run again (Translinear scaler page), and the area of the block grows by about 0.05 mm^2 an integrator (stretch row ``area``).
+     - ``tests/test_integrator.py``: ``test_bench_current_is_hand_current``; the scaler rows after extraction.

@@ -21,16 +21,18 @@ Build steps
    the script reads the gate, diffusion, contacts and well of each from the
    saved ``.mag`` file.
 #. The devices are placed in bands, one row of units a segment, each segment
-   with a dummy at both ends and a tap column beside each dummy.
+   with a dummy at both ends, a tap column beside each dummy and a tap strip
+   under the row.
 #. Each terminal is brought on metal1 to a metal2 track in the channel above
    or below its band. Nets that leave a band reach a vertical metal3 trunk on
    the left of the cell through via2.
-#. The capacitor array, where the cell has one, is placed to the right of the
-   bands, and the whole cell is enclosed in a substrate tap ring on VSS.
+#. The capacitor array, where the cell has one, is placed over the bands next
+   to the trunks, and the whole cell is enclosed in a substrate tap ring on
+   VSS.
 #. The ports are labelled on metal3 on their trunks, and Magic writes the GDS.
    A side file ``build/layout/CELL.groups.json`` records every matched group,
    every row with its dummies, the guard rings, and a point on the metal3
-   trunk of node c for the layout check (``doc/layout_check.rst``).
+   trunk of node c for the layout check (see "Layout check").
 
 Magic or the kit's startup file missing, a Magic error, a probe that draws
 nothing and a GDS that is not written each stop the build with its own
@@ -39,8 +41,11 @@ message (``tests/test_layout.py``).
 lossy_integrator
 ----------------
 
-The cell is 255.0 um by 132.6 um, as ``ophelin layout lossy_integrator``
-reports, and 33 959 um^2 as measured by ``signoff run signoff/lognotch.toml``. Its bands run from the bottom up as follows.
+The cell is 342.86 um by 305.26 um, as ``ophelin layout lossy_integrator``
+reports, and 104 901 um^2 as measured by ``signoff run signoff/lognotch.toml``.
+Its 15 bands run from the bottom up as follows. For a bank split over
+several bands the table gives the order of the lowest one, and each band
+above repeats that order with the next four letters of every member.
 
 .. list-table::
    :header-rows: 1
@@ -50,59 +55,84 @@ reports, and 33 959 um^2 as measured by ``signoff run signoff/lognotch.toml``. I
      - Segment
      - Well or substrate
      - Unit order
-   * - 1
-     - iref_bank
+   * - 1 to 3
+     - iref_bank_1 to iref_bank_3
      - VSS
-     - NREF A, NE A, NP A, NP B, NE B, NREF B
-   * - 1
+     - NREF A, NREF B, NE A, NE B, NP A to NP D, NE C, NE D, NREF C, NREF D
+   * - 4 to 6
+     - iref_single_1 to iref_single_3
+     - VSS
+     - NVB1 A, NVB1 B, NBP A, NBP B, NVB2 A to NVB2 D, NBP C, NBP D, NVB1 C,
+       NVB1 D
+   * - 7
      - iin_mirror
      - VSS
      - NIN A, NO A, NO B, NIN B
-   * - 2
-     - iref_single
-     - VSS
-     - NVB1 A, NBP A, NVB2 A, NVB2 B, NBP B, NVB1 B
-   * - 2
+   * - 7
      - n_cascode
      - VSS
-     - NREFC, NEC, NPC, NINC, NOC, NBN
-   * - 3
+     - NREFCAS, NECAS, NPCAS, NINCAS, NOCAS, NBN
+   * - 8
      - vr_loop
      - vr
-     - D1 A, M4 A, M4 B, D1 B
-   * - 3
+     - D1 A, D1 B, M4 A to M4 D, D1 C, D1 D
+   * - 8
      - vr_cascode
      - vr
-     - D1C, M3C, D2C, M4C, VB1, VB2, VB3
-   * - 4
+     - D1CAS, M3CAS, D2CAS, M4CAS, VB1, VB2, VB3
+   * - 9
      - c_loop
      - c, inside its own ring
-     - M3 A, D2 A, D2 B, M3 B
-   * - 5
-     - p_bank
+     - M3 A, M3 B, D2 A to D2 D, M3 C, M3 D
+   * - 10 to 13
+     - p_bank_1 to p_bank_4
      - VDD
-     - PS1 A, PREF A, PS2 A, PS2 B, PREF B, PS1 B
-   * - 5
-     - p_rail
+     - PS1 A, PS1 B, PREF A, PREF B, PS2 A to PS2 D, PREF C, PREF D, PS1 C,
+       PS1 D
+   * - 14
+     - p_rail_1
      - VDD
-     - R1, PBN, R2
-   * - 5
+     - PBN A to PBN D, R1, PBN E to PBN H
+   * - 15
+     - p_rail_2
+     - VDD
+     - PBN I to PBN L, R2, PBN M to PBN P
+   * - 15
      - p_cascode
      - VDD
-     - PREFC, PS1C, PS2C, PBP
+     - PREFCAS, PS1CAS, PS2CAS, PBP
 
-Each loop device and each mirror of two units is drawn as a pair mirrored
-about the centre of its row, so the units of every matched group share one
-centroid. Every row ends in a dummy of the row's end device at each side,
-with its terminals shorted on metal1 and tied to the tap beside it. D1 and M4
-share the n-well of band 3 on vr with their cascodes and the vb stack, and M3
-and D2 sit in a second n-well on c in band 4. The c well is enclosed by a
+The sizing splits every unit wider than 13 um into more units of the same
+length, because a wider unit would lie more than 15 um from the tap strip
+under its row (latch-up rules LU.2 and LU.3). The mirrors on IREF then hold
+12 units a member and those on gp 16 (PS1, PREF, PS2 and PBN), too many for
+one row. ``layout_plans.banded`` therefore draws a matched group in the
+fewest rows of at most ``ROW_UNITS`` (16) units in which every row holds an
+equal share of every member and at most one member has an odd share. Each
+row is ordered by ``layout_plans.centred``: every member puts half its share
+on each side of the row's centre in mirror order, and the odd share (R1 or R2
+in the rows of PBN) puts its unit at the centre. Every row, and so the whole
+group, has one centroid for all its members. Each row of a split bank has a
+band of its own, except the last row of PBN, which shares band 15 with the
+PMOS cascodes. iin_mirror and vr_loop fit in one row each and share their
+band with the cascodes of their well, and c_loop has band 9 to itself.
+
+Every row ends in a dummy of the row's end device at each side, with its
+terminals shorted on metal1 and tied to the tap beside it. D1 and M4 share
+the n-well of band 8 on vr with the four loop cascodes and the vb stack, and
+M3 and D2 sit in a second n-well on c in band 9. The c well is enclosed by a
 closed p-tap ring on VSS, and the outer p-tap ring on VSS encloses the whole
-cell, with the capacitor array and every wire of c.
+cell, with the capacitor array and every wire of c. On the built cell
+``ophelin layout-check`` finds the 7 matched groups on their centroids
+(largest offset 0.000 um), the 18 rows with a dummy at both ends, and 90 wells
+and wires of c inside closed guard rings.
 
-The 28 capacitor units of 30 um by 30 um form an array of 7 columns and 4
-rows. The top plates (c) are joined by metal4 bridges to a bus below the
-array, and the bottom plates (vr) to a bus above it.
+The 56 capacitor units of 30 um by 30 um form an array of 7 columns and 8
+rows. The array is placed over the bands, 2 um to the right of the trunks,
+and runs from the foot of band 1 into band 13. Its plates lie on metal3 and
+metal4, above the metal1 and metal2 wiring of the rows. The top plates (c)
+are joined by metal4 bridges to a bus below the array, and the bottom plates
+(vr) to a bus above it.
 
 Capacitor top-plate contact
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -114,18 +144,20 @@ wiring capacitance in parallel with the device, although the capm plate lies
 between the two metals and the kit's model already holds the plate
 capacitance. With the full contact the extraction put 79.0 fF across each
 unit, and with the 12 % strip 13.0 fF (``benches/mim_overlap.tcl``, one unit
-extracted by Magic). Over 28 units the full contact adds 2.2 pF, 4.3 % of
-C_int, which lowered the extracted pole to 47.8 Hz at every corner in an
-earlier sign-off run of this cell. The strip leaves 0.36 pF, 0.7 %.
+extracted by Magic). Over the 56 units the full contact would add 4.4 pF,
+4.3 % of C_int, and the strip adds 0.73 pF, 0.7 %. In an earlier sign-off run
+of this cell, with 28 units, the full contact lowered the extracted pole to
+47.8 Hz at every corner.
 
 tl_scaler_k and tl_scaler_a
 ---------------------------
 
 tl_scaler_k is 296.2 um by 96.5 um and tl_scaler_a 288.8 um by 96.5 um, as
 ``ophelin layout`` reports, and 28 720 um^2 and 28 008 um^2 as measured by
-``signoff run signoff/lognotch.toml``. Both use the bands of lossy_integrator
-without the capacitor array. The unit orders below are those of tl_scaler_k,
-and tl_scaler_a follows the same rule with its own counts.
+``signoff run signoff/lognotch.toml``. Both keep the older plan of five
+bands, with one row for each matched bank and no capacitor array. The unit
+orders below are those of tl_scaler_k, and tl_scaler_a follows the same rule
+with its own counts.
 
 .. list-table::
    :header-rows: 1
@@ -180,10 +212,10 @@ and tl_scaler_a follows the same rule with its own counts.
      - VDD
      - PREFCAS, PSCAS, PBP
 
-Each matched row is ordered by ``layout_plans.centred``: every member puts
-half its units on each side of the row's centre in mirror order, and the one
+Each matched row is ordered by ``layout_plans.centred`` as in
+lossy_integrator, with the whole count of every member in one row. The one
 member with an odd count (NE, M4 or D2 in tl_scaler_k) puts its last unit at
-the centre. The units of every member then share the row's centroid. Node c
+the centre. Node c
 of a scaler has no capacitor, but it is the source node of M3 and D2 and is
 held to the same guard ring as in the integrator.
 

@@ -187,13 +187,17 @@ def operating_deck(bench, found, netlists, kit, corner, temp):
     return deck.replace("\n.end\n", "\n" + "\n".join(lines) + "\n.end\n")
 
 
-def cell_bias(cells, conditions, kit="sky130A", workers=None, echo=batch.to_stderr):
-    """Every transistor of the cells with its current and V_DS, by condition, from the cells' op benches."""
-    netlists = [spice.ROOT / "build" / "netlist" / f"{cell}.spice" for cell in OP_BENCHES]
+def cell_bias(cells, conditions, kit="sky130A", workers=None, echo=batch.to_stderr, sources=None):
+    """Every transistor of the cells with its current and V_DS, by condition, from the cells' op benches.
+
+    sources maps a cell to a netlist other than its built one, such as a sizing step's.
+    """
+    sources = sources or {}
+    netlists = [Path(sources.get(cell, spice.ROOT / "build" / "netlist" / f"{cell}.spice")) for cell in OP_BENCHES]
     for path in netlists:
         if not path.is_file():
             raise spice.SpiceError(f"{path} is missing; run make first")
-    read = {path.stem: netlist.read_instances(path) for path in netlists}
+    read = {cell: netlist.read_instances(path) for cell, path in zip(OP_BENCHES, netlists)}
 
     benches = {}
     for cell in cells:

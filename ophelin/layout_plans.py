@@ -10,7 +10,7 @@ DESIGNS = ROOT / "designs"
 NETLISTS = ROOT / "build" / "netlist"
 
 # most units in a matched row. Units of 20 um length sit at a 21 um pitch, so the integrator's banks of 12 and
-# 16 units a member come out in rows of 12 (about 300 um), a little wider than its capacitor array.
+# 16 units a member come out in rows of 12, about 300 um, where its capacitor array is about 230 um wide.
 ROW_UNITS = 16
 
 

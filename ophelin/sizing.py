@@ -31,6 +31,8 @@ ROLES = ("signal", "bias", "fixed")
 GRID = 0.05
 ITERATIONS = 2000
 PASSES = 2
+# every device stays in weak inversion
+IC_LIMIT = 0.1
 
 
 class SizingError(ValueError):
@@ -298,6 +300,38 @@ def size_once(source, design, result, hand, kit):
     return sized, rows
 
 
+def inversion_of(source, design, kit, workers, echo):
+    """The inversion coefficient of every transistor of the sized design at the design's corner and temperature,
+    by group; a device at IC_LIMIT or above stops the sizing with its name."""
+    cell = source["cell"]
+    folder = spice.ROOT / "build" / "size"
+    path = folder / f"{cell}_sized.toml"
+    path.write_text(dump(design, f"sizes of {cell} from ophelin size, for its check of the inversion coefficients"))
+    drawn = netlist.generate(cell, design=path, output=folder / f"{cell}_sized.spice")
+    condition = (design["kit"]["corner"], float(design["target"]["temp"]))
+    biased = characterise.cell_bias([cell], [condition], kit, workers, echo, sources={cell: drawn})[condition]
+    if characterise.unbiased(biased):
+        raise SizingError(f"no bias current in {', '.join(characterise.unbiased(biased))}")
+    results = characterise.characterise({condition: characterise.cases_of(biased)}, kit, workers=workers,
+                                        run="ophelin size, check of the inversion coefficients", echo=echo)[condition]
+    found, high = {}, []
+    for item in source["group"]:
+        pattern = re.compile(item["members"])
+        for path_name, device in biased.items():
+            if pattern.fullmatch(path_name.split(".")[-1]):
+                ic = results[characterise.case(device.device, device.w, device.l, device.current, device.vds)]["ic"]
+                found.setdefault(item["key"], {})[path_name] = ic
+                if not ic < IC_LIMIT:
+                    high.append(f"{path_name} ({item['key']}) at IC {ic:.3g}")
+    missing = sorted(set(group["key"] for group in source["group"]) - set(found))
+    if missing:
+        raise SizingError(f"the op bench shows no transistor of {', '.join(missing)}")
+    if high:
+        raise SizingError(f"outside weak inversion (IC {IC_LIMIT:g} or more) at {condition[0]} and {condition[1]:g} C: "
+                          + ", ".join(high))
+    return found
+
+
 def size(source_path, kit="sky130A", workers=None, echo=batch.to_stderr):
     """PASSES sizing steps, each from the weights of the last step's sizes, since n moves with the size."""
     source = read_source(source_path)
@@ -309,8 +343,12 @@ def size(source_path, kit="sky130A", workers=None, echo=batch.to_stderr):
                                     f"ophelin size, from {source_path}", kit, workers, echo)
         design, rows = size_once(source, design, result, hand, kit)
         steps.append(rows)
+    inversion = inversion_of(source, design, kit, workers, echo)
+    for row in steps[-1]:
+        row["ic"] = max(inversion[row["key"]].values())
     figures = list(source["targets"]["figures"])
     return {"cell": cell, "source": str(source_path), "design": design, "groups": steps[-1], "steps": steps,
+            "inversion": inversion,
             "targets": source["targets"], "phase_budget_deg": source["phase"]["budget_deg"],
             "start": {figure: math.sqrt(sum(row["from_variance"][figure] for row in steps[0])) for figure in figures},
             "start_area_um2": sum(row["from_area_um2"] for row in steps[0]),
@@ -347,14 +385,14 @@ def report(result):
     text = [f"{result['cell']}: sized from {result['source']}, C_int {result['c_int_f'] * 1e12:.3f} pF, "
             f"phase budget {result['phase_budget_deg']:g} deg (hand, gate load of the signal groups)"]
     text.append(f"  {'group':<18} {'role':<6} {'units':>5} {'from W/L':>10} {'W/L':>11} {'area um2':>9} "
-                + " ".join(f"{figure + ' %2':>16}" for figure in result["predicted"]) + f" {'phase deg':>9}")
+                + " ".join(f"{figure + ' %2':>16}" for figure in result["predicted"]) + f" {'phase deg':>9} {'IC':>7}")
     for row in result["groups"]:
         start = f"{row['from_w_um']:g}/{row['from_l_um']:g}"
         sized = f"{row['w_um']:g}/{row['l_um']:g}"
         text.append(f"  {row['key']:<18} {row['role']:<6} {row['units']:>5} {start:>10} {sized:>11} "
                     f"{row['area_um2']:>9.0f} "
                     + " ".join(f"{row['variance'][figure]:>16.4f}" for figure in result["predicted"])
-                    + f" {row['phase_deg']:>9.3f}")
+                    + f" {row['phase_deg']:>9.3f} {row.get('ic', math.nan):>7.3g}")
     area = sum(row["area_um2"] for row in result["groups"])
     text.append(f"gate area {result['start_area_um2']:.0f} um2 at the starting sizes, {area:.0f} um2 sized "
                 f"(the table shows the last of {len(result['steps'])} steps)")

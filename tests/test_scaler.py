@@ -34,12 +34,16 @@ def variant(text, name, units):
     return body.replace("\n.ENDS", "\n" + "\n".join(extra) + "\n.ENDS") if extra else body
 
 
+# the reference current of the benches
+CURRENT = spice.deck_params((ROOT / "benches" / "scaler_ac.sp").read_text())["iref0"]
+
+
 def deck(netlist):
     cells = {"equal": "tl_scaler_k", "dense": "tl_scaler_dense", "sparse": "tl_scaler_sparse"}
     lines = ["tl_scaler_k against unequal loop densities", spice.model_library("sky130A", "tt"),
              f".option {spice.OPTIONS}", ".temp 27", f".include {netlist}", "vdd VDD 0 3.3"]
     for key, cell in cells.items():
-        lines += [f"bref{key} 0 IREF{key} i=0.7823n", f"bin{key} 0 IIN{key} i=0.7823n",
+        lines += [f"bref{key} 0 IREF{key} i={CURRENT}", f"bin{key} 0 IIN{key} i={CURRENT}",
                   f"iac{key} 0 IIN{key} dc 0 ac 1", f"vout{key} IOUT{key} 0 0.7",
                   f"x{key} VDD 0 IREF{key} IIN{key} IOUT{key} {cell}"]
     lines += [".control", "op"]

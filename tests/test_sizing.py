@@ -5,7 +5,7 @@ from types import SimpleNamespace
 
 import pytest
 
-from ophelin import characterise, devices, sizing, weights
+from ophelin import characterise, devices, netlist, sizing, spice, weights
 
 CASES = Path(__file__).parent / "cases"
 SMALL = CASES / "sizing_small.toml"
@@ -457,3 +457,35 @@ def test_report_names_the_sigmas_before_and_after():
     assert ("gain_err_pct: sigma 2.000 % at the starting sizes, 1.500 % predicted sized "
             "(target 3.150 %, limit 3.5 %)") in text
     assert "pole_hz: sigma 1.000 % at the starting sizes, 0.500 % predicted sized (target 2.700 %, limit 3 %)" in text
+
+
+# the check of the inversion coefficients
+
+def inversion(monkeypatch, tmp_path, ics):
+    """inversion_of on the small source, with the op and the device table replaced by the given ICs."""
+    source = sizing.read_source(SMALL)
+    design = dict(source["design"], kit={"corner": "tt"})
+    names = [item.path.split(".")[-1] for item in small_weights()]
+    biased = {f"xdut.{name}": characterise.Device(f"xdut.{name}", PFET, 5.0, 10.0, 1e-9 * (index + 1), 0.2)
+              for index, name in enumerate(names)}
+    results = {characterise.case(PFET, 5.0, 10.0, 1e-9 * (index + 1), 0.2): {"ic": ics.get(name, 0.01)}
+               for index, name in enumerate(names)}
+    monkeypatch.setattr(spice, "ROOT", tmp_path)
+    monkeypatch.setattr(netlist, "generate", lambda cell, design, output: output)
+    monkeypatch.setattr(characterise, "cell_bias", lambda *args, **options: {("tt", 27.0): biased})
+    monkeypatch.setattr(characterise, "characterise", lambda *args, **options: {("tt", 27.0): results})
+    (tmp_path / "build" / "size").mkdir(parents=True)
+    return sizing.inversion_of(source, design, "sky130A", 1, lambda line: None)
+
+
+@pytest.mark.parametrize("first, second", [(0.0999, 0.05), (0.05, 0.0999)])
+def test_inversion_just_inside_weak_passes(monkeypatch, tmp_path, first, second):
+    found = inversion(monkeypatch, tmp_path, {"xd1a": first, "xd1b": second})
+    assert found["loop"]["xdut.xd1a"] == first and found["loop"]["xdut.xd1b"] == second
+
+
+@pytest.mark.parametrize("ics", [{"xd1a": 0.1}, {"xnrefa": 0.1001, "xd1a": 0.05}, {"xr1": 0.5}])
+def test_device_outside_weak_inversion_stops_the_sizing(monkeypatch, tmp_path, ics):
+    worst = max(ics, key=ics.get)
+    with pytest.raises(sizing.SizingError, match=rf"xdut\.{worst} \(\w+\) at IC"):
+        inversion(monkeypatch, tmp_path, ics)

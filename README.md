@@ -11,7 +11,7 @@ The cells built so far are lossy_integrator, the weak-inversion PMOS translinear
 | command | what it does |
 |---|---|
 | `make` | sets up .venv (Ophelin, NumPy, KLayout and pytest) and .venv-hdl21 (Hdl21 and sky130-hdl21), runs `ophelin design designs/notch50.toml` into build/design/, then builds every netlist into build/netlist/ and every layout into build/gds/ |
-| `make check` | runs the tests, `ophelin paper`, `ophelin characterise` on the integrator at tt and 27 C and `ophelin noise`, then `signoff run signoff/lognotch.toml` whole, then prints signoff/pending; it fails when the tests, the paper case, the characterisation, the noise comparison or sign-off fail |
+| `make check` | runs the tests, `ophelin paper`, `ophelin characterise` on the integrator at tt and 27 C and `ophelin noise`, `ophelin weights lossy_integrator --check` and `ophelin size lossy_integrator` (`make weights`, `make size`), then `signoff run signoff/lognotch.toml` whole, then prints signoff/pending; it fails when the tests, the paper case, the characterisation, the noise comparison, the weights' check, the sizing or sign-off fail, or when the committed designs/lossy_integrator.toml differs from what `ophelin size` writes |
 
 `.venv/bin/ophelin check DESIGN` prints one line for each realization condition and exits non-zero when one fails. `.venv/bin/ophelin design DESIGN` checks, synthesizes and maps a design, and writes build/design/BLOCK.json and build/design/BLOCK_params.spice.
 
@@ -22,6 +22,10 @@ The cells built so far are lossy_integrator, the weak-inversion PMOS translinear
 `.venv/bin/ophelin characterise` measures every transistor of the cells at its own bias, with bulk on source and V_DS as in the cell, from the kit through ngspice: the slope factor n, the specific current and the inversion coefficient, the white and flicker drain noise, and the gate capacitance (doc/devices.rst). The bias and V_DS of each transistor come from the cell's op bench at the same corner and temperature. It runs at tt, ss and ff and at 0 C, 27 C and 70 C unless `--corner`, `--temp` or `--cell` narrow it, keeps its results in build/devices/table.json (a case is run again only when the kit, the method or the case changes), reads the kit's threshold mismatch coefficients and checks the PMOS one against 40 pairs of the loop unit. `make devices` runs the whole table and writes doc/device_tables.rst.
 
 `.venv/bin/ophelin noise` forms the output noise of the lossy integrator by hand, from each transistor's densities in the device table and its own transfer to the output, and prints the sum beside a .noise run of benches/integrator_noise.sp. It exits 1 when the two differ by more than 20 %.
+
+`.venv/bin/ophelin weights CELL` finds the change of each figure of the cell's bench per volt of threshold of every transistor, by a central difference of ±1 mV with a source in series with each gate in a copy of the netlist, multiplies it by the kit's threshold sigma of that transistor, and prints the predicted sigma of each figure, the PMOS and NMOS shares and the largest shares. For the integrator it also sums the weights into the residual and f0 terms of the lognotch architecture. `--check` holds each predicted sigma to 40 fixed-seed samples at the kit's mismatch corner within 25 % and exits 1 when one misses. A device whose stepped runs fail stops it with the device's name.
+
+`.venv/bin/ophelin size CELL` sizes the cell from its sizing source designs/CELL.sizing.toml: the signal devices share a phase budget, the bias banks take the least area that holds the sigma targets, units wider than the layout allows are split, and every transistor of the result must sit below an inversion coefficient of 0.1 at tt and 27 C. It writes designs/CELL.toml, which is committed and names its generator in its first line, and build/design/CELL.sizing.json (Lossy integrator, section "Sizing").
 
 `.ci/run` installs what it uses and calls `make check`.
 
@@ -41,9 +45,9 @@ sky130-hdl21 writes an mf parameter on every cap_mim_m3_1, which the kit's combi
 
 | folder | contents |
 |---|---|
-| ophelin/ | the tool: system, conditions, khn, mapping, netlist, devices, characterise, noise, spice, batch, paper, integrator, layout and its row plans, layout_check, cli |
+| ophelin/ | the tool: system, conditions, khn, mapping, netlist, devices, characterise, noise, weights, sizing, spice, batch, paper, integrator, layout and its row plans, layout_check, cli |
 | generators/ | cell generators, their builder and the Hdl21 and plain SPICE writers |
-| designs/ | design and size files |
+| designs/ | design files, the integrator's sizing source, and its design file that `ophelin size` writes |
 | benches/ | ngspice decks for sign-off and characterisation, and a Magic script for the MIM extraction check |
 | signoff/ | lognotch.toml, the locked lognotch.limits.toml, pending |
 | doc/ | cell reference pages and the design review table |
