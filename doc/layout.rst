@@ -41,8 +41,7 @@ message (``tests/test_layout.py``).
 lossy_integrator
 ----------------
 
-The cell is 342.86 um by 305.26 um, as ``ophelin layout lossy_integrator``
-reports, and 104 901 um^2 as measured by ``signoff run signoff/lognotch.toml``.
+The cell is 352.04 um by 304.61 um, as ``ophelin layout lossy_integrator`` reports, and 1.0748e5 um^2 as measured by ``signoff run signoff/lognotch.toml``.
 Its 15 bands run from the bottom up as follows. For a bank split over
 several bands the table gives the order of the lowest one, and each band
 above repeats that order with the next four letters of every member.
@@ -79,7 +78,7 @@ above repeats that order with the next four letters of every member.
    * - 8
      - vr_cascode
      - vr
-     - D1CAS, M3CAS, D2CAS, M4CAS, VB1, VB2, VB3
+          - D1CAS, M3CAS, D2CAS, M4CAS, VB1, VB2, VB3, VB4
    * - 9
      - c_loop
      - c, inside its own ring
@@ -128,8 +127,7 @@ cell, with the capacitor array and every wire of c. On the built cell
 and wires of c inside closed guard rings.
 
 The 56 capacitor units of 30 um by 30 um form an array of 7 columns and 8
-rows. The array is placed over the bands, 2 um to the right of the trunks,
-and runs from the foot of band 1 into band 13. Its plates lie on metal3 and
+rows. The array is placed over the bands, 2 um to the right of the trunks, and starts at the foot of band 1. Its plates lie on metal3 and
 metal4, above the metal1 and metal2 wiring of the rows. The top plates (c)
 are joined by metal4 bridges to a bus below the array, and the bottom plates
 (vr) to a bus above it.

@@ -508,12 +508,11 @@ On the sized cell it gives:
      - 2.327 %
      - 1.063
 
-Over 200 samples of the same bench (seeds 1001 to 1200 at tt_mm, a run of
-``ophelin.batch`` outside CI) the sigmas are 2.473 % on the gain and 1.353 %
-on the pole, against the predicted 2.474 % and 1.362 %. The five sets of 40
-samples within them give gain sigmas of 1.883 %, 2.424 %, 2.454 %, 2.456 %
-and 2.836 %, and pole sigmas of 1.261 % to 1.503 %: a sigma from 40 samples
-lies up to a quarter away from the sigma itself.
+Over 200 samples of the same bench (``ophelin weights lossy_integrator --check --samples 200 --seed 1001``, seeds
+1001 to 1200, not run in CI) the sigmas are 2.454 % on the gain and 1.330 % on the pole, against the predicted 2.473 % and 1.356 %. The five sets of 40 samples within them give gain sigmas of 1.861 %, 2.406 %, 2.435 %, 2.440 % and 2.817 %, and pole sigmas of 1.201 % to 1.516 %: a sigma from 40 samples lies up to a quarter away from the sigma itself. The set of seeds 1161 to 1200, run alone
+with ``--samples 40 --seed 1161``, gives the same 1.861 % and misses the
+check's 25 % (ratio 1.33), so the check in CI holds the prediction to one
+draw, seeds 1 to 40, and the 200 samples are the better measure.
 
 Method
 ~~~~~~

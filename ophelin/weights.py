@@ -358,8 +358,9 @@ def main(argv=None):
     parser.add_argument("--temp", type=float, default=27.0)
     parser.add_argument("--lines", type=int, default=10, help="devices listed for each figure")
     parser.add_argument("--check", action="store_true",
-                        help=f"hold the predicted sigmas to {MC_SAMPLES} fixed-seed samples at {MC_CORNER}, "
-                             f"within {100 * TOLERANCE:g} %")
+                        help=f"hold the predicted sigmas to fixed-seed samples at {MC_CORNER}, within {100 * TOLERANCE:g} %")
+    parser.add_argument("--samples", type=int, default=MC_SAMPLES, help=f"samples of --check (default {MC_SAMPLES})")
+    parser.add_argument("--seed", type=int, default=1, help="seed of the first sample; sample i takes seed + i (default 1)")
     parser.add_argument("--workers", type=int, default=None)
     args = parser.parse_args(argv)
     try:
@@ -367,7 +368,9 @@ def main(argv=None):
         print(report(result, args.lines))
         if not args.check:
             return 0
-        samples = mc_run(args.cell, temp=args.temp, workers=args.workers)
+        if args.samples < 2:
+            raise WeightError(f"--check needs at least 2 samples, not {args.samples}")
+        samples = mc_run(args.cell, samples=args.samples, temp=args.temp, seed=args.seed, workers=args.workers)
     except (spice.SpiceError, spice.KitError, netlist.NetlistError, OSError) as error:
         print(f"ophelin weights: {error}", file=sys.stderr)
         return 1
@@ -380,7 +383,8 @@ def main(argv=None):
         except WeightError as error:
             print(f"ophelin weights: {figure}: {error}", file=sys.stderr)
             return 1
-        print(f"{figure}: predicted sigma {sigma:.4g}, {MC_SAMPLES} samples at {MC_CORNER} give {measured:.4g} "
+        print(f"{figure}: predicted sigma {sigma:.4g}, {args.samples} samples at {MC_CORNER} (seeds {args.seed} to "
+              f"{args.seed + args.samples - 1}) give {measured:.4g} "
               f"{unit_of(figure, relative)}, ratio {sigma / measured:.3f} "
               f"({'within' if good else 'outside'} {100 * TOLERANCE:g} %)")
         if not good:

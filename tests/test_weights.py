@@ -229,6 +229,25 @@ def test_check_without_spread_fails_cleanly(monkeypatch, capsys):
     assert "two finite samples" in capsys.readouterr().err
 
 
+@pytest.mark.parametrize("samples, status", [("1", 1), ("2", 0)])
+def test_check_takes_its_samples_and_seeds(monkeypatch, capsys, samples, status):
+    result = {"cell": "nmirror", "corner": "tt", "temp": 27.0, "bench": "bench.sp", "figures": {"ratio": True},
+              "nominal": {"ratio": 1.0}, "weights": [weight("x.a", "nfet_g5v0d10v5", 2000)]}
+    asked = {}
+    monkeypatch.setattr(weights, "weigh", lambda *args, **options: result)
+
+    def mc_run(*args, **options):
+        asked.update(options)
+        return {"ratio": [0.9859, 1.0141]}
+    monkeypatch.setattr(weights, "mc_run", mc_run)
+    assert weights.main(["nmirror", "--check", "--samples", samples, "--seed", "1001"]) == status
+    if status:
+        assert "at least 2 samples" in capsys.readouterr().err
+    else:
+        assert asked["samples"] == 2 and asked["seed"] == 1001
+        assert "seeds 1001 to 1002" in capsys.readouterr().out
+
+
 # weigh before its session
 
 def test_unknown_cell_fails():
