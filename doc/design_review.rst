@@ -55,8 +55,8 @@ This table holds the findings of the design review of the lognotch plan (R1 to R
    * - R9
      - The kit's white drain noise in weak inversion is 0.57 to 0.60 of sqrt(2 q I), so a 2qI sum cannot match .noise within 20 %.
      - moderate
-     - Densities come from a .noise run of each transistor's own case (device, size, current and V_DS), and 2qI stays as an upper bound (the lognotch architecture, "Ophelin"). The measured PMOS figure is 0.53 to 0.63 and the NMOS one 0.73 to 0.90 (doc/devices.rst).
-     - ``tests/test_noise.py``: on the lossy integrator at tt and 27 C, the sum with the measured densities lies within 20 % of .noise (0.9999) and the sum with 2qI misses it by more than 20 % (1.310), as ``ophelin noise`` prints in CI (doc/noise.rst).
+     - Densities come from a .noise run of each transistor's own case (device, size, current and V_DS), and the sum with 2qI is printed beside it (the lognotch architecture, "Ophelin"). The measured PMOS figure is 0.53 to 0.61 and the NMOS one 0.73 to 1.08 of sqrt(2 q I) (page "Device characterisation"), so since the sizing 2qI is no longer an upper bound for every device: the 11.05/20 NMOS bank units and the upper devices of the vb stack lie above it.
+     - ``tests/test_noise.py``: on the lossy integrator at tt and 27 C, the sum with the measured densities lies within 20 % of .noise (1.0006) and the sum with 2qI misses it by more than 20 % (1.229, so by only 2.9 points), as ``ophelin noise`` prints in CI (page "Noise sum").
    * - R10
      - The study read the pole at the 0.707 crossing, which gives half the excess phase of a fit from the magnitude (0.5 degree against 1.0 degree).
      - moderate

@@ -139,20 +139,25 @@ the devices are weak-inversion PMOS with the bulk on the source:
    I_f,ii = n UT C_i |A_ii|      I_f,ij = n UT C_i A_ij      I_f,oi = n UT C_i b_i
 
 For lognotch every term gives I_f = w0 C_int n UT. C_int is the least whole
-number of MIM units that reaches the target capacitance. The current of
-A[1,1] is the reference I_REF0, and every bias current (each term, and the
-I_DC1 and I_DC2 of every scaler) is expressed as a whole number of units of
-I_REF0/D, with the least D up to 8 that makes all of them whole. A design for
-which no such D exists is refused with the ratios named.
+number of MIM units that reaches the target capacitance, which for lognotch is
+100 pF. The excess phase of an integrator falls as the ratio of its loop gate
+capacitance to C_int, so doubling the target from 50 pF halved the phase cost
+of the loop devices that the spread rows need (page "Lossy integrator",
+section "Sizing"). The current of A[1,1] is the reference I_REF0, and every
+bias current (each term, and the I_DC1 and I_DC2 of every scaler) is expressed
+as a whole number of units of I_REF0/D, with the least D up to 8 that makes
+all of them whole. A design for which no such D exists is refused with the
+ratios named.
 
 The slope factor n comes from a DC sweep of one loop unit at I_f divided by
 the number of units in parallel, as one case of the device characterisation
-(doc/devices.rst), found again at each new I_f until it moves by less than
-0.5 %. It is kept in the device table, build/devices/table.json, by kit,
-device, size, current, V_SD, corner and temperature.
+(page "Device characterisation"), found again at each new I_f until it moves
+by less than 0.5 %. It is kept in the device table, build/devices/table.json,
+by kit, device, size, current, V_SD, corner and temperature.
 
-The run ``ophelin design designs/notch50.toml`` at tt and 27 C gives the
-following.
+The run ``ophelin design designs/notch50.toml --output /tmp/design_check`` at
+tt and 27 C on 2026-12-22 gives the following. ``make design`` writes the same
+results to ``build/design/``.
 
 .. list-table::
    :header-rows: 1
@@ -161,13 +166,13 @@ following.
    * - Quantity
      - Value
    * - C_int
-     - 28 units of 30 um by 30 um, 50.905 pF a state
-   * - n of pfet_g5v0d10v5, 2 units of 5/10 um, at 0.783 nA
-     - 1.8913 (n UT = 48.92 mV)
+     - 56 units of 30 um by 30 um, 101.81 pF a state, for a target of 100 pF
+   * - n of pfet_g5v0d10v5, 4 units of 9.25/20 um, at 1.568 nA
+     - 1.8936 (n UT = 48.98 mV), 0.12 % below the first run at 1.655 nA
    * - I_REF0 = I_f
-     - 0.78233 nA (0.78234 nA from the slope run before it became a case of the device table)
+     - 1.56655 nA
    * - unit current
-     - I_REF0/2 = 0.39117 nA
+     - I_REF0/2 = 0.78327 nA
    * - A[1,1], b[1], A[2,1], A[2,2]
      - 2 units each
    * - k1, k2 (I_DC1, I_DC2)
@@ -175,7 +180,7 @@ following.
    * - a1, a2 (I_DC1, I_DC2)
      - 1 unit, 2 units
 
-The same I_f is the ``iref0`` of the integrator bench (0.7823 nA), which
+The same I_f is the ``iref0`` of the integrator bench (1.567 nA), which
 ``ophelin.integrator`` finds from the integrator's own design file.
 
 ``build/design/lognotch_params.spice`` holds ``.param iref0=... i_f=...``
@@ -190,10 +195,13 @@ systems named above with their terms, each limit just inside and just past
 (a diagonal of -1e-9 w0 and 0, an off-diagonal of 0 and -1e-9 w0, a DC state
 and a network current at +1e-9 and -1e-9, the condition number at 1e11 and
 1e13), two failing terms in both orders of the states, and the unreadable
-files. ``tests/test_mapping.py`` compares I_f with the written-out hand value
-2 pi 50 Hz times 50 pF times UT at 27 C (4.0629e-10 A for each unit of n, so
-about 0.77 nA), checks k = 1.5 and a = 0.5 at Q = 2 and the whole units, and
-holds that a refused or unreadable design writes nothing.
+files. ``tests/test_mapping.py`` compares the unit current formula with the
+written-out hand value 2 pi 50 Hz times 50 pF times UT at 27 C (4.0629e-10 A
+for each unit of n, so about 0.77 nA), and I_REF0 of notch50 with the same
+product for 56 MIM units of 30.15 um squared at 2 fF/um^2 (8.2728e-10 A for
+each unit of n, so about 1.57 nA). It also checks k = 1.5 and a = 0.5 at
+Q = 2 and the whole units, and holds that a refused or unreadable design
+writes nothing.
 
 The specification's fault ``flipped_sign_test`` (``tests/faults/``) flips the
 sign test of the diagonal, and the checker's tests must catch it by name in

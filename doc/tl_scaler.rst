@@ -127,11 +127,7 @@ its DC ratio. At one density the small-signal gain equals the ratio of the
 bias currents. ``tests/test_scaler.py`` runs tl_scaler_k at tt and 27 C
 beside two copies in which D2 and M4 have two units (1.5 times the density of
 D1 and M3) and four units (0.75 times). All three keep S_M3 S_M4 = S_D1 S_D2.
-The test drives IREF and IIN with 0.7823 nA, and there the gain at 10 Hz over
-the ratio of the bias currents read from the operating point is 1.0010 for
-the cell, 0.9922 for the denser copy and 1.0070 for the sparser one. The
-test's deck with both currents at 1.567 nA gives 1.0008, 0.9915 and 1.0074.
-The error changes sign with the density at either current.
+The test drives IREF and IIN with the benches' reference, now 1.567 nA, and there the gain at 10 Hz over the ratio of the bias currents read from the operating point is 1.0008 for the cell, 0.9915 for the denser copy and 1.0074 for the sparser one. At the earlier 0.7823 nA the same deck gave 1.0010, 0.9922 and 1.0070. The error changes sign with the density at either current.
 
 Follower
 ~~~~~~~~

@@ -40,6 +40,7 @@ FLICKER_POINTS = 5
 
 # EKV charge-based interpolation, gm n UT / I_D = 2 / (1 + sqrt(1 + 4 IC)), at IC = 1
 SPECIFIC_RATIO = 2 / (1 + math.sqrt(5))
+SPECIFIC_STEPS = 20
 
 EPSILON_OX = 3.9 * 8.8541878128e-12
 MISMATCH_SAMPLES = 40
@@ -284,6 +285,8 @@ def condition_deck(cases, kit, corner, temp):
         element = f"@m.xc{index}.msky130_fd_pr__{item.device}"
         for quantity in ("id", "vds", "gm", "cgg"):
             lines += [f"let c{index}_{quantity} = {element}[{quantity}]", f"print c{index}_{quantity}"]
+        # the drain source's current, which the sweep measured, holds the drain junction's leakage too
+        lines += [f"let c{index}_drain = i(vd{index})", f"print c{index}_drain"]
     # the gate capacitance with the overlaps, which the op's cgg leaves out
     lines.append("ac lin 1 1e3 1e3")
     for index in range(len(cases)):
@@ -329,7 +332,8 @@ def specific_current(voltage, current, bias, temp):
     logs = numpy.log(numpy.maximum(magnitude, 1e-30))
     ratio = numpy.gradient(logs, voltage)
     level, found = bias / 10, None
-    for _ in range(8):
+    # a first reading of n in the nfet's hump is far off, and the readings may take a dozen steps to settle
+    for _ in range(SPECIFIC_STEPS):
         n = slope(voltage, current, level, temp)
         target = SPECIFIC_RATIO / (n * devices.thermal_voltage(temp))
         start = numpy.nonzero(magnitude >= level)[0][0]
@@ -394,14 +398,16 @@ def read_condition(cases, figures, texts, temp, kit="sky130A"):
     results = {}
     for index, item in enumerate(cases):
         try:
-            current, vds, gm, cgg, cgate = (figures[f"c{index}_{quantity}"]
-                                            for quantity in ("id", "vds", "gm", "cgg", "cgate"))
+            current, vds, gm, cgg, cgate, drain = (figures[f"c{index}_{quantity}"]
+                                                   for quantity in ("id", "vds", "gm", "cgg", "cgate", "drain"))
             vgs = figures[f"vgs{index}"]
         except KeyError:
             raise spice.SpiceError(f"the characterisation run printed no operating point of {item.label()}") from None
         current = abs(current)
-        if abs(current / item.bias - 1) > 1e-3:
-            raise spice.SpiceError(f"{item.label()} carries {current:.4e} A at its measured gate voltage")
+        # the gate voltage was found on the drain source's current, so that is the current it must give back;
+        # the op's id leaves out the junction leakage, 0.2 % of a large nfet's 0.15 nA at 70 C
+        if abs(abs(drain) / item.bias - 1) > 1e-3:
+            raise spice.SpiceError(f"{item.label()} carries {abs(drain):.4e} A at its measured gate voltage")
 
         n = slope(voltage, sweep[1 + index], item.bias, temp)
         i_spec, diode_n = specific_current(voltage, diodes[(item.device, item.w, item.l)], item.bias, temp)

@@ -218,7 +218,7 @@ def report(result, lines=12):
         f".noise:   {noise * 1e12:.4f} pA rms ({100 * noise / result['i_f']:.4f} % of I_f; ngspice's own integral "
         f"{result['noise_own'] * 1e12:.4f} pA)",
         f"hand sum / .noise = {hand / noise:.4f}",
-        f"with 2qI for the white noise (an upper bound): {total(result['shot_shares']) * 1e12:.4f} pA rms, "
+        f"with 2qI for the white noise: {total(result['shot_shares']) * 1e12:.4f} pA rms, "
         f"{total(result['shot_shares']) / noise:.4f} of .noise",
     ]
     for kind in characterise.KINDS:

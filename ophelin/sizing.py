@@ -10,10 +10,13 @@ changes, which holds while the devices stay in weak inversion (dI/I = dVt / (n U
   signal groups share the phase budget so that their variance is least, each at an area proportional to
   sqrt(variance coefficient / phase per area).
 - a bias group has static gates. The bias groups take the least total area that holds every figure's
-  variance, less the signal and fixed groups' part, within its target (two Lagrange multipliers).
+  variance, less the signal and fixed groups' part, within its target (one Lagrange multiplier a figure).
 - a fixed group keeps its size; its variance is counted.
 
-The result goes to build/design/CELL.sizing.json and the generated design file designs/CELL.toml.
+A unit wider than the layout's max_width is split into equal units of the same length. Two steps are made,
+the second from the weights of the first one's sizes, and every transistor of the result must lie below an
+inversion coefficient of IC_LIMIT at the design's corner and temperature. The result goes to
+build/design/CELL.sizing.json and the generated design file designs/CELL.toml.
 """
 
 import argparse

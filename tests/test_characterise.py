@@ -146,7 +146,7 @@ def test_bias_floor_of_one_picoampere():
 
 # one condition read without ngspice
 
-def synthetic_run(current_error=0.0):
+def synthetic_run(current_error=0.0, leakage=0.0):
     item = characterise.case("pfet_g5v0d10v5", 5, 10, 0.4e-9, 0.2)
     voltage, diode = ekv_sweep(1.9, 140e-9, threshold=0.9)
     ut = devices.thermal_voltage(27.0)
@@ -154,8 +154,10 @@ def synthetic_run(current_error=0.0):
     sweep = "v-sweep i(vd0) i(vk0)\n" + "\n".join(f"{v:.6f} {-a:.6e} {-b:.6e}" for v, a, b in zip(voltage, case_current, diode))
     frequency, density = spectrum(0.3 * 2 * devices.CHARGE * 0.4e-9, 1.5)
     noise = "frequency noise1.onoise_spectrum\n" + "\n".join(f"{f:.6e} {d:.6e}" for f, d in zip(frequency, density))
-    figures = {"vgs0": 0.8, "c0_id": -0.4e-9 * (1 + current_error), "c0_vds": 0.2, "c0_gm": 0.4e-9 / (1.9 * ut),
-               "c0_cgg": 48e-15, "c0_cgate": 50e-15}
+    # the drain source carries the channel current and the drain junction's leakage, which the op's id leaves out
+    figures = {"vgs0": 0.8, "c0_id": -0.4e-9 * (1 + current_error) + leakage, "c0_vds": 0.2,
+               "c0_gm": 0.4e-9 / (1.9 * ut), "c0_cgg": 48e-15, "c0_cgate": 50e-15,
+               "c0_drain": -0.4e-9 * (1 + current_error)}
     return [item], figures, {"sweep.txt": sweep, "noise0.txt": noise}
 
 
@@ -179,7 +181,14 @@ def test_case_off_its_bias_fails(error, fails):
         characterise.read_condition(cases, figures, texts, 27.0)
 
 
-@pytest.mark.parametrize("drop", ["c0_cgate", "vgs0", "noise0.txt", "sweep.txt"])
+def test_junction_leakage_outside_the_channel_current_passes():
+    # a large nfet at 70 C: 0.3 pA of its 0.15 nA, 0.2 %, flows through the drain junction
+    cases, figures, texts = synthetic_run(leakage=0.8e-12)
+    result = characterise.read_condition(cases, figures, texts, 27.0)[cases[0]]
+    assert result["id_a"] == pytest.approx(0.4e-9 - 0.8e-12, rel=1e-9)
+
+
+@pytest.mark.parametrize("drop", ["c0_cgate", "c0_drain", "vgs0", "noise0.txt", "sweep.txt"])
 def test_condition_with_a_missing_figure_fails(drop):
     cases, figures, texts = synthetic_run()
     figures.pop(drop, None)
