@@ -55,8 +55,8 @@ This table holds the findings of the design review of the lognotch plan (R1 to R
    * - R9
      - The kit's white drain noise in weak inversion is 0.57 to 0.60 of sqrt(2 q I), so a 2qI sum cannot match .noise within 20 %.
      - moderate
-     - Densities come from a .noise run of each transistor's own case (device, size, current and V_DS), and the sum with 2qI is printed beside it (the lognotch architecture, "Ophelin"). The measured PMOS figure is 0.53 to 0.61 and the NMOS one 0.73 to 1.08 of sqrt(2 q I) (page "Device characterisation"), so since the sizing 2qI is no longer an upper bound for every device: the 11.05/20 NMOS bank units and the upper devices of the vb stack lie above it.
-     - ``tests/test_noise.py``: on the lossy integrator at tt and 27 C, the sum with the measured densities lies within 20 % of .noise (1.0006) and the sum with 2qI misses it by more than 20 % (1.229, so by only 2.9 points), as ``ophelin noise`` prints in CI (page "Noise sum").
+     - Densities come from a .noise run of each transistor's own case (device, size, current and V_DS), and the sum with 2qI is printed beside it (the lognotch architecture, "Ophelin"). The measured PMOS figure is 0.53 to 0.62 and the NMOS one 0.73 to 1.19 of sqrt(2 q I) (page "Device characterisation"), so since the sizing 2qI is no longer an upper bound for every device: the 11.15/20 NMOS bank units and the upper devices of the vb stack lie above it.
+     - ``tests/test_noise.py``: on the lossy integrator at tt and 27 C, the sum with the measured densities lies within 20 % of .noise (0.9999) and the sum with 2qI misses it by more than 20 % (1.241, so by only 4.1 points), as ``ophelin noise`` prints in CI (page "Noise sum").
    * - R10
      - The study read the pole at the 0.707 crossing, which gives half the excess phase of a fit from the magnitude (0.5 degree against 1.0 degree).
      - moderate
@@ -141,7 +141,7 @@ This table holds the findings of the design review of the lognotch plan (R1 to R
      - The 0.5/20 PMOS of the cascode-bias stacks run at an inversion coefficient of 0.11 to 0.31, outside weak inversion, and the two upper ones of each stack sit at 20 mV to 30 mV of V_DS. There the slope reading gives n of 3.4 to 5.5 and the white noise is 1.2 to 2.5 times 2 q I (the nine conditions of doc/device_tables.rst).
      - minor (at tt and 27 C their share of the integrator's output noise is below 1e-4)
      - None in this step. The sizing step must bring every device below IC 0.1, and the noise sum takes each of these devices from its own case, so its triode noise is counted.
-     - ``ophelin characterise`` lists the IC of every case (doc/device_tables.rst). Every device of the integrator is now below IC 0.1 at tt and 27 C (row P21), and ``ophelin size`` stops on a device at 0.1 or more.
+     - ``ophelin characterise`` lists the IC of every case (doc/device_tables.rst). Every device of the integrator is now below IC 0.1 at the nine conditions (row P21), and ``ophelin size`` stops on a device at 0.1 or more.
    * - P15
      - The BSIM4 op value cgg leaves out the gate overlaps, 3.2 % to 4.1 % of the gate capacitance of the 5/10 PMOS and the 2.5/10 NMOS at tt and 27 C (``make devices``), so a parasitic budget built on it runs short.
      - minor
@@ -150,7 +150,7 @@ This table holds the findings of the design review of the lognotch plan (R1 to R
    * - P16
      - The integrator's node c is fed 2 I_f and loses I_f through D2, so M3's current, which sets the pole, and the DC gain carry the errors of the PMOS bank and of the NMOS copies twice. Before the sizing XPREFA moved the pole by 1.9 % per mV (``ophelin weights lossy_integrator`` on the cell as first built).
      - serious (weight 4 of the gain in the residual)
-     - No change of topology. The follower by which the scalers avoid the difference needs, in the integrator, an inverting copy of the signal current i3 back onto node c: a mirror on the signal path whose mismatch enters gain and pole with weight 1 and whose gate load adds excess phase, the cell's binding constraint. The bias banks have static gates and are sized for the difference instead, at 31 000 um^2 of gate area (Lossy integrator, section "Sizing").
+     - No change of topology. The follower by which the scalers avoid the difference needs, in the integrator, an inverting copy of the signal current i3 back onto node c: a mirror on the signal path whose mismatch enters gain and pole with weight 1 and whose gate load adds excess phase, the cell's binding constraint. The bias banks have static gates and are sized for the difference instead, at 31 400 um^2 of gate area (Lossy integrator, section "Sizing").
      - Rows ``integrator_gain_spread`` and ``integrator_pole_spread`` after extraction at all seven corners; ``make weights`` (the predicted sigmas against 40 samples within 25 %).
    * - P17
      - The first sizing drew bias units of 35.3 um and 49.4 um width, and DRC found 43 LU.2 and 21 LU.3 errors: diffusion more than 15 um from a tap. Rows of units of 13 um or less then made the cell 1514 um wide.
@@ -160,10 +160,10 @@ This table holds the findings of the design review of the lognotch plan (R1 to R
    * - P18
      - A sigma taken from 40 fixed-seed samples scatters far from the sigma itself. One sizing gave a gain sigma of 2.41 % on the schematic and 3.69 % on the extracted netlist at tt from the same seeds 1 to 40, and 4.00 % at ss and 0 C, which failed ``integrator_gain_spread``; 200 samples of the schematic gave 2.55 %. The two netlists draw different samples because their devices stand in a different order.
      - serious (a row that fails on a draw)
-     - The sizing aims at 0.7 of the limits at 27 C, since the spread also grows by 1.1 at 0 C; five sets of 40 samples of the sized cell give gain sigmas from 0.76 to 1.15 of the 200-sample value.
+     - The sizing aims at 0.7 of the limits at 27 C, since the spread also grows by 1.1 at 0 C; five sets of 40 samples of the sized cell give gain sigmas from 0.75 to 1.15 of the 200-sample value.
      - Rows ``integrator_gain_spread`` and ``integrator_pole_spread`` after extraction at all seven corners; the 200-sample run in Lossy integrator, section "Sizing" (not a gate).
    * - P19
-     - The PMOS share of the untrimmed residual sigma is 0.79 (0.62 of its variance) for two integrators of the sized cell, against the budget of 0.2: the loop devices are PMOS and reach the residual through 4 e_g1.
+     - The PMOS share of the untrimmed residual sigma is 0.78 (0.62 of its variance) for two integrators of the sized cell, against the budget of 0.2: the loop devices are PMOS and reach the residual through 4 e_g1.
      - moderate (the trimmed residual drifts by about 12 % of the PMOS part from 27 C to 70 C)
      - None: cutting the PMOS variance fortyfold would need the loop devices, and so their gate load on nodes a and e, that much larger. The figure stands on ``signoff/pending`` (ophelin:budget:pmos_share), and the drift is to be measured by the mc bench with the trim (step 6).
      - ``ophelin weights lossy_integrator`` prints the share. Not covered as a gate.
@@ -175,8 +175,8 @@ This table holds the findings of the design review of the lognotch plan (R1 to R
    * - P21
      - With I_f doubled the cascode-bias devices ran outside weak inversion: the vcp diode at IC 0.26 and the vb stack at 0.52 (``ophelin characterise``, tt, 27 C), where the sizing step must hold every device below 0.1 (row P14).
      - moderate
-     - The vb stack is four devices of 3.2/20 and the vcp diode 1.5/20, and the loop and PMOS-bank cascodes are 12/3, so that the loop devices keep 170 mV to 220 mV of V_SD and the PMOS bank about 0.1 V. ``ophelin size`` characterises the sized netlist at the design's corner and stops on a device at IC 0.1 or more.
-     - ``make size``; ``tests/test_sizing.py``: ``test_device_outside_weak_inversion_stops_the_sizing`` and ``test_inversion_just_inside_weak_passes``. Other corners not held by a gate (``make devices`` lists them).
+     - The vb stack is four devices of 3.2/20 and the vcp diode 1.5/20, and the loop and PMOS-bank cascodes are 12/3, so that the loop devices keep 170 mV to 220 mV of V_SD and the PMOS bank about 0.1 V. ``ophelin size`` characterises the sized netlist at tt, ss and ff at 0 C, 27 C and 70 C and stops on a device at IC 0.1 or more. The vcn diode, 0.5/20 until the check covered 70 C, stood at IC 0.11 to 0.14 there and is now 1.2/20.
+          - ``make size``; ``tests/test_sizing.py``: ``test_device_outside_weak_inversion_stops_the_sizing`` (at three of the nine conditions) and ``test_inversion_just_inside_weak_passes``.
    * - P22
      - ngspice writes its own errors to stderr, which the log holds after the bench's output, so the first weight session named the last device as the failed one.
      - minor

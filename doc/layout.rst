@@ -41,7 +41,7 @@ message (``tests/test_layout.py``).
 lossy_integrator
 ----------------
 
-The cell is 352.04 um by 304.61 um, as ``ophelin layout lossy_integrator`` reports, and 1.0748e5 um^2 as measured by ``signoff run signoff/lognotch.toml``.
+The cell is 352.04 um by 306.31 um, as ``ophelin layout lossy_integrator`` reports, and 1.0808e5 um^2 as measured by ``signoff run signoff/lognotch.toml``.
 Its 15 bands run from the bottom up as follows. For a bank split over
 several bands the table gives the order of the lowest one, and each band
 above repeats that order with the next four letters of every member.
@@ -78,7 +78,7 @@ above repeats that order with the next four letters of every member.
    * - 8
      - vr_cascode
      - vr
-          - D1CAS, M3CAS, D2CAS, M4CAS, VB1, VB2, VB3, VB4
+     - D1CAS, M3CAS, D2CAS, M4CAS, VB1, VB2, VB3, VB4
    * - 9
      - c_loop
      - c, inside its own ring

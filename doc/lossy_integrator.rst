@@ -43,16 +43,16 @@ Pins
    * - IIN
      - current in
      - Input current u = I_f + i_in, sourced into the pin. It feeds the
-       diode of the input mirror, two units of 11/20, which sits at 0.53 V
+       diode of the input mirror, two units of 10.8/20, which sits at 0.53 V
        at tt and 27 C when i_in is zero. The reference diode is larger
-       (twelve units of 11.05/20), so IIN sits 83 mV above IREF.
+       (twelve units of 11.15/20), so IIN sits 84 mV above IREF.
    * - IOUT
      - current out
      - State current y = I_f + i_out, sourced out of the pin into a load
        held between 0.4 V and 0.9 V.
 
 The pin voltages come from ``ophelin sim benches/integrator_op.sp`` at tt and
-27 C (IREF 0.52 V and IIN 0.60 V at ss and 0 C, 0.35 V and 0.44 V at ff and
+27 C (IREF 0.52 V and IIN 0.61 V at ss and 0 C, 0.35 V and 0.44 V at ff and
 70 C, with ``--corner`` and ``--temp``).
 
 Circuit
@@ -62,7 +62,7 @@ Loop
 ~~~~
 
 The loop has four devices. Each is four
-pfet_g5v0d10v5 units of w = 9.25 um and l = 20 um in parallel, with its bulk
+pfet_g5v0d10v5 units of w = 9.3 um and l = 20 um in parallel, with its bulk
 tied to its source. The size comes from ``ophelin size`` (section "Sizing").
 
 .. list-table::
@@ -117,7 +117,7 @@ is made by XR1 and XR2, two diode-connected pfet_g5v0d10v5 of 10/10 in
 parallel, which carry the currents of D1, M4 and the vb stack (4 I_f) and hold
 vr 0.88 V below VDD at tt and 27 C (0.97 V at ss and 0 C, 0.75 V at ff and
 70 C). The loop equation does not depend on the rail, because D1 and M4 share
-it. At DC V(c) equals V(vr) within 25 uV at tt, ss and ff at 0 C, 27 C and 70 C, so the 2 I_f source
+it. At DC V(c) equals V(vr) within 40 uV at tt, ss and ff at 0 C, 27 C and 70 C, so the 2 I_f source
 at node c keeps the full rail drop as headroom.
 
 Cascodes and the vb stack
@@ -136,21 +136,21 @@ device then runs at the following source-drain voltages.
      - M3
      - D2
      - M4
-      * - tt, 27 C
-     - 186.9 mV
-     - 191.4 mV
-     - 186.9 mV
-     - 189.6 mV
+   * - tt, 27 C
+     - 187.4 mV
+     - 192.0 mV
+     - 187.4 mV
+     - 190.1 mV
    * - ss, 0 C
-     - 169.9 mV
-     - 173.8 mV
-     - 169.9 mV
-     - 172.0 mV
+     - 170.5 mV
+     - 174.5 mV
+     - 170.6 mV
+     - 172.6 mV
    * - ff, 70 C
-     - 213.1 mV
-     - 218.7 mV
-     - 213.1 mV
-     - 216.8 mV
+     - 213.6 mV
+     - 219.2 mV
+     - 213.6 mV
+     - 217.3 mV
 
 These come from the same runs as the pin voltages. The spread is below 5 mV
 at each corner, inside the 10 mV budget for the drain match.
@@ -159,12 +159,12 @@ Bias mirrors
 ~~~~~~~~~~~~
 
 IREF enters a wide-swing cascoded NMOS diode. The bottom device of the
-reference is twelve nfet_g5v0d10v5 units of 11.05/20 (XNREFA to XNREFL), and
+reference is twelve nfet_g5v0d10v5 units of 11.15/20 (XNREFA to XNREFL), and
 its gate is tied to the drain of its 4/2.5 cascode XNREFCAS, whose gate is
 vcn. The copies that feed the loop repeat those twelve units and that
 cascode, and the copies that only bias the cell (XNVB1A to XNBPL) repeat the
 twelve units without a cascode. IIN enters a second diode of the same form,
-two units of 11/20 (XNINA, XNINB) with the cascode XNINCAS, whose copy sinks u
+two units of 10.8/20 (XNINA, XNINB) with the cascode XNINCAS, whose copy sinks u
 from node a. The input mirror's gates sit on the signal pin, so it is sized
 as a signal device and not as a bias bank (section "Sizing").
 
@@ -205,9 +205,9 @@ as a signal device and not as a bias bank (section "Sizing").
      - I_f, sourced (the NMOS cascode bias)
 
 The PMOS bank is the mirror image of the NMOS bank, with its reference diode
-at gp (sixteen units of 11.75/20, XPREFA to XPREFP, and the 12/3 cascode XPREFCAS), its cascode gates on vcp and its bias copy XPBN of sixteen units
-without a cascode. The cascode gates are made by two diodes, XNBN of 0.5/20 for vcn and XPBP of 1.5/20 for vcp. The supply current is about 9.4 I_f, 14.8 nA at tt and
-27 C in the same operating point (13.5 nA at 0 C and 16.8 nA at 70 C, which
+at gp (sixteen units of 12/20, XPREFA to XPREFP, and the 12/3 cascode XPREFCAS), its cascode gates on vcp and its bias copy XPBN of sixteen units
+without a cascode. The cascode gates are made by two diodes, XNBN of 1.2/20 for vcn and XPBP of 1.5/20 for vcp. The supply current is about 9.4 I_f, 14.8 nA at tt and
+27 C in the same operating point (13.6 nA at 0 C and 16.9 nA at 70 C, which
 follow the PTAT reference).
 
 Model bins
@@ -244,18 +244,18 @@ ophelin.integrator`` at tt and 27 C unless another run is named.
        and sw_cap_mim_dw read from the kit's parameters_cap_nom.spice by
        ``ophelin.integrator``
    * - n
-     - 1.8936
+     - 1.8934
      - the slope case of the device table (``ophelin.characterise``), tt,
-       27 C: one 9.25/20 unit at a quarter of I_f, since the four units of a
+       27 C: one 9.3/20 unit at a quarter of I_f, since the four units of a
        loop device share it, at V_SD = 0.2 V, over the decade around 0.392 nA
    * - UT
      - 25.865 mV
      - kT/q at 27 C
    * - n UT
-     - 48.98 mV
+     - 48.97 mV
      - product of the two rows above
    * - I_f
-     - 1.5666 nA
+     - 1.5664 nA
      - 2 pi f0 C_int n UT with f0 = 50 Hz
    * - hand pole
      - 50.00 Hz
@@ -263,26 +263,23 @@ ophelin.integrator`` at tt and 27 C unless another run is named.
 
 n depends on the current density, and I_f depends on n, so the calculation
 starts from n = 2 and repeats the slope run at each new I_f. The first slope
-run, at 1.6546 nA, gives n = 1.8958, and the second, at 1.5684 nA, gives
-1.8936. The change is below 0.5 %, so the second value is kept.
+run, at 1.6546 nA, gives n = 1.8956, and the second, at 1.5682 nA, gives 1.8934. The change is below 0.5 %, so the second value is kept.
 
 The unit ratios follow from the loop. I_REF is I_f, node e sinks I_f, node c
 is fed 2 I_f and loses I_f through D2, so M3 carries I_f at DC, and the
-input and output both carry I_f. The bench's ``iref0`` is I_f rounded to four
-significant figures, 1.567 nA. Every bench of the project takes the same
+input and output both carry I_f. The bench's ``iref0`` is 1.567 nA, 0.04 % above I_f. Every bench of the project takes the same
 value, because the cells of lognotch share one reference.
 
 The comparison with simulation is tight enough to catch the usual mistakes.
 With the bench's 1.567 nA, using UT in place of n UT predicts a pole of
 94.7 Hz, and counting C_int twice predicts 25.0 Hz, against the hand value of
-50.00 Hz and the simulated 49.95 Hz (tests/test_integrator.py, tt, 27 C).
+50.00 Hz and the simulated 49.98 Hz (tests/test_integrator.py, tt, 27 C).
 
 Bench
 -----
 
 ``benches/integrator_ac.sp`` drives IREF and IIN with the PTAT current
-I_REF0 (T / 300.15 K) from B sources on ``temper``, with I_REF0 = 1.567 nA
-and no trim at any corner. IOUT is held at ``vout`` (0.7 V unless signoff
+I_REF0 (T / 300.15 K) from B sources on ``temper``, with the bench's I_REF0 (``iref0``) at 1.567 nA, 0.04 % above the I_REF0 of 1.56637 nA that ``ophelin design`` maps (page "Synthesis and mapping"), and no trim at any corner. IOUT is held at ``vout`` (0.7 V unless signoff
 gives another value) by a voltage source, which also senses the output
 current. A unit AC current on IIN gives H = i(vout), whose phase is 0 at low
 frequency.
@@ -357,10 +354,9 @@ The figures below come from ``signoff sim signoff/lognotch.toml integrator
      - 1.929
      - 0.680
 
-The simulated pole at tt and 27 C lies 0.1 % below the hand value, and across
-the seven corners it stays within 0.4 % of 50 Hz with the untrimmed PTAT
+The simulated pole at tt and 27 C lies 0.05 % below the hand value, and across the seven corners it stays within 0.3 % of 50 Hz with the untrimmed PTAT
 reference. The excess phase is about 2 degrees, four times that of the cell
-before its sizing, because the loop devices grew from 100 um^2 to 740 um^2 of
+before its sizing, because the loop devices grew from 100 um^2 to 744 um^2 of
 gate each while C_int only doubled (section "Sizing").
 
 After extraction
@@ -417,9 +413,9 @@ capacitance of every net (page "Layout").
 Extraction lowers the pole by about 0.8 %, mostly through the capacitance
 that the layout adds to node c beside C_int (page "Layout"). With IOUT held
 at 0.4 V or 0.9 V the pole moves by less than 0.001 Hz and the gain error
-stays between 0.041 % and 0.113 %. At ss, 0 C and 3.0 V the pole is 49.396 Hz and the gain error -0.010 % to 0.022 % over the same range.
+stays between 0.043 % and 0.141 %. At ss, 0 C and 3.0 V the pole is 49.428 Hz and the gain error -0.026 % to 0.006 % over the same range.
 
-The excess phase rises to 2.80 degrees to 3.09 degrees after extraction, so
+The excess phase rises to 2.84 degrees to 3.15 degrees after extraction, so
 the stretch limit of 1.0 degree is missed by three times. The wiring adds to
 the gate load of the loop nodes a and e, whose impedance in weak inversion is
 near 30 MOhm at this I_f. The phase is systematic (it moves by 0.3 degrees
@@ -443,14 +439,14 @@ The rows come from the same runs as the tables above.
      - gain_err_pct sigma (%)
      - pole sigma / mean
      - worst corner
-      * - schematic
-     - 2.116 to 2.497
+   * - schematic
+     - 2.098 to 2.483
      - 0.0124 to 0.0144
-     - ss, 0 C for the gain, ff, 0 C for the pole
-   * - extracted
-     - 2.324 to 2.844
-     - 0.0117 to 0.0136
      - ff, 0 C
+   * - extracted
+     - 2.201 to 2.641
+     - 0.0103 to 0.0121
+     - ff, 0 C for the gain, ss, 0 C for the pole
 
 The spread in per cent grows as 1/T, since the threshold mismatch is fixed in
 volts and n UT of the PMOS is proportional to T, so the cold corners are the
@@ -499,20 +495,25 @@ On the sized cell it gives:
      - predicted sigma
      - 40 samples at tt_mm
      - ratio
-      * - pole_hz
-     - 1.356 %
-     - 1.356 %
-     - 1.000
+   * - pole_hz
+     - 1.352 %
+     - 1.358 %
+     - 0.995
    * - gain_err_pct
-     - 2.473 %
-     - 2.327 %
-     - 1.063
+     - 2.472 %
+     - 2.311 %
+     - 1.070
 
-Over 200 samples of the same bench (``ophelin weights lossy_integrator --check --samples 200 --seed 1001``, seeds
-1001 to 1200, not run in CI) the sigmas are 2.454 % on the gain and 1.330 % on the pole, against the predicted 2.473 % and 1.356 %. The five sets of 40 samples within them give gain sigmas of 1.861 %, 2.406 %, 2.435 %, 2.440 % and 2.817 %, and pole sigmas of 1.201 % to 1.516 %: a sigma from 40 samples lies up to a quarter away from the sigma itself. The set of seeds 1161 to 1200, run alone
-with ``--samples 40 --seed 1161``, gives the same 1.861 % and misses the
-check's 25 % (ratio 1.33), so the check in CI holds the prediction to one
-draw, seeds 1 to 40, and the 200 samples are the better measure.
+Over 200 samples of the same bench (``ophelin weights lossy_integrator --check
+--samples 200 --seed 1001``, seeds 1001 to 1200, not run in CI) the sigmas are
+2.440 % on the gain and 1.320 % on the pole, against the predicted 2.472 % and
+1.352 %. The five sets of 40 samples within them, each run as such with
+``--samples 40`` and ``--seed`` 1001, 1041, 1081, 1121 and 1161, give gain
+sigmas of 2.817 %, 2.424 %, 2.432 %, 2.362 % and 1.820 %, and pole sigmas of
+1.182 % to 1.496 %: a sigma from 40 samples lies up to a quarter away from the
+sigma itself. The last set misses the check's 25 % (ratio 1.36), so the check
+in CI holds the prediction to one draw, seeds 1 to 40, and the 200 samples are
+the better measure.
 
 Method
 ~~~~~~
@@ -555,7 +556,7 @@ gain and 2.1 % for the pole. The spread in per cent is 1.1 times larger at
 0 C, and a sigma taken from 40 samples scatters by more than 10 % from one
 set of seeds to the next (the table above), so the worst corner needs a
 margin on both counts. The phase budget is 3 degrees of the hand estimate,
-against 2.8 degrees to 3.1 degrees of excess phase after extraction.
+against 2.8 degrees to 3.2 degrees of excess phase after extraction.
 
 Results
 ~~~~~~~
@@ -579,49 +580,48 @@ figure's variance at the starting sizes (before) and at the sizes chosen
    * - loop
      - signal
      - 5/10 x 8
-     - 9.25/20 x 16
-     - 2960
-          - 0.178 / 0.513
+     - 9.3/20 x 16
+     - 2976
+     - 0.179 / 0.511
      - 0 / 0
-     - 2.31
+     - 2.32
    * - input_unit
      - signal
      - 2.5/10 x 4
-     - 11/20 x 4
-     - 880
-     - 0.061 / 0.154
+     - 10.8/20 x 4
+     - 864
+     - 0.059 / 0.151
      - 0 / 0
-     - 0.70
+     - 0.68
    * - nmos_unit
      - bias
      - 2.5/10 x 12
-          - 11.05/20 x 72
-     - 15912
-     - 0.251 / 0.165
-     - 0.269 / 0.432
+     - 11.15/20 x 72
+     - 16056
+     - 0.248 / 0.161
+     - 0.266 / 0.423
      -
    * - pmos_unit
      - bias
      - 2.5/10 x 8
-          - 11.75/20 x 64
-     - 15040
-     - 0.510 / 0.157
-     - 0.730 / 0.548
+     - 12/20 x 64
+     - 15360
+     - 0.513 / 0.154
+     - 0.734 / 0.540
      -
-      * - the seven fixed groups
+   * - the seven fixed groups
      - fixed
      - sized by hand
      - unchanged
-     - 798
-     - 0.001 / 0.010
-     - 0.000 / 0.021
+     - 812
+     - 0.001 / 0.023
+     - 0.001 / 0.037
      -
 
 The predicted sigmas go from 11.1 % to 2.45 % on the gain and from 9.3 % to
 1.32 % on the pole (the starting sizes with C_int of 56 units, ``ophelin
 size``). The transistors' gate area goes from 1538 um^2 in the cell as first
-built to 35 590 um^2, and the cell from 33 959 um^2 to 1.075e5 um^2, 352.0 um
-by 304.6 um (``signoff run signoff/lognotch.toml``, figure
+built to 36 068 um^2, and the cell from 33 959 um^2 to 1.081e5 um^2, 352.0 um by 306.3 um (``signoff run signoff/lognotch.toml``, figure
 lossy_integrator.area_um2, and ``ophelin layout``), of which the
 MIM array of 56 units is about 0.055 mm^2.
 
@@ -637,10 +637,10 @@ from the same command on the sized cell.
      - after
    * - gain_err_pct
      - XPREFA 0.169, XPREFB 0.169, XNPA 0.064, XNPB 0.064, XNEA 0.064
-          - XNOA 0.038, XNOB 0.038, XNINA 0.038, XNINB 0.038, XM3A 0.031
+     - XNOA 0.037, XNOB 0.037, XNINA 0.037, XNINB 0.037, XM3B 0.031
    * - pole_hz
      - XPREFA 0.241, XPREFB 0.241, XNPA 0.092, XNPB 0.092, XPS1A 0.060
-          - XNPL 0.025, XNPE 0.025, XNPC 0.025, XNPD 0.025, XNPH 0.025
+     - XNPJ 0.025, XNPI 0.025, XNPH 0.025, XNPK 0.025, XNPB 0.025
 
 Before the sizing the bias banks carried 76 % of the gain variance and all of
 the pole's, because their units were as small as the loop's. After it the
@@ -691,11 +691,11 @@ out: -2 e_w1 + 4 e_g1 + 2 e_w2 for the notch residual and
      - budget
    * - untrimmed residual
      - 0.119
-          - 0.62 of the variance, 0.79 of the sigma
+     - 0.62 of the variance, 0.78 of the sigma
      - PMOS share below 0.2
    * - untrimmed f0
      - 1.73 %
-          - 0.68 of the variance
+     - 0.68 of the variance
      - below 4 %
 
 The f0 sigma is well inside its budget, so the notch-frequency trim's 25 %
@@ -704,14 +704,11 @@ sets the damping trim's range at 3.5 sigma / 3 = 14 % of k, or 15 % with the
 scalers at their budgets of 1.5 % and 3 %, inside the 20 % that the trim
 provides.
 
-``ophelin size`` also characterises every transistor of the sized netlist at tt
-and 27 C and stops on one at an inversion coefficient of 0.1 or more. The
-highest are the vcn diode (0.082), the vcp diode (0.081) and the vb stack
-(0.068); the loop devices sit at 0.0026 and the bias units below 0.001.
+``ophelin size`` also characterises every transistor of the sized netlist at tt, ss and ff at 0 C, 27 C and 70 C, and stops on one at an inversion coefficient of 0.1 or more. The highest are the vcp diode (0.089), the vb stack (0.073) and the vcn diode (0.057), each at its worst condition; the loop devices stay below 0.003 and the bias units below 0.001. The vcn diode was 0.5/20 until this check was widened from tt and 27 C to the nine conditions, and it then stood at IC 0.11 to 0.14 at 70 C.
 
 The PMOS share is not met. The loop devices are PMOS and reach the residual
 through 4 e_g1, and they carry half of the gain variance. A sigma share of
-0.2 would need the PMOS variance cut about fortyfold (sevenfold for 0.2 of
+0.2 would need the PMOS variance cut about fortyfold (sixfold for 0.2 of
 the variance), most of it in the loop devices, whose gate load on nodes a
 and e grows with their area; the phase would rise in proportion. The
 trimmed residual will therefore drift with temperature more than the

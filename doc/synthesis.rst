@@ -156,7 +156,7 @@ by less than 0.5 %. It is kept in the device table, build/devices/table.json,
 by kit, device, size, current, V_SD, corner and temperature.
 
 The run ``ophelin design designs/notch50.toml --output /tmp/design_check`` at
-tt and 27 C on 2026-12-22 gives the following. ``make design`` writes the same
+tt and 27 C on 2026-12-23 gives the following. ``make design`` writes the same
 results to ``build/design/``.
 
 .. list-table::
@@ -167,12 +167,12 @@ results to ``build/design/``.
      - Value
    * - C_int
      - 56 units of 30 um by 30 um, 101.81 pF a state, for a target of 100 pF
-   * - n of pfet_g5v0d10v5, 4 units of 9.25/20 um, at 1.568 nA
-     - 1.8936 (n UT = 48.98 mV), 0.12 % below the first run at 1.655 nA
+   * - n of pfet_g5v0d10v5, 4 units of 9.3/20 um, at 1.568 nA
+     - 1.8934 (n UT = 48.97 mV), 0.12 % below the first run at 1.655 nA
    * - I_REF0 = I_f
-     - 1.56655 nA
+     - 1.56637 nA
    * - unit current
-     - I_REF0/2 = 0.78327 nA
+     - I_REF0/2 = 0.78318 nA
    * - A[1,1], b[1], A[2,1], A[2,2]
      - 2 units each
    * - k1, k2 (I_DC1, I_DC2)
@@ -180,8 +180,9 @@ results to ``build/design/``.
    * - a1, a2 (I_DC1, I_DC2)
      - 1 unit, 2 units
 
-The same I_f is the ``iref0`` of the integrator bench (1.567 nA), which
-``ophelin.integrator`` finds from the integrator's own design file.
+``ophelin.integrator`` finds the same I_f from the integrator's own
+design file. The benches take ``iref0`` = 1.567 nA, which lies within
+0.05 % of I_REF0 (0.04 % above it).
 
 ``build/design/lognotch_params.spice`` holds ``.param iref0=... i_f=...``
 for the benches, and ``build/design/lognotch.json`` holds the slope runs,

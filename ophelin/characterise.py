@@ -332,7 +332,7 @@ def specific_current(voltage, current, bias, temp):
     logs = numpy.log(numpy.maximum(magnitude, 1e-30))
     ratio = numpy.gradient(logs, voltage)
     level, found = bias / 10, None
-    # a first reading of n in the nfet's hump is far off, and the readings may take a dozen steps to settle
+    # a first reading of n in the nfet's hump is far off, and the readings may take nine or ten steps to settle
     for _ in range(SPECIFIC_STEPS):
         n = slope(voltage, current, level, temp)
         target = SPECIFIC_RATIO / (n * devices.thermal_voltage(temp))

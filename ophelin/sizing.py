@@ -15,7 +15,7 @@ changes, which holds while the devices stay in weak inversion (dI/I = dVt / (n U
 
 A unit wider than the layout's max_width is split into equal units of the same length. Two steps are made,
 the second from the weights of the first one's sizes, and every transistor of the result must lie below an
-inversion coefficient of IC_LIMIT at the design's corner and temperature. The result goes to
+inversion coefficient of IC_LIMIT at tt, ss and ff and at 0 C, 27 C and 70 C. The result goes to
 build/design/CELL.sizing.json and the generated design file designs/CELL.toml.
 """
 
@@ -304,34 +304,41 @@ def size_once(source, design, result, hand, kit):
 
 
 def inversion_of(source, design, kit, workers, echo):
-    """The inversion coefficient of every transistor of the sized design at the design's corner and temperature,
-    by group; a device at IC_LIMIT or above stops the sizing with its name."""
+    """The highest inversion coefficient of every transistor of the sized design over the kit's tt, ss and ff
+    corners at 0 C, 27 C and 70 C, by group; a device at IC_LIMIT or above stops the sizing with its name."""
     cell = source["cell"]
     folder = spice.ROOT / "build" / "size"
     path = folder / f"{cell}_sized.toml"
     path.write_text(dump(design, f"sizes of {cell} from ophelin size, for its check of the inversion coefficients"))
     drawn = netlist.generate(cell, design=path, output=folder / f"{cell}_sized.spice")
-    condition = (design["kit"]["corner"], float(design["target"]["temp"]))
-    biased = characterise.cell_bias([cell], [condition], kit, workers, echo, sources={cell: drawn})[condition]
-    if characterise.unbiased(biased):
-        raise SizingError(f"no bias current in {', '.join(characterise.unbiased(biased))}")
-    results = characterise.characterise({condition: characterise.cases_of(biased)}, kit, workers=workers,
-                                        run="ophelin size, check of the inversion coefficients", echo=echo)[condition]
+    conditions = [(corner, temp) for corner in characterise.CORNERS for temp in characterise.TEMPS]
+    biased = characterise.cell_bias([cell], conditions, kit, workers, echo, sources={cell: drawn})
+    for condition in conditions:
+        if condition not in biased:
+            raise SizingError(f"the op bench gave no bias at {condition[0]} and {condition[1]:g} C")
+        if characterise.unbiased(biased[condition]):
+            raise SizingError(f"no bias current in {', '.join(characterise.unbiased(biased[condition]))}")
+    results = characterise.characterise({condition: characterise.cases_of(biased[condition]) for condition in conditions},
+                                        kit, workers=workers, run="ophelin size, check of the inversion coefficients",
+                                        echo=echo)
     found, high = {}, []
     for item in source["group"]:
         pattern = re.compile(item["members"])
-        for path_name, device in biased.items():
-            if pattern.fullmatch(path_name.split(".")[-1]):
-                ic = results[characterise.case(device.device, device.w, device.l, device.current, device.vds)]["ic"]
-                found.setdefault(item["key"], {})[path_name] = ic
+        for condition in conditions:
+            for path_name, device in biased[condition].items():
+                if not pattern.fullmatch(path_name.split(".")[-1]):
+                    continue
+                ic = results[condition][characterise.case(device.device, device.w, device.l, device.current,
+                                                          device.vds)]["ic"]
+                members = found.setdefault(item["key"], {})
+                members[path_name] = max(members.get(path_name, 0.0), ic)
                 if not ic < IC_LIMIT:
-                    high.append(f"{path_name} ({item['key']}) at IC {ic:.3g}")
+                    high.append(f"{path_name} ({item['key']}) at IC {ic:.3g} at {condition[0]} and {condition[1]:g} C")
     missing = sorted(set(group["key"] for group in source["group"]) - set(found))
     if missing:
         raise SizingError(f"the op bench shows no transistor of {', '.join(missing)}")
     if high:
-        raise SizingError(f"outside weak inversion (IC {IC_LIMIT:g} or more) at {condition[0]} and {condition[1]:g} C: "
-                          + ", ".join(high))
+        raise SizingError(f"outside weak inversion (IC {IC_LIMIT:g} or more): " + ", ".join(high))
     return found
 
 

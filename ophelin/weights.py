@@ -1,8 +1,9 @@
 """Sensitivity weights of a cell's bench figures to each transistor's threshold, and the sigmas they predict.
 
-Every transistor of the cell gets a voltage source in series with its gate in a copy of the netlist. One
-ngspice session runs the bench's own control block at the nominal point and then with each source at
-plus and minus one step, so the weight of a device is a central difference. A threshold shift dVt is
+Every transistor of the cell gets a voltage source in series with its gate in a copy of the netlist. The
+sources are shared among ngspice sessions, one a worker, and each session runs the bench's own control
+block at the nominal point and then with each of its sources at plus and minus one step, so the weight of
+a device is a central difference. A threshold shift dVt is
 taken as a rise of the threshold's magnitude: the gate source is +dVt for a PMOS and -dVt for an NMOS.
 The kit draws each transistor's threshold as sw_mm_vth0 / sqrt(W L mult) times a unit normal
 (ophelin.characterise.mismatch_coefficient), so weight times that sigma is the device's share.
@@ -56,7 +57,7 @@ class Weight:
 def sigma_vt(coefficient, w, l, mult=1.0):
     """Threshold sigma in V from the kit's coefficient in V um and a size in um."""
     if not all(isinstance(value, (int, float)) and math.isfinite(value) and value > 0 for value in (w, l, mult)):
-        raise WeightError(f"a transistor of w = {w:g} um, l = {l:g} um and mult {mult:g} has no area")
+        raise WeightError(f"a transistor of w = {w!r} um, l = {l!r} um and mult {mult!r} has no area")
     return coefficient / math.sqrt(w * l * mult)
 
 
@@ -123,17 +124,6 @@ def split_runs(log):
         elif label is not None:
             runs[label].update(spice.parse_figures(line))
     return runs
-
-
-def failed_device(log):
-    """The run in which a session's first failure line stands."""
-    label = None
-    for line in log.splitlines():
-        if line.startswith(MARKER + " "):
-            label = line[len(MARKER) + 1:].strip()
-        elif spice.FAILURE.search(line):
-            return label, line.strip()
-    return None, None
 
 
 def locate_failure(bench, copy, instance, devices, kit, corner, temp, step, workers, echo):

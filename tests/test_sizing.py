@@ -461,19 +461,27 @@ def test_report_names_the_sigmas_before_and_after():
 
 # the check of the inversion coefficients
 
-def inversion(monkeypatch, tmp_path, ics):
-    """inversion_of on the small source, with the op and the device table replaced by the given ICs."""
+CONDITIONS = [(corner, temp) for corner in ("tt", "ss", "ff") for temp in (0.0, 27.0, 70.0)]
+
+
+def inversion(monkeypatch, tmp_path, ics, where=("tt", 27.0)):
+    """inversion_of on the small source, with the op and the device table replaced: every device at IC 0.01
+    except those given, which take their IC at the condition where."""
     source = sizing.read_source(SMALL)
     design = dict(source["design"], kit={"corner": "tt"})
     names = [item.path.split(".")[-1] for item in small_weights()]
     biased = {f"xdut.{name}": characterise.Device(f"xdut.{name}", PFET, 5.0, 10.0, 1e-9 * (index + 1), 0.2)
               for index, name in enumerate(names)}
-    results = {characterise.case(PFET, 5.0, 10.0, 1e-9 * (index + 1), 0.2): {"ic": ics.get(name, 0.01)}
-               for index, name in enumerate(names)}
+
+    def results(condition):
+        return {characterise.case(PFET, 5.0, 10.0, 1e-9 * (index + 1), 0.2):
+                {"ic": ics.get(name, 0.01) if condition == where else 0.01} for index, name in enumerate(names)}
     monkeypatch.setattr(spice, "ROOT", tmp_path)
     monkeypatch.setattr(netlist, "generate", lambda cell, design, output: output)
-    monkeypatch.setattr(characterise, "cell_bias", lambda *args, **options: {("tt", 27.0): biased})
-    monkeypatch.setattr(characterise, "characterise", lambda *args, **options: {("tt", 27.0): results})
+    monkeypatch.setattr(characterise, "cell_bias",
+                        lambda cells, conditions, *args, **options: {condition: biased for condition in conditions})
+    monkeypatch.setattr(characterise, "characterise",
+                        lambda wanted, *args, **options: {condition: results(condition) for condition in wanted})
     (tmp_path / "build" / "size").mkdir(parents=True)
     return sizing.inversion_of(source, design, "sky130A", 1, lambda line: None)
 
@@ -485,7 +493,18 @@ def test_inversion_just_inside_weak_passes(monkeypatch, tmp_path, first, second)
 
 
 @pytest.mark.parametrize("ics", [{"xd1a": 0.1}, {"xnrefa": 0.1001, "xd1a": 0.05}, {"xr1": 0.5}])
-def test_device_outside_weak_inversion_stops_the_sizing(monkeypatch, tmp_path, ics):
+@pytest.mark.parametrize("where", [("tt", 27.0), ("ff", 70.0), ("ss", 0.0)])
+def test_device_outside_weak_inversion_stops_the_sizing(monkeypatch, tmp_path, ics, where):
     worst = max(ics, key=ics.get)
-    with pytest.raises(sizing.SizingError, match=rf"xdut\.{worst} \(\w+\) at IC"):
-        inversion(monkeypatch, tmp_path, ics)
+    with pytest.raises(sizing.SizingError, match=rf"xdut\.{worst} \(\w+\) at IC [\d.]+ at {where[0]} and {where[1]:g} C"):
+        inversion(monkeypatch, tmp_path, ics, where)
+
+
+def test_bias_missing_at_a_condition_fails(monkeypatch, tmp_path):
+    monkeypatch.setattr(characterise, "cell_bias", lambda *args, **options: {("tt", 27.0): {}})
+    source = sizing.read_source(SMALL)
+    monkeypatch.setattr(spice, "ROOT", tmp_path)
+    monkeypatch.setattr(netlist, "generate", lambda cell, design, output: output)
+    (tmp_path / "build" / "size").mkdir(parents=True)
+    with pytest.raises(sizing.SizingError, match="gave no bias at tt and 0 C"):
+        sizing.inversion_of(source, dict(source["design"], kit={"corner": "tt"}), "sky130A", 1, lambda line: None)

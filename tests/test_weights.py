@@ -110,15 +110,6 @@ def test_repeated_run_fails():
         weights.split_runs(LOG + "weights_run x.a up\n")
 
 
-@pytest.mark.parametrize("log, found", [
-    (LOG, ("x.a up", "Error: no such vector")),
-    (LOG.replace("Error: no such vector\n", ""), (None, None)),
-    ("Error: unknown model\n" + LOG, (None, "Error: unknown model")),
-])
-def test_failure_is_placed_in_its_run(log, found):
-    assert weights.failed_device(log) == found
-
-
 # weights from the runs
 
 RUNS = {

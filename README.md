@@ -25,7 +25,7 @@ The cells built so far are lossy_integrator, the weak-inversion PMOS translinear
 
 `.venv/bin/ophelin weights CELL` finds the change of each figure of the cell's bench per volt of threshold of every transistor, by a central difference of ±1 mV with a source in series with each gate in a copy of the netlist, multiplies it by the kit's threshold sigma of that transistor, and prints the predicted sigma of each figure, the PMOS and NMOS shares and the largest shares. For the integrator it also sums the weights into the residual and f0 terms of the lognotch architecture. `--check` holds each predicted sigma to 40 fixed-seed samples at the kit's mismatch corner within 25 % and exits 1 when one misses. A device whose stepped runs fail stops it with the device's name.
 
-`.venv/bin/ophelin size CELL` sizes the cell from its sizing source designs/CELL.sizing.toml: the signal devices share a phase budget, the bias banks take the least area that holds the sigma targets, units wider than the layout allows are split, and every transistor of the result must sit below an inversion coefficient of 0.1 at tt and 27 C. It writes designs/CELL.toml, which is committed and names its generator in its first line, and build/design/CELL.sizing.json (Lossy integrator, section "Sizing").
+`.venv/bin/ophelin size CELL` sizes the cell from its sizing source designs/CELL.sizing.toml: the signal devices share a phase budget, the bias banks take the least area that holds the sigma targets, units wider than the layout allows are split, and every transistor of the result must sit below an inversion coefficient of 0.1 at tt, ss and ff at 0 C, 27 C and 70 C. It writes designs/CELL.toml, which is committed and names its generator in its first line, and build/design/CELL.sizing.json (Lossy integrator, section "Sizing").
 
 `.ci/run` installs what it uses and calls `make check`.
 
