@@ -28,7 +28,7 @@ import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
-from ophelin import batch, characterise, devices, netlist, spice, weights
+from ophelin import batch, characterise, devices, integrator, netlist, spice, weights
 
 ROLES = ("signal", "bias", "fixed")
 GRID = 0.05
@@ -263,7 +263,6 @@ def weigh_design(cell, design, label, header, kit, workers, echo):
     path.write_text(dump(design, header))
     drawn = netlist.generate(cell, design=path, output=folder / f"{cell}_{label}.spice")
     result = weights.weigh(cell, kit=kit, source=drawn, workers=workers, echo=echo)
-    from ophelin import integrator
     return result, integrator.hand_calculation(integrator.read_design(path))
 
 
