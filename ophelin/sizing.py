@@ -169,6 +169,10 @@ def signal_areas(groups, figures_budget, budget_deg):
     phase = {group.key: group.phase_deg / group.area for group in signal}
     if any(value <= 0 for value in phase.values()):
         raise SizingError("a signal group has no gate capacitance to spend the phase budget on")
+    # a group that moves no figure would take no area at all
+    idle = sorted(key for key, value in weight.items() if not value > 0)
+    if idle:
+        raise SizingError(f"the signal group {', '.join(idle)} carries no variance of any figure")
     scale = {key: math.sqrt(weight[key] / phase[key]) for key in weight}
     spend = sum(phase[key] * scale[key] for key in scale)
     return {key: scale[key] * budget_deg / spend for key in scale}

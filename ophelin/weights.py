@@ -258,6 +258,8 @@ NOTCH_TERMS = {
 def implied(weights):
     """Sigma and PMOS variance share of the notch residual and of the relative f0 error that two integrators of
     these weights imply, each device drawn independently in each integrator; both in per cent."""
+    if not weights:
+        raise WeightError("no weights to sum into the notch terms")
     found = {}
     for name, integrators in NOTCH_TERMS.items():
         total = pmos = 0.0

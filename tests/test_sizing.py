@@ -508,3 +508,11 @@ def test_bias_missing_at_a_condition_fails(monkeypatch, tmp_path):
     (tmp_path / "build" / "size").mkdir(parents=True)
     with pytest.raises(sizing.SizingError, match="gave no bias at tt and 0 C"):
         sizing.inversion_of(source, dict(source["design"], kit={"corner": "tt"}), "sky130A", 1, lambda line: None)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_signal_group_without_variance_fails(order):
+    loop = group("loop", "signal", 4, {"x": 0.5, "y": 2.0}, phase_deg=0.6, w=5.0)
+    idle = group("input_unit", "signal", 4, {"x": 0.0, "y": 0.0}, phase_deg=0.2)
+    with pytest.raises(sizing.SizingError, match="input_unit carries no variance"):
+        sizing.signal_areas([loop, idle][::order], BUDGET, 4.0)

@@ -336,3 +336,8 @@ def test_notch_terms_of_two_integrators(order):
 def test_notch_terms_need_both_figures():
     with pytest.raises(weights.WeightError, match="gain_err_pct"):
         weights.implied([weights.Weight("x.p", "pfet_g5v0d10v5", 2.5, 10.0, 1.0, 1e-3, {"pole_hz": 1.0})])
+
+
+def test_notch_terms_need_weights():
+    with pytest.raises(weights.WeightError, match="no weights"):
+        weights.implied([])
