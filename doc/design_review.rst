@@ -158,7 +158,7 @@ This table holds the findings of the design review of the lognotch plan (R1 to R
      - ``ophelin size`` splits a unit wider than 13 um into equal units of the same length, and the layout plan splits a bank of more than 16 units into rows that each hold an equal centred share of every member.
      - Check ``drc`` of ``signoff run``; ``tests/test_sizing.py``: ``test_wide_unit_is_split``; ``tests/test_layout.py``: the tests of ``banded``; ``ophelin layout-check`` (centroids of the groups over several rows).
    * - P18
-     - A sigma taken from 40 fixed-seed samples scatters far from the sigma itself. One sizing gave a gain sigma of 2.41 % on the schematic and 3.69 % on the extracted netlist at tt from the same seeds 1 to 40, and 4.00 % at ss and 0 C, which failed ``integrator_gain_spread``; 200 samples of the schematic gave 2.55 %. The two netlists draw different samples because their devices stand in a different order.
+     - A sigma taken from 40 fixed-seed samples scatters far from the sigma itself. One sizing, at 0.75 of the limits, gave a gain sigma of 2.41 % on the schematic and 3.69 % on the extracted netlist at tt from the same seeds 1 to 40 (40 runs of the integrator bench at tt_mm through ``ophelin.batch``, one on each netlist), and 4.00 % at ss and 0 C in ``signoff run``, which failed ``integrator_gain_spread``; 200 samples of the schematic, seeds 1001 to 1200, gave 2.55 %. These runs were scripts outside the repository, and that sizing is not the committed one. The two netlists draw different samples because their devices stand in a different order.
      - serious (a row that fails on a draw)
      - The sizing aims at 0.7 of the limits at 27 C, since the spread also grows by 1.1 at 0 C; five sets of 40 samples of the sized cell give gain sigmas from 0.75 to 1.15 of the 200-sample value.
      - Rows ``integrator_gain_spread`` and ``integrator_pole_spread`` after extraction at all seven corners; the 200-sample run in Lossy integrator, section "Sizing" (not a gate).

@@ -218,7 +218,7 @@ to 1.18 times 2 q I at 27 C and 1.22 to 1.42 times at 70 C, so the sum
 with 2 q I is no upper bound for it.
 
 The cascode-bias stack of the integrator is now four 3.2/20 PMOS, a
-fixed group sized by hand in the sizing source (page "Lossy integrator",
+fixed group whose size the sizing source sets (page "Lossy integrator",
 section "Sizing"). It runs at IC 0.064 to 0.073, inside weak inversion,
 which review row P14 asked for. Its three upper devices sit at a V_DS of
 10 mV to 30 mV, where the slope reading gives n of 2.5 to 4.0 and the

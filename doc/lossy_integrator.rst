@@ -609,9 +609,9 @@ figure's variance at the starting sizes (before) and at the sizes chosen
      - 0.513 / 0.154
      - 0.734 / 0.540
      -
-   * - the seven fixed groups
+      * - the seven fixed groups
      - fixed
-     - sized by hand
+     - set in the sizing source
      - unchanged
      - 812
      - 0.001 / 0.023
@@ -652,10 +652,7 @@ Choices
 
 C_int was doubled to 56 units. The excess phase of a loop device goes as its
 gate area over C_int, and its variance as one over its gate area, so their
-product falls as 1/C_int. A trial of the sizing step on the cell as first
-built (28 units, 0.7823 nA, targets at 0.8 of the limits) found no sizing
-within a hand phase of 3 degrees and needed 28 700 um^2 of transistors at
-4 degrees; with 56 units the tighter targets of 0.7 are met at 3 degrees. I_f doubles with C_int, to 1.567 nA, and every bench of the
+product falls as 1/C_int. A trial of the sizing step on the cell as first built (28 units, 0.7823 nA, targets at 0.8 of the limits) found no sizing within a hand phase of 3 degrees and needed 28 700 um^2 of transistors at 4 degrees. That trial was a script outside the repository, which called the sizing step's signal and bias functions of that hour on the weights of the cell as first built, and it was not kept; with 56 units the tighter targets of 0.7 are met at 3 degrees. I_f doubles with C_int, to 1.567 nA, and every bench of the
 project now runs at that reference.
 
 The bias current at node c stays a difference. Node c is fed 2 I_f and loses

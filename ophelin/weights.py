@@ -24,7 +24,8 @@ STEP = 1e-3
 SESSION_DEVICES = 8
 MARKER = "weights_run"
 MC_SAMPLES = 40
-MC_CORNER = "tt_mm"
+# the kit's section of a process corner with mismatch only
+MC_SECTION = "{corner}_mm"
 TOLERANCE = 0.25
 
 # the bench of each cell, the instance of the cell in it, and the figures weighed;
@@ -277,15 +278,15 @@ def implied(weights):
 
 # the mismatch run that the prediction is held to
 
-def mc_run(cell="lossy_integrator", samples=MC_SAMPLES, temp=27.0, kit="sky130A", seed=1, workers=None,
+def mc_run(cell="lossy_integrator", samples=MC_SAMPLES, corner="tt", temp=27.0, kit="sky130A", seed=1, workers=None,
            echo=batch.to_stderr):
-    """The cell's bench on fixed-seed samples of the kit's mismatch-only typical corner."""
+    """The cell's bench on fixed-seed samples of the kit's mismatch-only section of the corner the weights took."""
     setup = BENCHES[cell]
     bench = spice.ROOT / setup["bench"]
     source = spice.ROOT / "build" / "netlist" / f"{cell}.spice"
     if not source.is_file():
         raise WeightError(f"{source} is missing; run make first")
-    deck = spice.cell_deck(bench, source, kit=kit, corner=MC_CORNER, temp=temp)
+    deck = spice.cell_deck(bench, source, kit=kit, corner=MC_SECTION.format(corner=corner), temp=temp)
     runs = [batch.Run(f"sample{index:02d}", deck, need=tuple(setup["figures"]), seed=seed + index)
             for index in range(samples)]
     results = batch.run(runs, workers=workers, name=f"mc_{cell}", echo=echo)
@@ -350,7 +351,8 @@ def main(argv=None):
     parser.add_argument("--temp", type=float, default=27.0)
     parser.add_argument("--lines", type=int, default=10, help="devices listed for each figure")
     parser.add_argument("--check", action="store_true",
-                        help=f"hold the predicted sigmas to fixed-seed samples at {MC_CORNER}, within {100 * TOLERANCE:g} %")
+                        help=f"hold the predicted sigmas to fixed-seed samples of the corner's mismatch section, such as "
+                             f"{MC_SECTION.format(corner='tt')}, within {100 * TOLERANCE:g} %")
     parser.add_argument("--samples", type=int, default=MC_SAMPLES, help=f"samples of --check (default {MC_SAMPLES})")
     parser.add_argument("--seed", type=int, default=1, help="seed of the first sample; sample i takes seed + i (default 1)")
     parser.add_argument("--workers", type=int, default=None)
@@ -362,7 +364,8 @@ def main(argv=None):
             return 0
         if args.samples < 2:
             raise WeightError(f"--check needs at least 2 samples, not {args.samples}")
-        samples = mc_run(args.cell, samples=args.samples, temp=args.temp, seed=args.seed, workers=args.workers)
+        samples = mc_run(args.cell, samples=args.samples, corner=args.corner, temp=args.temp, seed=args.seed,
+                         workers=args.workers)
     except (spice.SpiceError, spice.KitError, netlist.NetlistError, OSError) as error:
         print(f"ophelin weights: {error}", file=sys.stderr)
         return 1
@@ -375,7 +378,7 @@ def main(argv=None):
         except WeightError as error:
             print(f"ophelin weights: {figure}: {error}", file=sys.stderr)
             return 1
-        print(f"{figure}: predicted sigma {sigma:.4g}, {args.samples} samples at {MC_CORNER} (seeds {args.seed} to "
+        print(f"{figure}: predicted sigma {sigma:.4g}, {args.samples} samples at {MC_SECTION.format(corner=args.corner)} (seeds {args.seed} to "
               f"{args.seed + args.samples - 1}) give {measured:.4g} "
               f"{unit_of(figure, relative)}, ratio {sigma / measured:.3f} "
               f"({'within' if good else 'outside'} {100 * TOLERANCE:g} %)")

@@ -231,12 +231,13 @@ def test_check_takes_its_samples_and_seeds(monkeypatch, capsys, samples, status)
         asked.update(options)
         return {"ratio": [0.9859, 1.0141]}
     monkeypatch.setattr(weights, "mc_run", mc_run)
-    assert weights.main(["nmirror", "--check", "--samples", samples, "--seed", "1001"]) == status
+    assert weights.main(["nmirror", "--check", "--samples", samples, "--seed", "1001", "--corner", "ss"]) == status
     if status:
         assert "at least 2 samples" in capsys.readouterr().err
     else:
-        assert asked["samples"] == 2 and asked["seed"] == 1001
-        assert "seeds 1001 to 1002" in capsys.readouterr().out
+        # the samples come from the mismatch section of the corner that the weights took
+        assert asked["samples"] == 2 and asked["seed"] == 1001 and asked["corner"] == "ss"
+        assert "samples at ss_mm (seeds 1001 to 1002)" in capsys.readouterr().out
 
 
 # weigh before its session
