@@ -2,7 +2,7 @@ PYTHON ?= python3
 VENV := .venv
 HDL21 := .venv-hdl21
 DESIGN := designs/notch50.toml
-CELLS := lossy_integrator tl_scaler_k tl_scaler_a
+CELLS := lossy_integrator tl_scaler_k tl_scaler_a ftrim ktrim
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 LAYOUTS := $(CELLS:%=build/gds/%.gds)
 
@@ -12,7 +12,7 @@ export OPHELIN_WRITER := $(WRITER)
 WRITER_VENV := $(if $(filter hdl21,$(WRITER)),$(HDL21)/.done)
 GENERATED := generators/parts.py generators/hdl21_writer.py generators/spice_writer.py build/netlist/.writer
 
-.PHONY: all venvs design netlist layout test paper devices noise weights size signoff check clean FORCE
+.PHONY: all venvs design netlist layout test paper devices noise weights size trims signoff check clean FORCE
 
 all: venvs design netlist layout
 
@@ -46,6 +46,9 @@ build/netlist/%.spice: generators/%.py designs/%.toml $(GENERATED) ophelin/netli
 build/netlist/tl_scaler_%.spice: generators/tl_scaler.py designs/tl_scaler.toml $(GENERATED) ophelin/netlist.py $(VENV)/.done $(WRITER_VENV)
 	$(VENV)/bin/ophelin netlist tl_scaler_$*
 
+build/netlist/ftrim.spice build/netlist/ktrim.spice: build/netlist/%.spice: generators/trims.py designs/trims.toml $(GENERATED) ophelin/netlist.py $(VENV)/.done $(WRITER_VENV)
+	$(VENV)/bin/ophelin netlist $*
+
 layout: $(LAYOUTS)
 
 build/gds/%.gds: build/netlist/%.spice ophelin/layout.py ophelin/layout_plans.py $(VENV)/.done
@@ -77,11 +80,16 @@ size: all
 	@cmp -s designs/lossy_integrator.toml build/size/lossy_integrator.toml || { \
 	  echo "designs/lossy_integrator.toml is not what ophelin size writes now; run ophelin size lossy_integrator"; exit 1; }
 
+# each trim cell's ratio at code 0 and its centre code, and its mean step, against the hand count of its units
+trims: all
+	$(VENV)/bin/ophelin trims check ftrim
+	$(VENV)/bin/ophelin trims check ktrim
+
 signoff: all
 	signoff run signoff/lognotch.toml
 
 # pending is printed whatever the verdict, and the verdict sets the exit status
-check: test paper noise weights size
+check: test paper noise weights size trims
 	@signoff run signoff/lognotch.toml; status=$$?; \
 	echo "signoff/pending:"; cat signoff/pending; exit $$status
 

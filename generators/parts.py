@@ -29,7 +29,17 @@ class Builder:
 
     def units(self, name, kind, drain, gate, source, bulk, size, count=None):
         for index in range(size["units"] if count is None else count):
-            self.mos(f"{name}{chr(ord('A') + index)}", kind, drain, gate, source, bulk, size["w"], size["l"])
+            self.mos(f"{name}{letters(index)}", kind, drain, gate, source, bulk, size["w"], size["l"])
+
+
+def letters(index):
+    """A, B, ... Z, then AA, AB, ...: the suffix of a bank's unit, as a spreadsheet names its columns."""
+    text = ""
+    index += 1
+    while index:
+        index, rest = divmod(index - 1, 26)
+        text = chr(ord("A") + rest) + text
+    return text
 
 
 def writer(name):

@@ -21,6 +21,9 @@ def main(argv=None):
     if argv[:1] == ["weights"]:
         from ophelin import weights
         return weights.main(argv[1:])
+    if argv[:1] == ["trims"]:
+        from ophelin import trims
+        return trims.main(argv[1:])
 
     parser = argparse.ArgumentParser(prog="ophelin")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -33,6 +36,7 @@ def main(argv=None):
     commands.add_parser("noise", help="hand-formed output noise of a cell beside .noise (see ophelin noise -h)")
     commands.add_parser("size", help="size a cell's devices from their threshold weights (see ophelin size -h)")
     commands.add_parser("weights", help="threshold weights of a cell's figures and the sigmas they predict (see ophelin weights -h)")
+    commands.add_parser("trims", help="a trim cell's figures from its bench log, and its hand count at tt (see ophelin trims -h)")
     layout = commands.add_parser("layout", help="write and run a cell's layout script")
     layout.add_argument("cell", nargs="?", default="lossy_integrator")
     sim = commands.add_parser("sim", help="run a cell bench at every corner and temperature given and print its figures")

@@ -480,6 +480,14 @@ class Builder:
 
 
 def build_cell(plan, root, rcfile):
+    matrices = {}
+    for index, band in enumerate(plan.bands):
+        if band.matrix:
+            matrices.setdefault(band.matrix, []).append(index)
+    for name, indices in matrices.items():
+        if indices != list(range(indices[0], indices[-1] + 1)):
+            raise SystemExit(f"layout: the rows of matrix {name} are not in consecutive bands")
+
     folder = root / "build" / "layout"
     gds = root / "build" / "gds" / f"{plan.cell}.gds"
     folder.mkdir(parents=True, exist_ok=True)
@@ -519,9 +527,20 @@ def build_cell(plan, root, rcfile):
     bus_right = bus_left + len(trunk_nets) * TRUNK_PITCH
     rows_left = bus_right + 2 * RING_WIDTH + 2 * RING_CLEAR
 
-    top = 0
     for band in bands:
         builder.place_band(band, rows_left)
+
+    # the rows of a matrix take the height of its tallest row, so they stack at one pitch with their devices at one
+    # height in each band, and a point-symmetric fill keeps every member's centroid at the centre
+    for indices in matrices.values():
+        low = min(bands[index].footprint[1] for index in indices)
+        high = max(bands[index].footprint[3] for index in indices)
+        for index in indices:
+            footprint = bands[index].footprint
+            bands[index].footprint = (footprint[0], low, footprint[2], high)
+
+    top = 0
+    for band in bands:
         builder.shift_band(band, snap(top - band.footprint[1]))
         top = band.footprint[3] + BAND_GAP
     for band in bands:
@@ -564,7 +583,8 @@ def build_cell(plan, root, rcfile):
                    for name, members in plan.groups.items()],
         "rows": builder.rows,
         "guard_ring": builder.rings[-1]["polygon"],
-        "rings": [{"encloses": "the whole cell: wells, capacitor array if any, and every wire of c"} | builder.rings[-1]]
+        "rings": [{"encloses": f"the whole cell: wells, capacitor array if any, and every wire of {', '.join(plan.guarded)}"
+                   if plan.guarded else "the whole cell"} | builder.rings[-1]]
                  + [{"encloses": "the well of c"} | ring for ring in builder.rings[:-1]],
         "outline": in_um(outer),
         "guarded": [{"net": net, "layer": "met3", "point": [round(builder.trunks[net] / 1000, 3), round(min(builder.attachments[net]) / 1000, 3)]}

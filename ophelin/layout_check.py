@@ -90,8 +90,8 @@ def read_side(path):
             raise InputError(f"{label}: point is not [x, y] in um")
         guarded.append((net, layer, db.DPoint(*point)))
 
-    # an empty list would pass its rule with nothing judged
-    for key, found in (("groups", groups), ("rows", rows), ("guarded", guarded)):
+    # an empty list would pass its rule with nothing judged; an empty guarded list is judged against the GDS
+    for key, found in (("groups", groups), ("rows", rows)):
         if not found:
             raise InputError(f"{where}: '{key}' is empty, so nothing can be checked")
     return field(side, "cell", str, where), groups, rows, guarded
@@ -355,6 +355,15 @@ def check_rings(guarded, layout, top, path):
     return failures, f"guard ring: {count} wells and wires of {nets} lie inside closed guard rings on VSS, each well in a ring of its own"
 
 
+def check_capacitor(layout, top, path):
+    """A cell without guarded nodes passes only when it holds no MIM capacitor."""
+    capacitor = db.Region(top.begin_shapes_rec(layout.layer(*LAYERS["capm"])))
+    if not capacitor.is_empty():
+        raise InputError(f"cannot check: {path} holds a MIM capacitor (capm {LAYERS['capm'][0]}/{LAYERS['capm'][1]}) "
+                         f"at {where(next(capacitor.each()), layout.dbu)}, but the side file guards no node")
+    return [], "guard ring: the cell has no capacitor, so no node needs a ring"
+
+
 def check(gds, groups=None):
     """The failures and the summary of each rule; raises InputError when the check cannot run."""
     layout = read_layout(gds)
@@ -365,7 +374,7 @@ def check(gds, groups=None):
     placement = Placement(layout, top, gds)
     failures, summaries = [], []
     for found, summary in (check_groups(matched, placement), check_rows(rows, placement),
-                           check_rings(guarded, layout, top, gds)):
+                           check_rings(guarded, layout, top, gds) if guarded else check_capacitor(layout, top, gds)):
         failures += found
         summaries.append(summary)
     return failures, summaries

@@ -13,6 +13,9 @@ NETLISTS = ROOT / "build" / "netlist"
 # 16 units a member come out in rows of 12, about 300 um, where its capacitor array is about 230 um wide.
 ROW_UNITS = 16
 
+# most units in a row of a trim cell's matrix. A bank of 17 units, a prime, can then still take a single row.
+TRIM_ROW_UNITS = 17
+
 
 @dataclass(frozen=True)
 class Variant:
@@ -64,6 +67,7 @@ class Segment:
 class BandPlan:
     segments: tuple
     ring: bool = False
+    matrix: str = None
 
 
 @dataclass
@@ -197,6 +201,25 @@ def read_devices(path):
     return devices
 
 
+def read_ports(path):
+    """The port order of a generated schematic's subcircuit."""
+    text = re.sub(r"\n\+", " ", Path(path).read_text())
+    match = re.search(r"^\.subckt\s+\S+([^\n]*)", text, re.M | re.I)
+    if not match or not match[1].split():
+        raise ValueError(f"{path} has no .SUBCKT line with ports")
+    return tuple(match[1].split())
+
+
+def letters(index):
+    """A, B, ..., Z, AA, AB, ...: the suffix of a bank's unit, as the generators name them."""
+    text = ""
+    index += 1
+    while index:
+        index, rest = divmod(index - 1, 26)
+        text = chr(ord("A") + rest) + text
+    return text
+
+
 def centred(counts):
     """Unit order of a row whose members share one centroid; at most one member may have an odd count."""
     odd = [name for name, count in counts.items() if count % 2]
@@ -237,6 +260,44 @@ def banded(counts, limit=ROW_UNITS):
             used[member] += 1
         rows.append(row)
     return rows
+
+
+def matrix(counts, rows, columns):
+    """Unit names of a point-symmetric array, row by row. The units at (r, c) and (rows - 1 - r, columns - 1 - c)
+    belong to one member, the single unit of the one member with an odd count sits at the centre, and the pairs of
+    every member are spread evenly over the array."""
+    odd = [name for name, count in counts.items() if count % 2]
+    if len(odd) > 1:
+        raise ValueError(f"members {', '.join(odd)} each have an odd number of units, so no common centroid exists")
+    total = sum(counts.values())
+    if total != rows * columns:
+        raise ValueError(f"members {', '.join(counts)} have {total} units, which do not fill {rows} x {columns}")
+
+    # pairs at even steps along the first half, in row order; the second half mirrors it through the centre
+    half = total // 2
+    steps = sorted(((index + 0.5) * half / (count // 2), order, name)
+                   for order, (name, count) in enumerate(counts.items()) for index in range(count // 2))
+    first = [name for *_, name in steps]
+    places = first + odd + first[::-1]
+
+    seen = dict.fromkeys(counts, 0)
+    names = []
+    for name in places:
+        names.append(f"{name}{letters(seen[name])}")
+        seen[name] += 1
+    return [names[row * columns:(row + 1) * columns] for row in range(rows)]
+
+
+def matrix_shape(total, limit=TRIM_ROW_UNITS):
+    """Rows and columns of the array that total units fill: the fewest rows of at most limit units, no more rows
+    than columns."""
+    for rows in range(1, total + 1):
+        columns = total // rows
+        if rows > columns:
+            break
+        if total % rows == 0 and columns <= limit:
+            return rows, columns
+    raise ValueError(f"{total} units fill no array of rows of at most {limit} units with no more rows than columns")
 
 
 def units_of(devices, prefix):
@@ -298,8 +359,113 @@ def tl_scaler(cell, netlist=None):
                 wells={"VSS": "nfet", "VDD": "pfet", "vr": "pfet", "c": "pfet"})
 
 
+def trim(cell, netlist=None):
+    """ftrim and ktrim: matched banks in point-symmetric arrays, the other devices in rows of their own well."""
+    path = netlist or NETLISTS / f"{cell}.spice"
+    devices, ports = read_devices(path), read_ports(path)
+    for name, device in devices.items():
+        if device.bulk != ("VSS" if device.variant.kind == "nfet" else "VDD"):
+            raise ValueError(f"{name} has its bulk on {device.bulk}, but a trim cell has its nfets on VSS and its pfets on VDD")
+
+    # banks: the units PREFIX + A, B, ... under the cascode PREFIXCAS or the cascodes PREFIXCAS1, PREFIXCAS2, ...
+    def alike(name):
+        device = devices[name]
+        return device.variant, device.drain, device.gate, device.source
+
+    cascodes = {name: re.fullmatch(r"(\w+?)CAS\d*", name) for name in devices}
+    banks = {}
+    for name in devices:
+        if not cascodes[name] or cascodes[name][1] in banks:
+            continue
+        prefix = cascodes[name][1]
+        if f"{prefix}A" not in devices:
+            raise ValueError(f"{cell}: the cascode {name} has no units {prefix}A, {prefix}B, ...")
+        # the walk stops at a device unlike the first unit, because a long bank's suffix can spell the name of a
+        # single (NB and P make NBP)
+        units = [f"{prefix}A"]
+        while f"{prefix}{letters(len(units))}" in devices and alike(f"{prefix}{letters(len(units))}") == alike(units[0]):
+            units.append(f"{prefix}{letters(len(units))}")
+        stray = [other for other in devices if other not in units and alike(other) == alike(units[0])]
+        if stray:
+            raise ValueError(f"{cell}: {', '.join(stray)} match the units of {prefix} but do not follow on from {units[-1]}")
+        banks[prefix] = units
+
+    # matched groups: the banks on one gate
+    gates = {}
+    for prefix, units in banks.items():
+        gates.setdefault(devices[units[0]].gate, []).append(prefix)
+    arrays = {}
+    for gate, prefixes in gates.items():
+        if len({devices[banks[prefix][0]].variant for prefix in prefixes}) > 1:
+            raise ValueError(f"{cell}: the banks {', '.join(prefixes)} on gate {gate} differ in unit size")
+        counts = {prefix: len(banks[prefix]) for prefix in prefixes}
+        arrays[gate] = matrix(counts, *matrix_shape(sum(counts.values())))
+
+    def segment(name, well, units):
+        return Segment(name, well, tuple(units), (devices[units[0]].variant, devices[units[-1]].variant))
+
+    def rows_of(gate):
+        group = f"{gate.lower()}_bank"
+        well = devices[arrays[gate][0][0]].bulk
+        if len(arrays[gate]) == 1:
+            return [segment(group, well, arrays[gate][0])]
+        return [segment(f"{group}_{index + 1}", well, row) for index, row in enumerate(arrays[gate])]
+
+    # the input and legs banks take a band a row, and a smaller bank of one row shares a band with others of its well
+    large = ("IREF", "gl")
+    absent = [gate for gate in large if gate not in arrays]
+    if absent:
+        raise ValueError(f"{cell}: no bank has its units on {' or '.join(absent)}")
+    small = {well: [gate for gate in arrays if gate not in large and devices[arrays[gate][0][0]].bulk == well]
+             for well in ("VSS", "VDD")}
+    banked = {unit for rows in arrays.values() for row in rows for unit in row}
+    singles = [name for name in devices if name not in banked]
+    single_rows = {(well, cascode): [name for name in singles if devices[name].bulk == well and bool(cascodes[name]) == cascode]
+                   for well in ("VSS", "VDD") for cascode in (True, False)}
+
+    def matrix_bands(*gates):
+        bands = []
+        for gate in gates:
+            rows = rows_of(gate)
+            bands += [BandPlan((part,), matrix=gate if len(rows) > 1 else None) for part in rows]
+        return bands
+
+    def shared(well):
+        return tuple(rows_of(gate)[0] for gate in small[well] if len(arrays[gate]) == 1)
+
+    def stacked(well):
+        return matrix_bands(*(gate for gate in small[well] if len(arrays[gate]) > 1))
+
+    def single_segments(well, prefix):
+        return [segment(f"{prefix}_{role}", well, single_rows[well, cascode])
+                for role, cascode in (("cascode", True), ("single", False)) if single_rows[well, cascode]]
+
+    bands = [
+        *matrix_bands("IREF"),
+        BandPlan((*shared("VSS"), *single_segments("VSS", "n"))),
+        *stacked("VSS"),
+        *matrix_bands("gl"),
+        BandPlan(shared("VDD")),
+        *stacked("VDD"),
+        BandPlan(tuple(single_segments("VDD", "p"))),
+    ]
+    bands = [band for band in bands if band.segments]
+
+    placed = [name for band in bands for part in band.segments for name in part.units]
+    missing = sorted(set(devices) - set(placed))
+    if missing or len(placed) != len(set(placed)):
+        raise ValueError(f"{cell}: the row plan leaves out {', '.join(missing) or 'nothing'} or places a device twice")
+
+    groups = {f"{gate.lower()}_bank": {prefix: [unit for row in arrays[gate] for unit in row if unit in banks[prefix]]
+                                       for prefix in gates[gate]}
+              for gate in arrays if len(gates[gate]) > 1}
+    return Plan(cell, ports, devices, bands, groups, wells={"VSS": "nfet", "VDD": "pfet"}, guarded=())
+
+
 PLANS = {
     "lossy_integrator": lossy_integrator,
     "tl_scaler_k": lambda: tl_scaler("tl_scaler_k"),
     "tl_scaler_a": lambda: tl_scaler("tl_scaler_a"),
+    "ftrim": lambda: trim("ftrim"),
+    "ktrim": lambda: trim("ktrim"),
 }

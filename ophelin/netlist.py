@@ -14,9 +14,11 @@ CELLS = {
     "tl_scaler_k": ["VDD", "VSS", "IREF", "IIN", "IOUT"],
     "tl_scaler_a": ["VDD", "VSS", "IREF", "IIN", "IOUT"],
     "paper_notch": ["VCC", "VSS", "IIN", "IOUT"],
+    "ftrim": ["VDD", "VSS", "IREF", *(f"FTRIM{bit}" for bit in range(6)), "IOUT"],
+    "ktrim": ["VDD", "VSS", "IREF", *(f"KTRIM{bit}" for bit in range(7)), "IOUT1", "IOUT2"],
 }
 # one generator and design file can hold several cells
-GENERATORS = {"tl_scaler_k": "tl_scaler", "tl_scaler_a": "tl_scaler"}
+GENERATORS = {"tl_scaler_k": "tl_scaler", "tl_scaler_a": "tl_scaler", "ftrim": "trims", "ktrim": "trims"}
 # a cell whose design is the mapped result of ophelin design, not a size file
 MAPPED = {"paper_notch": "paper_notch.json"}
 WRITERS = ("hdl21", "plain")

@@ -1,3 +1,4 @@
+import json
 import sys
 import tomllib
 from pathlib import Path
@@ -7,8 +8,7 @@ import pytest
 from ophelin import layout, layout_plans, netlist
 
 ROOT = Path(__file__).resolve().parent.parent
-CELLS = ["lossy_integrator", "tl_scaler_k", "tl_scaler_a"]
-PORTS = {"VDD", "VSS", "IREF", "IIN", "IOUT"}
+CELLS = ["lossy_integrator", "tl_scaler_k", "tl_scaler_a", "ftrim", "ktrim"]
 MET3 = (70, 20)
 MET3_LABEL = (70, 5)
 
@@ -40,7 +40,7 @@ def test_ports_are_labelled_on_metal3(cell):
     for shape in top.shapes(gds.layer(*MET3_LABEL)).each():
         if shape.is_text():
             labels[shape.text.string] = shape.text.trans.disp
-    assert set(labels) == PORTS
+    assert set(labels) == set(netlist.CELLS[cell])
     for name, point in labels.items():
         assert not metal.interacting(db.Region(db.Box(point, point).enlarged(1, 1))).is_empty(), f"{name} is not on metal3"
 
@@ -200,3 +200,177 @@ def test_capacitor_count_off_the_array_fails(tmp_path):
 @pytest.mark.parametrize("units, rows", [(28, 4), (56, 8)])
 def test_capacitor_array_grows_in_rows(tmp_path, units, rows):
     assert layout_plans.lossy_integrator(with_capacitors(tmp_path, units)).capacitor_array == (7, rows)
+
+
+def member_of(name, members):
+    return max((member for member in members if name.startswith(member) and name[len(member):].isalpha()), key=len)
+
+
+def centroids(rows, members):
+    places = {}
+    for row, names in enumerate(rows):
+        for column, name in enumerate(names):
+            places.setdefault(member_of(name, members), []).append((row, column))
+    return {member: (sum(row for row, _ in spots) / len(spots), sum(column for _, column in spots) / len(spots))
+            for member, spots in places.items()}
+
+
+@pytest.mark.parametrize("counts, shape", [
+    ({"NS": 18, "NL0": 1, "NL1": 2, "NL2": 4, "NL3": 8, "NL4": 16, "NL5": 32}, (9, 9)),
+    ({"NS": 8, "NL0": 1, "NL1": 2, "NL2": 4, "NL3": 8, "NL4": 16, "NL5": 32, "NL6": 64}, (9, 15)),
+    ({"NR": 10, "NB": 9, "NC": 2}, (3, 7)),
+    ({"NR": 8, "NB": 7, "NC": 2}, (1, 17)),
+    ({"A": 4, "B": 2}, (2, 3)),
+    ({"B": 2, "A": 4}, (2, 3)),
+    ({"A": 1, "B": 8}, (3, 3)),
+    ({"B": 8, "A": 1}, (3, 3)),
+])
+def test_matrix_is_point_symmetric(counts, shape):
+    rows = layout_plans.matrix(counts, *shape)
+    assert [len(row) for row in rows] == [shape[1]] * shape[0]
+    names = [name for row in rows for name in row]
+    assert len(set(names)) == len(names)
+    assert sorted(names) == sorted(f"{member}{layout_plans.letters(index)}" for member, count in counts.items() for index in range(count))
+    members = [[member_of(name, counts) for name in row] for row in rows]
+    assert members == [row[::-1] for row in members[::-1]]
+    middle = ((shape[0] - 1) / 2, (shape[1] - 1) / 2)
+    assert centroids(rows, counts) == dict.fromkeys(counts, middle)
+
+
+def test_odd_member_sits_at_the_centre():
+    rows = layout_plans.matrix({"NS": 18, "NL0": 1, "NL1": 2, "NL2": 4, "NL3": 8, "NL4": 16, "NL5": 32}, 9, 9)
+    assert rows[4][4] == "NL0A"
+
+
+def test_matrix_spreads_its_members():
+    rows = layout_plans.matrix({"NS": 18, "NL0": 1, "NL1": 2, "NL2": 4, "NL3": 8, "NL4": 16, "NL5": 32}, 9, 9)
+    members = ("NS", "NL0", "NL1", "NL2", "NL3", "NL4", "NL5")
+    for member in ("NS", "NL5", "NL4"):
+        in_rows = [sum(member_of(name, members) == member for name in row) for row in rows]
+        assert max(in_rows) - min(in_rows) <= 2, member
+
+
+@pytest.mark.parametrize("counts", [{"A": 3, "B": 1, "C": 5}, {"C": 5, "B": 1, "A": 3}])
+def test_matrix_with_two_odd_members_fails(counts):
+    with pytest.raises(ValueError, match="each have an odd number of units"):
+        layout_plans.matrix(counts, 3, 3)
+
+
+@pytest.mark.parametrize("counts, shape", [({"A": 4, "B": 4}, (3, 3)), ({"A": 4, "B": 6}, (3, 3))])
+def test_matrix_that_cannot_be_filled_fails(counts, shape):
+    with pytest.raises(ValueError, match=f"which do not fill {shape[0]} x {shape[1]}"):
+        layout_plans.matrix(counts, *shape)
+
+
+@pytest.mark.parametrize("total, shape", [(81, (9, 9)), (135, (9, 15)), (21, (3, 7)), (17, (1, 17)), (18, (2, 9)),
+                                          (34, (2, 17)), (36, (3, 12)), (4, (1, 4))])
+def test_matrix_shape_keeps_rows_within_the_limit(total, shape):
+    assert layout_plans.matrix_shape(total) == shape
+
+
+@pytest.mark.parametrize("total", [19, 38, 0])
+def test_matrix_shape_without_a_fitting_array_fails(total):
+    with pytest.raises(ValueError, match=f"{total} units fill no array"):
+        layout_plans.matrix_shape(total)
+
+
+@pytest.mark.parametrize("cell, bits, legs, inputs", [("ftrim", 6, 81, 21), ("ktrim", 7, 135, 17)])
+def test_trim_plan_reads_the_schematic(cell, bits, legs, inputs):
+    plan = layout_plans.PLANS[cell]()
+    devices = layout_plans.read_devices(built(ROOT / "build" / "netlist" / f"{cell}.spice"))
+    assert plan.devices == devices
+    assert plan.ports == tuple(netlist.CELLS[cell])
+    assert plan.guarded == () and plan.capacitor is None
+    assert [f"NL{bit}" for bit in range(bits)] == list(plan.groups["gl_bank"])[1:]
+    assert sum(map(len, plan.groups["gl_bank"].values())) == legs
+    assert sum(map(len, plan.groups["iref_bank"].values())) == inputs
+    for members in plan.groups.values():
+        for member, names in members.items():
+            unit = devices[names[0]]
+            assert sorted(names) == sorted(f"{member}{layout_plans.letters(index)}" for index in range(len(names)))
+            assert len(names) == sum((device.drain, device.gate, device.variant) == (unit.drain, unit.gate, unit.variant)
+                                     for device in devices.values())
+    placed = [name for band in plan.bands for part in band.segments for name in part.units]
+    assert sorted(placed) == sorted(devices)
+
+
+@pytest.mark.parametrize("cell", ["ftrim", "ktrim"])
+def test_trim_schematic_reads_long_suffixes_and_sizes(cell):
+    path = built(ROOT / "build" / "netlist" / f"{cell}.spice")
+    devices = layout_plans.read_devices(path)
+    instances = netlist.read_instances(path)
+    assert {f"x{name.lower()}": (device.drain, device.gate, device.source, device.bulk, device.variant.w, device.variant.l)
+            for name, device in devices.items()} == {name: (*item["nets"][:4], item["params"]["w"], item["params"]["l"])
+                                                     for name, item in instances.items()}
+    assert "NL5AF" in devices and devices["NL5AF"].gate == "gl"
+    assert any(device.variant.w < 1 for device in devices.values())
+
+
+def trim_design(tmp_path, old, new):
+    text = (ROOT / "tests" / "cases" / "layout_trims.toml").read_text()
+    assert text.count(old) == 1
+    design = tmp_path / "trims.toml"
+    design.write_text(text.replace(old, new))
+    return netlist.generate("ftrim", design=design, output=tmp_path / "ftrim.spice", writer="plain", python=sys.executable)
+
+
+def test_trim_plan_follows_the_counts(tmp_path):
+    plan = layout_plans.trim("ftrim", trim_design(tmp_path, "\nsub = 18\n", "\nsub = 14\n"))
+    rows = [band for band in plan.bands if band.matrix == "gl"]
+    assert [len(band.segments[0].units) for band in rows] == [11] * 7
+    assert len(plan.groups["gl_bank"]["NS"]) == 14
+
+
+def test_small_bank_of_several_rows_takes_bands_of_its_own(tmp_path):
+    plan = layout_plans.trim("ftrim", trim_design(tmp_path, "\nturn = [2, 2]\n", "\nturn = [10, 10]\n"))
+    rows = [index for index, band in enumerate(plan.bands) if band.matrix == "gq"]
+    assert len(rows) == 2 and rows[1] == rows[0] + 1
+    assert [len(plan.bands[index].segments) for index in rows] == [1, 1]
+    assert [len(plan.bands[index].segments[0].units) for index in rows] == [10, 10]
+
+
+def test_bank_of_sixteen_units_keeps_its_unit_nbp(tmp_path):
+    plan = layout_plans.trim("ftrim", trim_design(tmp_path, "\nbase = 9\n", "\nbase = 16\n"))
+    assert plan.groups["iref_bank"]["NB"][-1] == "NBP" and len(plan.groups["iref_bank"]["NB"]) == 16
+
+
+@pytest.mark.parametrize("sub, message", [(17, "NS, NL0 each have an odd number of units"), (20, "83 units fill no array")])
+def test_trim_plan_without_a_matrix_fails(tmp_path, sub, message):
+    with pytest.raises(ValueError, match=message):
+        layout_plans.trim("ftrim", trim_design(tmp_path, "\nsub = 18\n", f"\nsub = {sub}\n"))
+
+
+@pytest.mark.parametrize("cell", ["ftrim", "ktrim"])
+def test_matrix_rows_sit_at_one_pitch(cell):
+    side = json.loads(built(ROOT / "build" / "layout" / f"{cell}.groups.json").read_text())
+    rows = [row for row in side["rows"] if row["name"].startswith("gl_bank_")]
+    assert len(rows) == 9
+    bottoms = [row["units"][0]["box"][1] for row in rows]
+    pitches = {round(high - low, 3) for low, high in zip(bottoms, bottoms[1:])}
+    assert len(pitches) == 1
+    lefts = {tuple(unit["box"][0] for unit in row["units"]) for row in rows}
+    assert len(lefts) == 1
+
+
+def test_matrix_rows_apart_fail(tmp_path):
+    plan = layout_plans.trim("ftrim")
+    rows = [index for index, band in enumerate(plan.bands) if band.matrix == "gl"]
+    plan.bands.insert(rows[1], plan.bands.pop())
+    with pytest.raises(SystemExit, match="rows of matrix gl are not in consecutive bands"):
+        layout.build_cell(plan, tmp_path, startup_file(tmp_path))
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("xNBC\n+ nb IREF VSS VSS \n+ sky130_fd_pr__nfet_g5v0d10v5\n+ w='6'", "xNBC\n+ nb IREF VSS VSS \n+ sky130_fd_pr__nfet_g5v0d10v5\n+ w='5'",
+     "NBD, NBE, NBF, NBG, NBH, NBI match the units of NB but do not follow on from NBB"),
+    ("xSOFF3\n+ sw3 FTRIM3 VDD VDD", "xSOFF3\n+ sw3 FTRIM3 VDD VSS", "SOFF3 has its bulk on VSS"),
+    ("xNSA\n", "xNXA\n", "the cascode NSCAS has no units NSA"),
+    (".SUBCKT ftrim\n+ VDD VSS", "* ftrim\n+ VDD VSS", "has no .SUBCKT line with ports"),
+])
+def test_garbled_trim_schematic_fails(tmp_path, old, new, message):
+    text = built(ROOT / "build" / "netlist" / "ftrim.spice").read_text()
+    assert text.count(old) == 1
+    path = tmp_path / "ftrim.spice"
+    path.write_text(text.replace(old, new))
+    with pytest.raises(ValueError, match=message):
+        layout_plans.trim("ftrim", path)

@@ -6,7 +6,7 @@ import pytest
 from ophelin import cli
 
 ROOT = Path(__file__).resolve().parent.parent
-CELLS = ["lossy_integrator", "tl_scaler_k", "tl_scaler_a"]
+CELLS = ["lossy_integrator", "tl_scaler_k", "tl_scaler_a", "ftrim", "ktrim"]
 
 spec = importlib.util.spec_from_file_location("layout_check_cases", Path(__file__).parent / "cases" / "layout_check_cases.py")
 cases = importlib.util.module_from_spec(spec)
@@ -214,13 +214,38 @@ def test_side_file_without_key(capsys, tmp_path, key):
     assert f"side file {cases.side_path(gds)} has no key '{key}'" in unreadable(capsys, gds)
 
 
-@pytest.mark.parametrize("key", ["groups", "rows", "guarded"])
+@pytest.mark.parametrize("key", ["groups", "rows"])
 def test_side_file_with_an_empty_list(capsys, tmp_path, key):
     gds = cases.Case().write(tmp_path)
     side = cases.side_file("toy")
     side[key] = []
     cases.write_side(gds, side)
     assert f"'{key}' is empty, so nothing can be checked" in unreadable(capsys, gds)
+
+
+def test_nothing_guarded_beside_a_capacitor(capsys, tmp_path):
+    gds = cases.Case(mim=True).write(tmp_path)
+    side = cases.side_file("toy")
+    side["guarded"] = []
+    cases.write_side(gds, side)
+    assert (f"cannot check: {gds} holds a MIM capacitor (capm 89/44) at (-3.998, 13.502), "
+            "but the side file guards no node") in unreadable(capsys, gds)
+
+
+def test_nothing_guarded_without_a_capacitor_passes(capsys, tmp_path):
+    gds = cases.Case().write(tmp_path)
+    side = cases.side_file("toy")
+    side["guarded"] = []
+    cases.write_side(gds, side)
+    status, lines, errors = run(capsys, gds)
+    assert status == 0, "\n".join(lines) + errors
+    assert lines[2] == "guard ring: the cell has no capacitor, so no node needs a ring"
+
+
+def test_guarded_node_beside_a_capacitor_passes(capsys, tmp_path):
+    status, lines, errors = run(capsys, cases.Case(mim=True).write(tmp_path))
+    assert status == 0, "\n".join(lines) + errors
+    assert lines[2].startswith("guard ring: 5 wells and wires of c lie inside closed guard rings")
 
 
 def test_instance_not_in_gds(capsys, tmp_path):

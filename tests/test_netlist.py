@@ -4,6 +4,7 @@ from pathlib import Path
 
 import pytest
 
+from ophelin import netlist
 from ophelin.netlist import NetlistError, check, generate
 
 CASES = Path(__file__).parent / "cases"
@@ -85,6 +86,39 @@ def test_scaler_netlists_have_every_device(cell, devices):
     text = path.read_text().lower()
     assert "mf=" not in text and "cap_mim" not in text
     assert text.count("sky130_fd_pr__pfet_g5v0d10v5") + text.count("sky130_fd_pr__nfet_g5v0d10v5") == devices
+
+
+def trim_transistors(design, cell):
+    """Worked out from the design: a cascode for every unit of the input, turnaround and output banks, one for
+    the sub-reference and for each leg, two switches a leg, the two bias stacks with their feeds, and the level
+    shifts."""
+    spec, shifts = design["cells"][cell], design["level_shift"]["diodes"]
+    units = spec["reference"] + spec["base"] + spec["copy"] + sum(spec["turn"])
+    legs = spec["sub"] + 2 ** spec["bits"] - 1 + 1 + spec["bits"]
+    outputs = (3 + len(spec["outputs"])) * spec.get("output_units", 0) * 2 + shifts if spec["outputs"] else 0
+    return 2 * units + legs + 2 * spec["bits"] + 6 + shifts + outputs
+
+
+@pytest.mark.parametrize("cell, devices", [("ftrim", 157), ("ktrim", 229)])
+def test_trim_netlists_have_every_device(cell, devices):
+    path = ROOT / "build" / "netlist" / f"{cell}.spice"
+    if not path.exists():
+        pytest.fail(f"{path} missing; run make first")
+    check(path, cell)
+    text = path.read_text().lower()
+    assert "mf=" not in text and "cap_mim" not in text
+    count = text.count("sky130_fd_pr__pfet_g5v0d10v5") + text.count("sky130_fd_pr__nfet_g5v0d10v5")
+    assert count == devices == trim_transistors(tomllib.loads((ROOT / "designs" / "trims.toml").read_text()), cell)
+
+
+def test_long_bank_names_its_units_in_two_letters():
+    names = {name.lower() for name in netlist.read_instances(ROOT / "build" / "netlist" / "ktrim.spice")}
+    assert {"xnl6a", "xnl6z", "xnl6aa", "xnl6bl"} <= names and "xnl6bm" not in names
+
+
+def test_trim_generator_refuses_a_cell_it_lacks(tmp_path):
+    with pytest.raises(NetlistError, match="the design has no cell ftrim"):
+        generate("ftrim", design=CASES / "sizing_small.toml", output=tmp_path / "ftrim.spice")
 
 
 def test_scaler_gain_of_a_fraction_of_a_unit_fails(tmp_path):

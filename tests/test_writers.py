@@ -24,7 +24,8 @@ def differences(first, second):
     return named + changed
 
 
-@pytest.mark.parametrize("cell, count", [("lossy_integrator", 232), ("tl_scaler_k", 74), ("tl_scaler_a", 60)])
+@pytest.mark.parametrize("cell, count", [("lossy_integrator", 232), ("tl_scaler_k", 74), ("tl_scaler_a", 60),
+                                         ("ftrim", 157), ("ktrim", 229)])
 def test_writers_agree_device_by_device(cell, count, tmp_path):
     hdl21, plain = both(cell, tmp_path)
     assert len(hdl21) == count

@@ -9,6 +9,7 @@ import klayout.db as db
 NWELL, DIFF, TAP, POLY, LICON = (64, 20), (65, 20), (65, 44), (66, 20), (66, 44)
 LI, MCON, MET1, VIA, MET2 = (67, 20), (67, 44), (68, 20), (68, 44), (69, 20)
 VIA2, MET3, LABEL, NSDM, PSDM = (69, 44), (70, 20), (70, 5), (93, 44), (94, 20)
+CAPM = (89, 44)
 
 # the gate of the unit sits off its origin, at (300, 100) nm
 GATE = (300, 100)
@@ -26,6 +27,8 @@ RING_WIDTH = 600
 WELL = (-3000, 9000, 3000, 12000)
 FOREIGN_WELL = (3900, 13000, 4300, 14000)
 SEED = (2.05, 12.5)
+# a MIM of one grid step square, in a cell of its own as the kit's generator draws it
+MIM = (-4000, 13500, -3995, 13505)
 
 
 @dataclass
@@ -38,6 +41,7 @@ class Case:
     foreign_well: bool = False
     wire_out: bool = False
     label: bool = True
+    mim: bool = False
 
     def write(self, folder):
         """Writes folder/gds/CELL.gds and folder/layout/CELL.groups.json; returns the GDS path."""
@@ -77,6 +81,10 @@ class Case:
             paint(layout, top, MET1, (-300, OUTER_RING[1], 300, INNER_RING[1] + RING_WIDTH))
         if self.foreign_well:
             paint(layout, top, NWELL, FOREIGN_WELL)
+        if self.mim:
+            capacitor = layout.create_cell("mim")
+            paint(layout, capacitor, CAPM, MIM)
+            top.insert(db.CellInstArray(capacitor.cell_index(), db.Trans()))
 
         # VSS reaches the bottom side of the outer ring through via, met2 and via2
         x, y = 0, OUTER_RING[1] + RING_WIDTH // 2

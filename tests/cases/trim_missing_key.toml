@@ -1,0 +1,7 @@
+[cells.small]
+bits = 3
+reference = 10
+base = 8
+copy = 1
+turn = [1, 1]
+centre = 4

@@ -4,14 +4,14 @@ Ophelin is the Python tool that designs lognotch, a current-mode, log-domain, Cl
 
 A design starts from designs/notch50.toml, which holds the filter's log-domain core as a state-space system, the network of scalers and sums around it, and the target. `ophelin check` reports the realization conditions of the ELIN synthesis on it, and `ophelin design` synthesizes the KHN notch from f0 and Q and maps every term to a bias current and a capacitor (doc/synthesis.rst).
 
-The cells built so far are lossy_integrator, the weak-inversion PMOS translinear lossy integrator (doc/lossy_integrator.rst), and the translinear scalers tl_scaler_k (gain 1.5) and tl_scaler_a (gain 0.5) (doc/tl_scaler.rst). Their schematics come from Hdl21 generators (generators/), their layouts from a Python script that writes Magic Tcl (ophelin/layout.py, doc/layout.rst), and their benches are benches/integrator_ac.sp and benches/scaler_ac.sp. `ophelin layout-check GDS` checks a built layout for common centroids, end dummies and guard rings (doc/layout_check.rst).
+The cells built so far are lossy_integrator, the weak-inversion PMOS translinear lossy integrator (doc/lossy_integrator.rst), the translinear scalers tl_scaler_k (gain 1.5) and tl_scaler_a (gain 0.5) (doc/tl_scaler.rst), and the trim cells ftrim (notch frequency, 6 bits) and ktrim (damping, 7 bits) (doc/trims.rst). Their schematics come from Hdl21 generators (generators/), their layouts from a Python script that writes Magic Tcl (ophelin/layout.py, doc/layout.rst), and their sign-off benches are benches/integrator_ac.sp, benches/scaler_ac.sp, benches/ftrim.sp and benches/ktrim.sp. `ophelin layout-check GDS` checks a built layout for common centroids, end dummies and guard rings (doc/layout_check.rst).
 
 ## Commands
 
 | command | what it does |
 |---|---|
 | `make` | sets up .venv (Ophelin, NumPy, KLayout and pytest) and .venv-hdl21 (Hdl21 and sky130-hdl21), runs `ophelin design designs/notch50.toml` into build/design/, then builds every netlist into build/netlist/ and every layout into build/gds/ |
-| `make check` | runs the tests, `ophelin paper`, `ophelin characterise` on the integrator at tt and 27 C and `ophelin noise`, `ophelin weights lossy_integrator --check` and `ophelin size lossy_integrator` (`make weights`, `make size`), then `signoff run signoff/lognotch.toml` whole, then prints signoff/pending; it fails when the tests, the paper case, the characterisation, the noise comparison, the weights' check, the sizing or sign-off fail, or when the committed designs/lossy_integrator.toml differs from what `ophelin size` writes |
+| `make check` | runs the tests, `ophelin paper`, `ophelin characterise` on the integrator at tt and 27 C and `ophelin noise`, `ophelin weights lossy_integrator --check` and `ophelin size lossy_integrator` (`make weights`, `make size`), `ophelin trims check` on both trim cells (`make trims`), then `signoff run signoff/lognotch.toml` whole, then prints signoff/pending; it fails when the tests, the paper case, the characterisation, the noise comparison, the weights' check, the sizing, the trims' hand count or sign-off fail, or when the committed designs/lossy_integrator.toml differs from what `ophelin size` writes |
 
 `.venv/bin/ophelin check DESIGN` prints one line for each realization condition and exits non-zero when one fails. `.venv/bin/ophelin design DESIGN` checks, synthesizes and maps a design, and writes build/design/BLOCK.json and build/design/BLOCK_params.spice.
 
@@ -26,6 +26,8 @@ The cells built so far are lossy_integrator, the weak-inversion PMOS translinear
 `.venv/bin/ophelin weights CELL` finds the change of each figure of the cell's bench per volt of threshold of every transistor, by a central difference of ±1 mV with a source in series with each gate in a copy of the netlist, multiplies it by the kit's threshold sigma of that transistor, and prints the predicted sigma of each figure, the PMOS and NMOS shares and the largest shares. For the integrator it also sums the weights into the residual and f0 terms of the lognotch architecture. `--check` holds each predicted sigma to 40 fixed-seed samples at the kit's mismatch corner within 25 % and exits 1 when one misses. A device whose stepped runs fail stops it with the device's name.
 
 `.venv/bin/ophelin size CELL` sizes the cell from its sizing source designs/CELL.sizing.toml: the signal devices share a phase budget, the bias banks take the least area that holds the sigma targets, units wider than the layout allows are split, and every transistor of the result must sit below an inversion coefficient of 0.1 at tt, ss and ff at 0 C, 27 C and 70 C. It writes designs/CELL.toml, which is committed and names its generator in its first line, and build/design/CELL.sizing.json (Lossy integrator, section "Sizing").
+
+`.venv/bin/ophelin trims figures CELL` is the post command of the trim benches: it reads the bench's ngspice log ($SIGNOFF_DIR/run.log, or `--log`) and prints the range, step, monotonicity, top-code and leakage figures of the cell (doc/trims.rst). It exits 2 when the log is missing, garbled or lacks a code. `.venv/bin/ophelin trims check CELL` runs the cell's bench on the schematic at tt and 27 C and compares the ratio at code 0 and at the centre code and the mean step with the hand count of the cell's units from designs/trims.toml; it exits 1 when one is more than 3 % off.
 
 `.ci/run` installs what it uses and calls `make check`.
 
@@ -45,7 +47,7 @@ sky130-hdl21 writes an mf parameter on every cap_mim_m3_1, which the kit's combi
 
 | folder | contents |
 |---|---|
-| ophelin/ | the tool: system, conditions, khn, mapping, netlist, devices, characterise, noise, weights, sizing, spice, batch, paper, integrator, layout and its row plans, layout_check, cli |
+| ophelin/ | the tool: system, conditions, khn, mapping, netlist, devices, characterise, noise, weights, sizing, trims, spice, batch, paper, integrator, layout and its row plans, layout_check, cli |
 | generators/ | cell generators, their builder and the Hdl21 and plain SPICE writers |
 | designs/ | design files, the integrator's sizing source, and its design file that `ophelin size` writes |
 | benches/ | ngspice decks for sign-off and characterisation, and a Magic script for the MIM extraction check |
