@@ -1,7 +1,7 @@
 Design review
 =============
 
-This table holds the findings of the design review of the lognotch plan (R1 to R12) and the findings that the project added as the design moved on (P1 onward). P1 and P2 came from ngspice runs of the integrator cell with the kit's combined models, P3 to P5 from a second review of the plan, P6 and P7 from the first sign-off runs of the integrator layout, P8 to P11 from the scaler cells and the layout check, P12 and P13 from the netlist writers and the batch runner, P14 and P15 from the device characterisation, and P16 to P23 from the weights and the sizing of the integrator. Each row gives the failing case, its severity, the fix and the test or run that covers it. A finding that no test covers yet names the build step that will cover it. Every later change of the lognotch architecture gets a row here.
+This table holds the findings of the design review of the lognotch plan (R1 to R12) and the findings that the project added as the design moved on (P1 onward). P1 and P2 came from ngspice runs of the integrator cell with the kit's combined models, P3 to P5 from a second review of the plan, P6 and P7 from the first sign-off runs of the integrator layout, P8 to P11 from the scaler cells and the layout check, P12 and P13 from the netlist writers and the batch runner, P14 and P15 from the device characterisation, P16 to P23 from the weights and the sizing of the integrator, and P24 to P27 from the trim cells. T1 to T6 are the findings of the review of the trims in the plan's own review, restated here. Each row gives the failing case, its severity, the fix and the test or run that covers it. A finding that no test covers yet names the build step that will cover it. Every later change of the lognotch architecture gets a row here.
 
 .. list-table::
    :header-rows: 1
@@ -176,7 +176,7 @@ This table holds the findings of the design review of the lognotch plan (R1 to R
      - With I_f doubled the cascode-bias devices ran outside weak inversion: the vcp diode at IC 0.26 and the vb stack at 0.52 (``ophelin characterise``, tt, 27 C), where the sizing step must hold every device below 0.1 (row P14).
      - moderate
      - The vb stack is four devices of 3.2/20 and the vcp diode 1.5/20, and the loop and PMOS-bank cascodes are 12/3, so that the loop devices keep 170 mV to 220 mV of V_SD and the PMOS bank about 0.1 V. ``ophelin size`` characterises the sized netlist at tt, ss and ff at 0 C, 27 C and 70 C and stops on a device at IC 0.1 or more. The vcn diode, 0.5/20 until the check covered 70 C, stood at IC 0.11 to 0.14 there and is now 1.2/20.
-          - ``make size``; ``tests/test_sizing.py``: ``test_device_outside_weak_inversion_stops_the_sizing`` (at three of the nine conditions) and ``test_inversion_just_inside_weak_passes``.
+     - ``make size``; ``tests/test_sizing.py``: ``test_device_outside_weak_inversion_stops_the_sizing`` (at three of the nine conditions) and ``test_inversion_just_inside_weak_passes``.
    * - P22
      - ngspice writes its own errors to stderr, which the log holds after the bench's output, so the first weight session named the last device as the failed one.
      - minor
@@ -187,3 +187,53 @@ This table holds the findings of the design review of the lognotch plan (R1 to R
      - minor
      - Every bench holds one iref0, the scalers' figures were run again (Translinear scaler page), and the area of the block grows by about 0.05 mm^2 an integrator (stretch row ``area``).
      - ``tests/test_integrator.py``: ``test_bench_current_is_hand_current``; the scaler rows after extraction.
+   * - P24
+     - The kit's pfet_g5v0d10v5 draws a current from its well into the drain that grows steeply with V_SD and falls with length: 0.22 % to 0.30 % of a 2/2.5 device's drain current at 2.2 V, under 0.01 % at 1.5 V (``ophelin sim benches/pmos_bulk_current.sp`` at tt, ss and ff, 0 C and 70 C, with l = 2.5 um). A first ktrim with 0.9/2.5 PMOS cascodes had its output 1.8 % high at ss and 70 C, from the cascode that feeds its output diode at 2.2 V (a script outside the repository).
+     - serious (k moved with the corner)
+     - The PMOS cascodes of the trim cells are 2/6 (0.023 % at 2.2 V, ss and 0 C), and an NMOS diode above each NMOS diode that a PMOS cascode feeds lowers that cascode's V_SD by one V_GS (page "Trim cells", section "Level shift"). The integrator's M4 cascode sees 1.3 V to 1.8 V and its loop cascodes are 12/3; they were not run again for this.
+     - Rows ``ktrim_top``, ``ktrim_low`` and ``ktrim_high`` at all seven corners after extraction, which move with any such current. The integrator's cascodes are not covered beyond its own rows.
+   * - P25
+     - A mirror whose cascodes differ in width puts them in different model bins. ktrim's 2-unit copy under a 0.5 um cascode drew 0.7 % more than a unit of the reference under a 1.44 um cascode at ff and 70 C, and 0.23 % of it did not follow the input (a script outside the repository, with probes in a copy of the ktrim netlist).
+     - moderate
+     - One cascode of one size for every unit of the input, turnaround and output banks; the copy is then 0.08 % high, and 0.02 % does not follow the input (the same script). The legs keep one cascode each, in proportion to their units and below the 12 um limit (0.18 um a unit), since a capped cascode on the most significant leg made the carry from code 63 to 64 0.82 of a step at ff and 70 C.
+     - Rows ``ktrim_step``, ``ktrim_monotonic``, ``ktrim_leakage`` and those of ftrim after extraction.
+   * - P26
+     - The first ktrim had leak_lsb 0.50 at ff and 70 C on the schematic, against 0.25: the drain junction of a 6/10 leg unit leaks 0.16 pA there against a step of 14 pA, and the reference path had the bin mismatch of P25.
+     - serious
+     - Leg units of 2/20 (0.058 pA a unit) and the cascodes of P25; 0.045 on the schematic (``signoff sim signoff/lognotch.toml ktrim --schematic``).
+     - Rows ``ktrim_leakage`` and ``ftrim_leakage`` at ff and 70 C after extraction.
+   * - P27
+     - Each cascoded diode had its cascode at 11 mV of V_DS when the cascode gates were set from stacks fed at a unit's current, so a diode's cascode ran in triode and ktrim's PMOS copy was 0.8 % high at tt and 27 C (a script outside the repository).
+     - minor
+     - Each stack is fed by a device narrower than a unit (2.2/10 for vcn, 1.2/10 for vcp), so the units' drains sit 0.1 V to 0.2 V below their gates.
+     - ``make trims`` (ratios within 3 % of the hand count at tt) and the ktrim rows after extraction.
+   * - T1
+     - On a sample whose untrimmed damping is below a/2 the gain is at least 1 at every frequency, so a code search at the default code finds no notch: a sample with g1 = 1.15 keeps 10.3 dB where another code gives 38.5 dB.
+     - serious
+     - The test at 27 C starts at the lowest KTRIM code, where the damping is largest and a notch exists, finds f0 there, searches the KTRIM codes at it and finds f0 again at the chosen code. ktrim's lowest code gives k = 0.876, a damping of 1.12 (row ``ktrim_low``).
+     - Not covered yet: the lognotch mc bench with a g1 = 1.15 case that must reach 20 dB (step 6).
+   * - T2
+     - Sizing cannot hold f0, since integrator 2's DC gain reaches it with a weight of 0.75, and the depth at the notch hides how little a shifted notch takes off at 50 Hz.
+     - serious
+     - ftrim scales the internal reference I_f against I_REF, 6 bits, at least 25 % each way with steps of at most 1 %, set at 27 C before the damping trim. I_REF itself is never trimmed. Rows f0_mc and rejection_mc judge the trimmed samples.
+     - Rows ``ftrim_low``, ``ftrim_high``, ``ftrim_step``, ``ftrim_monotonic`` and ``ftrim_leakage`` after extraction. f0_mc and rejection_mc are not built yet (step 6, on ``signoff/pending``).
+   * - T3
+     - A default code fitted in CI to the build's own extraction nulls a planted fault: a1 at 0.55 I_f fails the depth at 20.0 dB untrimmed but reaches 40.8 dB with a code fitted three steps down.
+     - serious
+     - The default codes are values of the design file, chosen once and committed. CI never recomputes them, and every bench but mc, and every fault, is judged at them.
+     - Not covered yet: the committed codes and the ``[[fault]]`` entries come with the lognotch schematic (step 6). Until then the trim benches hold the centre codes of ``designs/trims.toml``.
+   * - T4
+     - A code search of 7 to 10 solves on 280 samples, each reloading the model library, needs 210 to 280 core-minutes against about 120 for all of CI.
+     - serious
+     - One ngspice session a sample: the library loads once, the codes change by ``alter`` and the temperature by ``option temp``, and the linear dependence of the s coefficient on the trim current gives the code in two or three evaluations.
+     - Not covered yet: the mc bench (step 6). The trim benches already run each cell in one session, every code by ``alter``.
+   * - T5
+     - Six bits of 1 % cannot span the range that the damping needs, and the top codes of a centred DAC push k above 2, where the damping turns negative.
+     - moderate
+     - ktrim has 7 bits, and its top code holds k at or below 1.9.
+     - Rows ``ktrim_low``, ``ktrim_high``, ``ktrim_step``, ``ktrim_monotonic`` and ``ktrim_top`` at all seven corners after extraction.
+   * - T6
+     - A trim set at 27 C drifts with temperature: the PMOS terms scale as 1/T while the NMOS ones barely move, so a large PMOS share returns at 70 C above the residual budget.
+     - moderate
+     - Sizing holds the PMOS share of the untrimmed residual sigma below 0.2.
+     - Unmet: the share is 0.78 for the two integrators (P19, ``ophelin:budget:pmos_share`` on ``signoff/pending``). The drift is to be measured by the depth_mc row at the hot corners (step 6). The trim cells' own ratios move little with the corner: see ``centre_ratio`` on page "Trim cells".

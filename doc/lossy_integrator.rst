@@ -609,7 +609,7 @@ figure's variance at the starting sizes (before) and at the sizes chosen
      - 0.513 / 0.154
      - 0.734 / 0.540
      -
-      * - the seven fixed groups
+   * - the seven fixed groups
      - fixed
      - set in the sizing source
      - unchanged
