@@ -224,3 +224,27 @@ Sign-off
 lossy_integrator, tl_scaler_k and tl_scaler_a. The cell rows after extraction
 are in each cell's reference page. ``ophelin layout-check`` passes on all
 three cells (``tests/test_layout_check.py``).
+
+Trim cells
+----------
+
+``layout_plans.trim`` reads the bank structure of ftrim and ktrim from the
+schematic: the units PREFIX A, B, ... AA, AB, ... under the cascodes PREFIXCAS or
+PREFIXCAS1, PREFIXCAS2, ..., and the banks on one gate form a matched group.
+NL0 has one unit, so a group cannot be split into rows that each hold an equal
+share. Each group is filled into a point-symmetric array instead: the unit at
+row r and column c and the unit at row n - 1 - r and column m - 1 - c belong to
+one bank, the single odd unit sits at the centre, and the array has the fewest
+rows of at most 17 units with no more rows than columns. ftrim's input banks
+are 3 by 7 and its legs 9 by 9; ktrim's input banks are one row of 17 and its
+legs 9 by 15. A count with two odd banks, or one that fills no such array, is
+refused.
+
+The bands of one array take the height of its tallest row, so that its rows
+stand at one pitch with the devices at one height in each band, and every bank's
+centroid falls on the centre of the array. The other devices stand in rows of
+their own well, the cascodes apart from the switches and bias devices. Both
+cells have no capacitor, so nothing is guarded beyond the outer ring.
+
+The cells measure 271.30 um by 215.54 um (ftrim) and 405.58 um by 212.74 um
+(ktrim), as ``ophelin layout`` reports.

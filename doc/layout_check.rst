@@ -115,13 +115,16 @@ shape).
      - ``net c: nwell at (57.650, 59.700) is not inside a closed guard ring of its own, the ring around it also holds the nwell at (118.990, 76.995)``
 
 When every rule passes, one summary line is printed per rule, beginning with
-``centroid:``, ``dummy:`` and ``guard ring:``.
+``centroid:``, ``dummy:`` and ``guard ring:``. A cell without a MIM capacitor,
+such as the trim cells, has no node to guard, and its ``guard ring:`` line says
+so.
 
 A check that cannot run stops with a message on stderr beginning ``ophelin
 layout-check:``. This happens for a missing or unreadable GDS (``cannot read
 GDS``), a missing or garbled side file or one without a required key
-(``cannot read side file``, ``has no key``), a side file whose groups, rows
-or capacitor nodes are an empty list, an instance of the side file that
+(``cannot read side file``, ``has no key``), a side file whose groups or rows
+are an empty list, a side file that guards no node of a GDS that holds a MIM
+capacitor (a shape on capm, 89/44), an instance of the side file that
 is not in the GDS, a cell name that is not in the GDS, a seed point that hits
 no shape, and a GDS without a VSS label on met3.
 
