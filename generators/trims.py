@@ -22,7 +22,7 @@ def trim(design, name, Cell):
     bits, outputs = spec["bits"], spec["outputs"]
     pins = [f"{spec['pin']}{bit}" for bit in range(bits)]
     cell = Cell(name, ["VDD", "VSS", "IREF", *pins, *(outputs or ["IOUT"])])
-    nunit, punit = design["nmos_unit"], design["pmos_unit"]
+    nunit, punit = design["nmos_unit"], design["output_unit"]
     total = "gs" if outputs else "IOUT"
 
     def shift(name, top, bottom):
@@ -33,11 +33,11 @@ def trim(design, name, Cell):
         for index in range(size["diodes"]):
             cell.mos(f"{name}{index + 1}", NMOS, nodes[index], nodes[index], nodes[index + 1], "VSS", size["w"], size["l"])
 
-    def bank(prefix, kind, drain, gate, count, top, cascode_gate):
+    def bank(prefix, kind, drain, gate, count, top, cascode_gate, unit=None):
         """count units from drain to the rail under a cascode whose drain is top: one cascode device for every
         unit, so that every bank's cascodes sit in one model bin at one current density"""
         rail = "VSS" if kind == NMOS else "VDD"
-        cell.units(prefix, kind, drain, gate, rail, rail, nunit if kind == NMOS else punit, count)
+        cell.units(prefix, kind, drain, gate, rail, rail, unit or (nunit if kind == NMOS else punit), count)
         size = design["nmos_cascode" if kind == NMOS else "pmos_cascode"]
         for index in range(count):
             cell.mos(f"{prefix}CAS{index + 1}", kind, top, cascode_gate, drain, rail, size["w"], size["l"])
@@ -85,10 +85,10 @@ def trim(design, name, Cell):
         units = spec["output_units"]
         bank("PG", PMOS, "pg", "gs", units, "gs", "vcp")
         bank("PC", PMOS, "pc", "gs", units, "to", "vcp")
-        bank("NG", NMOS, "ng", "go", units, "go", "vcn")
+        bank("NG", NMOS, "ng", "go", units, "go", "vcn", design["output_unit"])
         shift("SHIFTO", "to", "go")
         for index, pin in enumerate(outputs):
-            bank(f"NO{index + 1}", NMOS, f"no{index + 1}", "go", units, pin, "vcn")
+            bank(f"NO{index + 1}", NMOS, f"no{index + 1}", "go", units, pin, "vcn", design["output_unit"])
     return cell
 
 

@@ -30,13 +30,13 @@ output_units = 2
 w = 6
 l = 10
 
+[output_unit]
+w = 12
+l = 20
+
 [leg_unit]
 w = 2
 l = 20
-
-[pmos_unit]
-w = 6
-l = 10
 
 [nmos_cascode]
 w = 1.2
@@ -50,7 +50,7 @@ w = 2
 l = 6
 
 [cascode_bias]
-nmos_feed_w = 2.2
+nmos_feed_w = 4.4
 pmos_feed_w = 1.2
 
 [level_shift]
