@@ -1,7 +1,7 @@
 Design review
 =============
 
-This table holds the findings of the design review of the lognotch plan (R1 to R12) and the findings that the project added as the design moved on (P1 onward). P1 and P2 came from ngspice runs of the integrator cell with the kit's combined models, P3 to P5 from a second review of the plan, P6 and P7 from the first sign-off runs of the integrator layout, P8 to P11 from the scaler cells and the layout check, P12 and P13 from the netlist writers and the batch runner, P14 and P15 from the device characterisation, P16 to P23 from the weights and the sizing of the integrator, and P24 to P27 from the trim cells. T1 to T6 are the findings of the review of the trims in the plan's own review, restated here. Each row gives the failing case, its severity, the fix and the test or run that covers it. A finding that no test covers yet names the build step that will cover it. Every later change of the lognotch architecture gets a row here.
+This table holds the findings of the design review of the lognotch plan (R1 to R12) and the findings that the project added as the design moved on (P1 onward). P1 and P2 came from ngspice runs of the integrator cell with the kit's combined models, P3 to P5 from a second review of the plan, P6 and P7 from the first sign-off runs of the integrator layout, P8 to P11 from the scaler cells and the layout check, P12 and P13 from the netlist writers and the batch runner, P14 and P15 from the device characterisation, P16 to P23 from the weights and the sizing of the integrator, and P24 to P28 from the trim cells. T1 to T6 are the findings of the review of the trims in the plan's own review, restated here. Each row gives the failing case, its severity, the fix and the test or run that covers it. A finding that no test covers yet names the build step that will cover it. Every later change of the lognotch architecture gets a row here.
 
 .. list-table::
    :header-rows: 1
@@ -200,7 +200,7 @@ This table holds the findings of the design review of the lognotch plan (R1 to R
    * - P26
      - The first ktrim had leak_lsb 0.50 at ff and 70 C on the schematic, against 0.25: the drain junction of a 6/10 leg unit leaks 0.16 pA there against a step of 14 pA, and the reference path had the bin mismatch of P25.
      - serious
-     - Leg units of 2/20 (0.058 pA a unit) and the cascodes of P25; 0.045 on the schematic (``signoff sim signoff/lognotch.toml ktrim --schematic``).
+     - Leg units of 2/20 (0.058 pA a unit) and the cascodes of P25; 0.045 on the schematic (``signoff sim signoff/lognotch.toml ktrim --schematic``), and 0.071 after extraction with the 12/20 units of P28.
      - Rows ``ktrim_leakage`` and ``ftrim_leakage`` at ff and 70 C after extraction.
    * - P27
      - Each cascoded diode had its cascode at 11 mV of V_DS when the cascode gates were set from stacks fed at a unit's current, so a diode's cascode ran in triode and ktrim's PMOS copy was 0.8 % high at tt and 27 C (a script outside the repository).
@@ -237,3 +237,8 @@ This table holds the findings of the design review of the lognotch plan (R1 to R
      - moderate
      - Sizing holds the PMOS share of the untrimmed residual sigma below 0.2.
      - Unmet: the share is 0.78 for the two integrators (P19, ``ophelin:budget:pmos_share`` on ``signoff/pending``). The drift is to be measured by the depth_mc row at the hot corners (step 6). The trim cells' own ratios move little with the corner: see ``centre_ratio`` on page "Trim cells".
+   * - P28
+     - Under mismatch (30 fixed-seed samples at tt, ``signoff sim ... --samples 30``) ktrim's gain at its centre code had a sigma of 5.3 % with 6/10 units in its two-unit turnaround and output mirrors, which the damping trim must cover on top of the 5.7 % budget of the cells around it.
+     - moderate
+     - The PMOS banks and ktrim's NMOS output banks are 12/20 units, and the sigma is 2.9 %. Three figures still leave the limits that the rows hold at the corners: ftrim's largest step exceeds 1 % in 19 of 30 samples (a step sigma of 0.2 of a step at its carry into the top bit, against a mean step of 0.89 %), ktrim's top code exceeds k = 1.9 in 12 of 30, and leak_lsb exceeds 0.25 in 10 of ktrim's and 2 of ftrim's. None is fixed: holding ftrim's step at three sigma would need units of about 1400 um^2, the test never chooses ktrim's top code, and leak_lsb under mismatch holds the mirrors' own change with the input level (page "Trim cells", section "Mismatch").
+     - ``signoff sim signoff/lognotch.toml ftrim --schematic --samples 30`` and the same for ktrim, not a gate. The trimmed notch under mismatch comes with the mc bench (step 6).

@@ -246,5 +246,5 @@ centroid falls on the centre of the array. The other devices stand in rows of
 their own well, the cascodes apart from the switches and bias devices. Both
 cells have no capacitor, so nothing is guarded beyond the outer ring.
 
-The cells measure 271.30 um by 215.54 um (ftrim) and 405.58 um by 212.74 um
+The cells measure 271.30 um by 227.54 um (ftrim) and 405.58 um by 225.24 um
 (ktrim), as ``ophelin layout`` reports.

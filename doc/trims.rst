@@ -135,13 +135,13 @@ feeds an NMOS diode with the two outputs on its gate.
      - 6/10
      - input banks: reference diode, base, copy
    * - PQ, PP
-     - 6/10
+     - 12/20
      - PMOS turnaround: diode, copy
    * - NS, NL0 to NL6
      - 2/20
      - sub-reference diode and legs
    * - PG, PC, NG, NO1, NO2 (ktrim)
-     - 6/10
+     - 12/20
      - sum diode, its copy, output diode, outputs
    * - PREFIXCAS1 ... (one a unit)
      - NMOS 1.2/2.5, PMOS 2/6
@@ -153,7 +153,7 @@ feeds an NMOS diode with the two outputs on its gate.
      - NMOS 1.5/1.5, PMOS 0.5/3
      - steering switches of each leg
    * - STACKN1, STACKN2, FEEDN and STACKP1, STACKP2, FEEDP
-     - a unit, a unit cascode, and a feed of 2.2/10 or 1.2/10
+     - a unit, a unit cascode, and a feed of 4.4/20 (PMOS) or 1.2/10 (NMOS)
      - the cascode gates vcn and vcp
    * - SHIFTL1, SHIFTO1 (ktrim)
      - 2/2.5
@@ -225,8 +225,9 @@ stricter measure.
 The drain junction of a 6 um wide leg unit leaks 0.16 pA at ff and 70 C against
 the LSB's 14 pA, and with 6/10 legs and one cascode a bank ktrim's leak_lsb was
 0.50 at ff and 70 C on the schematic. The legs are now 2/20, whose junction
-leaks 0.058 pA, and with a cascode a unit in the small banks the figure is 0.045
-(``signoff sim signoff/lognotch.toml ktrim --schematic``). The mismatch of a
+leaks 0.058 pA, and with a cascode a unit in the small banks the figure was
+0.045 (``signoff sim signoff/lognotch.toml ktrim --schematic``). The larger
+PMOS and output units that followed for the mismatch bring it to 0.071. The mismatch of a
 2/20 unit is 2.9 % of its current, which puts the sigma of ktrim's step at the
 carry from code 63 to 64 near a third of a step.
 
@@ -248,7 +249,7 @@ Figures
 The rows are project rows of ``signoff/lognotch.toml`` on the benches
 ``ftrim`` and ``ktrim``, at all seven corners after extraction. Each figure below
 is the worst over the corners of ``signoff run signoff/lognotch.toml`` at commit
-5d301e3, from ``build/signoff/lognotch/spec/values.csv``, with the corner that
+685a379, from ``build/signoff/lognotch/spec/values.csv``, with the corner that
 gave it. The leakage rows run at ff and 70 C only.
 
 .. list-table::
@@ -261,40 +262,105 @@ gave it. The leakage rows run at ff and 70 C only.
      - ktrim
    * - fall from the centre code to code 0 (``low_pct``)
      - at least 25 % (ftrim), 20 % (ktrim)
-     - 27.71 % (ss, 0 C)
+     - 27.70 % (ss, 0 C)
      - 41.68 % (ss, 70 C)
    * - rise from the centre code to the top code (``high_pct``)
      - at least 25 % (ftrim), 20 % (ktrim)
-     - 28.59 % (ss, 70 C)
-     - 24.50 % (ss, 0 C)
+     - 28.58 % (ss, 70 C)
+     - 24.49 % (ss, 0 C)
    * - largest step (``step_max_pct``)
      - at most 1 %
      - 0.901 % (ff, 70 C)
      - 0.527 % (ff, 70 C)
    * - least step (``step_min_pct``)
      - at least 0.001 %
-     - 0.863 % (ff, 70 C)
-     - 0.497 % (ff, 70 C)
+     - 0.858 % (ff, 70 C)
+     - 0.494 % (ff, 70 C)
    * - k at the top code (``top_ratio``)
      - at most 1.9
      - 1.6 I_REF, no row
-     - 1.8723 (ff, 70 C)
+     - 1.8728 (ff, 70 C)
    * - leakage (``leak_lsb``)
      - at most 0.25 of a mean step, ff and 70 C
-     - 0.029
-     - 0.045
+     - 0.023
+     - 0.071
 
 All figures are over the output at the centre code. The least step of both
 cells is the carry into the most significant bit at ff and 70 C. The ratio at
-the centre code (``centre_ratio``, printed without a row) lies between 1.2457
-and 1.2473 for ftrim and between 1.5018 and 1.5037 for ktrim over the seven
-corners, so with one code f0 moves by 0.14 % and k by 0.13 % from corner to
+the centre code (``centre_ratio``, printed without a row) lies between 1.2452
+and 1.2469 for ftrim and between 1.5015 and 1.5040 for ktrim over the seven
+corners, so with one code f0 moves by 0.14 % and k by 0.16 % from corner to
 corner. ktrim's two outputs agree within 1e-6 % at the top code
 (``copies_pct``), since nothing but their own units and cascodes tells them
 apart in a run without mismatch.
 
-The extracted cells are 58 656 um^2 (ftrim) and 86 512 um^2 (ktrim), from the
+The extracted cells are 61 916 um^2 (ftrim) and 91 586 um^2 (ktrim), from the
 same run (figures ``ftrim.area_um2`` and ``ktrim.area_um2``).
+
+Mismatch
+~~~~~~~~
+
+The rows hold at the corners without mismatch. ``signoff sim
+signoff/lognotch.toml ftrim --schematic --samples 30`` and the same for ktrim
+give the spread of each figure over 30 fixed-seed mismatch samples at tt and
+27 C, on the schematic at commit 685a379:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 36 36
+
+   * - Figure
+     - ftrim, range (sigma)
+     - ktrim, range (sigma)
+   * - ``centre_ratio``
+     - 1.205 to 1.278 (0.016)
+     - 1.437 to 1.631 (0.043)
+   * - ``low_pct``
+     - 26.86 to 28.89 (0.56)
+     - 40.27 to 43.80 (0.82)
+   * - ``high_pct``
+     - 27.74 to 29.89 (0.53)
+     - 23.67 to 25.84 (0.53)
+   * - ``step_max_pct``
+     - 0.937 to 1.334 (0.100)
+     - 0.558 to 0.996 (0.099)
+   * - ``step_min_pct``
+     - 0.505 to 0.881 (0.108)
+     - 0.035 to 0.505 (0.106)
+   * - ``top_ratio``
+     - 1.540 to 1.653 (0.025)
+     - 1.790 to 2.049 (0.059)
+   * - ``leak_lsb``
+     - 0.021 to 0.279 (0.062)
+     - 0.017 to 0.635 (0.145)
+   * - ``copies_pct``
+     -
+     - -1.76 to 2.63 (0.90)
+
+Three of these fall outside the limits that the rows hold at the corners.
+
+* ftrim's largest step exceeds 1 % in 19 of the 30 samples. Its mean step is 0.89 % of
+  the centre ratio, because 63 steps must span 50 %, and the step sigma at the
+  carry into the most significant bit is about 0.2 of a step (a 2/20 unit has a
+  sigma of 2.9 %, and the carry sets 32 units against 31). A trimmed f0 then
+  lies within 0.67 % of its target instead of 0.5 %, inside the 3 % of f0_50.
+  Holding 1 % at three sigma would need units of about 1400 um^2.
+* ktrim's top code exceeds k = 1.9 in 12 of the 30 samples, up to 2.05, since
+  the gain sigma of 2.9 % (below) reaches the top code with it. The test at 27 C
+  never chooses a code near the top, since it starts at the lowest code and
+  stops at the deepest notch, and the default code is expected about 15 % of k
+  below the centre (1.2 % for each 0.5 degree of the two integrators' excess
+  phase, which is near 6 degrees after extraction).
+* leak_lsb exceeds 0.25 in 10 of ktrim's samples (up to 0.63) and 2 of
+  ftrim's, at tt. The doubled input moves the mismatched mirrors' ratios by a
+  few hundredths of a percent, and the most significant leg multiplies that by
+  128.
+
+ktrim's gain at the centre code has a sigma of 2.9 %, which adds to the spread
+of k that the damping trim must cover (the budget gives 5.7 % for the cells
+around it). The banks of the turnaround and the output are 12/20 units for
+this; with 6/10 units the sigma was 5.3 %. Every sample was monotonic, with a
+least step of 0.07 of a mean step in the worst of ktrim's 30.
 
 Hand count
 ~~~~~~~~~~
@@ -304,7 +370,7 @@ schematic at tt and 27 C, with the ratio at code 0 and at the centre code and th
 mean step compared with the hand count above. It fails beyond 3 %, which holds a
 factor of two or a swapped pair of legs well apart.
 
-At commit 5d301e3:
+At commit 685a379:
 
 .. list-table::
    :header-rows: 1
@@ -331,5 +397,5 @@ At commit 5d301e3:
      - 0.00782959
      - 0.0078125
 
-Every simulated figure is 0.08 % to 0.22 % above its hand count, which is the
+Every simulated figure is 0.05 % to 0.19 % above its hand count, which is the
 drain-voltage and junction part of the mirrors.
