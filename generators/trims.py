@@ -22,6 +22,7 @@ def trim(design, name, Cell):
     bits, outputs = spec["bits"], spec["outputs"]
     pins = [f"{spec['pin']}{bit}" for bit in range(bits)]
     cell = Cell(name, ["VDD", "VSS", "IREF", *pins, *(outputs or ["IOUT"])])
+    # every PMOS bank takes the output unit
     nunit, punit = design["nmos_unit"], design["output_unit"]
     total = "gs" if outputs else "IOUT"
 
