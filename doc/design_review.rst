@@ -198,7 +198,7 @@ This table holds the findings of the design review of the lognotch plan (R1 to R
      - One cascode of one size for every unit of the input, turnaround and output banks; the copy is then 0.08 % high, and 0.02 % does not follow the input (the same script). The legs keep one cascode each, in proportion to their units and below the 12 um limit (0.18 um a unit), since a capped cascode on the most significant leg made the carry from code 63 to 64 0.82 of a step at ff and 70 C.
      - Rows ``ktrim_step``, ``ktrim_monotonic``, ``ktrim_leakage`` and those of ftrim after extraction.
    * - P26
-     - The first ktrim had leak_lsb 0.50 at ff and 70 C on the schematic, against 0.25: the drain junction of a 6/10 leg unit leaks 0.16 pA there against a step of 14 pA, and the reference path had the bin mismatch of P25.
+     - The first ktrim had leak_lsb 0.50 at ff and 70 C on the schematic, against 0.25: the drain junction of a 6/10 leg unit leaks 0.16 pA there against a step of 14 pA (an op of one device, a script outside the repository), and the reference path had the bin mismatch of P25.
      - serious
      - Leg units of 2/20 (0.058 pA a unit) and the cascodes of P25; 0.045 on the schematic (``signoff sim signoff/lognotch.toml ktrim --schematic``), and 0.071 after extraction with the 12/20 units of P28.
      - Rows ``ktrim_leakage`` and ``ftrim_leakage`` at ff and 70 C after extraction.

@@ -32,8 +32,8 @@ Pins
      - The bulk of every NMOS.
    * - IREF
      - current input
-     - The input, sourced into the pin, which is a cascoded NMOS diode at about
-       0.45 V (tt, 27 C). ftrim takes I_REF, ktrim takes I_f.
+     - The input, sourced into the pin, which is a cascoded NMOS diode about one
+       V_GS above VSS. ftrim takes I_REF, ktrim takes I_f.
    * - FTRIM0 to FTRIM5 (ftrim)
      - static digital inputs
      - Code of the notch-frequency trim, FTRIM5 the most significant bit. High
@@ -49,7 +49,9 @@ Pins
      - current outputs
      - Two equal copies of k I_f, each sunk from the pin through an NMOS
        cascode. In lognotch each feeds node e of one k scaler, which sits
-       between 1.39 V (ss, 0 C) and 1.84 V (ff, 70 C); the bench holds both at
+       between 1.39 V (ss, 0 C) and 1.84 V (ff, 70 C) (figure k_e_v of
+       ``ophelin sim benches/scaler_op.sp --cell tl_scaler_k --cell
+       tl_scaler_a`` at ss and ff, 0 C and 70 C); the bench holds both at
        1.6 V.
 
 Codes and ratios
@@ -178,10 +180,12 @@ under it, because a cascode for each of 127 units would double the legs' array.
 Their units are NMOS of l = 20 um, whose drain current changes by about 1 % for
 each volt of V_DS, so the cascodes' spread over three model bins moves a leg by
 about 0.1 % (an NL6 unit carries 0.08 % more than an NS unit at ff and 70 C,
-which is 0.05 of a step at the most significant leg). A cascode held at a width limit is another matter: at 0.45 um a unit and
-at most 12 um, NL6's cascode carried twice the density of the others, and
-ktrim's step at the carry from code 63 to 64 fell to 0.82 of the mean at ff and
-70 C.
+which is 0.05 of a step at the most significant leg). A cascode held at a
+width limit is another matter: at 0.45 um a unit and at most 12 um, NL6's
+cascode carried twice the density of the others, and ktrim's step at the carry
+from code 63 to 64 fell to 0.82 of the mean at ff and 70 C. This and the next
+paragraph's figures come from scripts outside the repository, on the ktrim
+schematic.
 
 The cascode gates come from a stack of a unit under a unit cascode, each stack
 fed by a device narrower than a unit. The feed sets how far the units' drains
@@ -199,7 +203,7 @@ a 2/6 cascode at about 1 nA; ``ophelin sim benches/pmos_bulk_current.sp
 0.018 % at 1.2 V, and the same deck at l = 2.5 um prints 0.22 % to 0.30 % at
 2.2 V at tt, ss and ff at 0 C and 70 C, against under 0.01 % at 1.5 V. A first
 ktrim with 0.9/2.5 cascodes had its output 1.8 % high at ss and 70 C from the
-cascode that feeds the output diode. The PMOS cascodes are now 2/6, and an NMOS
+cascode that feeds the output diode (a script outside the repository). The PMOS cascodes are now 2/6, and an NMOS
 diode above each of the diodes gl and go lowers the V_SD of the PMOS cascode
 that feeds it by one V_GS.
 
@@ -223,9 +227,10 @@ part of the reference path that does not scale with the input, so it is the
 stricter measure.
 
 The drain junction of a 6 um wide leg unit leaks 0.16 pA at ff and 70 C against
-the LSB's 14 pA, and with 6/10 legs and one cascode a bank ktrim's leak_lsb was
+the LSB's 14 pA (an op of one device at 0.35 V of drain, a script outside the
+repository), and with 6/10 legs and one cascode a bank ktrim's leak_lsb was
 0.50 at ff and 70 C on the schematic. The legs are now 2/20, whose junction
-leaks 0.058 pA, and with a cascode a unit in the small banks the figure was
+leaks 0.058 pA in the same script, and with a cascode a unit in the small banks the figure was
 0.045 (``signoff sim signoff/lognotch.toml ktrim --schematic``). The larger
 PMOS and output units that followed for the mismatch bring it to 0.071. The mismatch of a
 2/20 unit is 2.9 % of its current, which puts the sigma of ktrim's step at the

@@ -1,9 +1,12 @@
 """Row plans of the drawn cells: devices, their nets, and their order in each row."""
 
+import importlib.util
 import re
 import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
+
+from ophelin.netlist import CELLS, check
 
 ROOT = Path(__file__).resolve().parent.parent
 DESIGNS = ROOT / "designs"
@@ -201,23 +204,15 @@ def read_devices(path):
     return devices
 
 
-def read_ports(path):
-    """The port order of a generated schematic's subcircuit."""
-    text = re.sub(r"\n\+", " ", Path(path).read_text())
-    match = re.search(r"^\.subckt\s+\S+([^\n]*)", text, re.M | re.I)
-    if not match or not match[1].split():
-        raise ValueError(f"{path} has no .SUBCKT line with ports")
-    return tuple(match[1].split())
+def generator_parts():
+    """The generators' own builder module, whose unit names the plans must follow."""
+    spec = importlib.util.spec_from_file_location("parts", ROOT / "generators" / "parts.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
 
 
-def letters(index):
-    """A, B, ..., Z, AA, AB, ...: the suffix of a bank's unit, as the generators name them."""
-    text = ""
-    index += 1
-    while index:
-        index, rest = divmod(index - 1, 26)
-        text = chr(ord("A") + rest) + text
-    return text
+letters = generator_parts().letters
 
 
 def centred(counts):
@@ -362,7 +357,8 @@ def tl_scaler(cell, netlist=None):
 def trim(cell, netlist=None):
     """ftrim and ktrim: matched banks in point-symmetric arrays, the other devices in rows of their own well."""
     path = netlist or NETLISTS / f"{cell}.spice"
-    devices, ports = read_devices(path), read_ports(path)
+    check(path, cell)
+    devices, ports = read_devices(path), tuple(CELLS[cell])
     for name, device in devices.items():
         if device.bulk != ("VSS" if device.variant.kind == "nfet" else "VDD"):
             raise ValueError(f"{name} has its bulk on {device.bulk}, but a trim cell has its nfets on VSS and its pfets on VDD")

@@ -361,11 +361,10 @@ def test_matrix_rows_apart_fail(tmp_path):
 
 
 @pytest.mark.parametrize("old, new, message", [
-    ("xNBC\n+ nb IREF VSS VSS \n+ sky130_fd_pr__nfet_g5v0d10v5\n+ w='6'", "xNBC\n+ nb IREF VSS VSS \n+ sky130_fd_pr__nfet_g5v0d10v5\n+ w='5'",
+    ("xNBC\n+ nb IREF VSS VSS \n+ sky130_fd_pr__nfet_g5v0d10v5\n+ w='6'", "xNBC\n+ nb IREF VSS VSS \n+ sky130_fd_pr__nfet_g5v0d10v5\n+ w='5.5'",
      "NBD, NBE, NBF, NBG, NBH, NBI match the units of NB but do not follow on from NBB"),
     ("xSOFF3\n+ sw3 FTRIM3 VDD VDD", "xSOFF3\n+ sw3 FTRIM3 VDD VSS", "SOFF3 has its bulk on VSS"),
     ("xNSA\n", "xNXA\n", "the cascode NSCAS has no units NSA"),
-    (".SUBCKT ftrim\n+ VDD VSS", "* ftrim\n+ VDD VSS", "has no .SUBCKT line with ports"),
 ])
 def test_garbled_trim_schematic_fails(tmp_path, old, new, message):
     text = built(ROOT / "build" / "netlist" / "ftrim.spice").read_text()
@@ -373,4 +372,12 @@ def test_garbled_trim_schematic_fails(tmp_path, old, new, message):
     path = tmp_path / "ftrim.spice"
     path.write_text(text.replace(old, new))
     with pytest.raises(ValueError, match=message):
+        layout_plans.trim("ftrim", path)
+
+
+def test_trim_schematic_without_its_subcircuit_fails(tmp_path):
+    text = built(ROOT / "build" / "netlist" / "ftrim.spice").read_text()
+    path = tmp_path / "ftrim.spice"
+    path.write_text(text.replace(".SUBCKT ftrim", "* ftrim", 1))
+    with pytest.raises(netlist.NetlistError, match="holds no subcircuit ftrim"):
         layout_plans.trim("ftrim", path)

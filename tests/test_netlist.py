@@ -77,15 +77,19 @@ def test_built_netlist_has_every_device():
     assert count == integrator_transistors(design)
 
 
-@pytest.mark.parametrize("cell, devices", [("tl_scaler_k", 74), ("tl_scaler_a", 60)])
-def test_scaler_netlists_have_every_device(cell, devices):
+def transistors(cell):
     path = ROOT / "build" / "netlist" / f"{cell}.spice"
     if not path.exists():
         pytest.fail(f"{path} missing; run make first")
     check(path, cell)
     text = path.read_text().lower()
     assert "mf=" not in text and "cap_mim" not in text
-    assert text.count("sky130_fd_pr__pfet_g5v0d10v5") + text.count("sky130_fd_pr__nfet_g5v0d10v5") == devices
+    return text.count("sky130_fd_pr__pfet_g5v0d10v5") + text.count("sky130_fd_pr__nfet_g5v0d10v5")
+
+
+@pytest.mark.parametrize("cell, devices", [("tl_scaler_k", 74), ("tl_scaler_a", 60), ("ftrim", 157), ("ktrim", 229)])
+def test_cell_netlists_have_every_device(cell, devices):
+    assert transistors(cell) == devices
 
 
 def trim_transistors(design, cell):
@@ -99,16 +103,9 @@ def trim_transistors(design, cell):
     return 2 * units + legs + 2 * spec["bits"] + 6 + shifts + outputs
 
 
-@pytest.mark.parametrize("cell, devices", [("ftrim", 157), ("ktrim", 229)])
-def test_trim_netlists_have_every_device(cell, devices):
-    path = ROOT / "build" / "netlist" / f"{cell}.spice"
-    if not path.exists():
-        pytest.fail(f"{path} missing; run make first")
-    check(path, cell)
-    text = path.read_text().lower()
-    assert "mf=" not in text and "cap_mim" not in text
-    count = text.count("sky130_fd_pr__pfet_g5v0d10v5") + text.count("sky130_fd_pr__nfet_g5v0d10v5")
-    assert count == devices == trim_transistors(tomllib.loads((ROOT / "designs" / "trims.toml").read_text()), cell)
+@pytest.mark.parametrize("cell", ["ftrim", "ktrim"])
+def test_trim_device_count_follows_the_design(cell):
+    assert transistors(cell) == trim_transistors(tomllib.loads((ROOT / "designs" / "trims.toml").read_text()), cell)
 
 
 def test_long_bank_names_its_units_in_two_letters():
