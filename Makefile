@@ -3,7 +3,9 @@ VENV := .venv
 HDL21 := .venv-hdl21
 DESIGN := designs/notch50.toml
 CELLS := lossy_integrator tl_scaler_k tl_scaler_a ftrim ktrim
-NETLISTS := $(CELLS:%=build/netlist/%.spice)
+# the block's layout comes in step 7, so it has a netlist and no layout yet
+BLOCK := lognotch
+NETLISTS := $(CELLS:%=build/netlist/%.spice) build/netlist/$(BLOCK).spice
 LAYOUTS := $(CELLS:%=build/gds/%.gds)
 
 # netlists come from Hdl21 unless WRITER=plain, which needs no Hdl21 venv
@@ -30,7 +32,7 @@ $(HDL21)/.done: generators/requirements.txt
 
 design: build/design/lognotch.json
 
-build/design/lognotch.json: $(DESIGN) ophelin/system.py ophelin/conditions.py ophelin/khn.py ophelin/mapping.py ophelin/devices.py ophelin/characterise.py $(VENV)/.done
+build/design/lognotch.json: $(DESIGN) designs/trims.toml ophelin/system.py ophelin/conditions.py ophelin/khn.py ophelin/mapping.py ophelin/devices.py ophelin/characterise.py ophelin/trims.py $(VENV)/.done
 	$(VENV)/bin/ophelin design $(DESIGN)
 
 netlist: $(NETLISTS)
@@ -48,6 +50,9 @@ build/netlist/tl_scaler_%.spice: generators/tl_scaler.py designs/tl_scaler.toml 
 
 build/netlist/ftrim.spice build/netlist/ktrim.spice: build/netlist/%.spice: generators/trims.py designs/trims.toml $(GENERATED) ophelin/netlist.py $(VENV)/.done $(WRITER_VENV)
 	$(VENV)/bin/ophelin netlist $*
+
+build/netlist/lognotch.spice: generators/lognotch.py designs/lognotch.toml generators/lossy_integrator.py generators/tl_scaler.py generators/trims.py designs/lossy_integrator.toml designs/tl_scaler.toml designs/trims.toml $(GENERATED) ophelin/netlist.py $(VENV)/.done $(WRITER_VENV)
+	$(VENV)/bin/ophelin netlist lognotch
 
 layout: $(LAYOUTS)
 

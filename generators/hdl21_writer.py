@@ -60,6 +60,9 @@ class Cell(Builder):
         params = CurrentSourceParams(dc=h.Prefixed.new(amps))
         self.add(name, CurrentSource(params)(p=self.net(source), n=self.net(sink)))
 
+    def place(self, name, cell, nets):
+        self.add(name, cell.module(**{port: self.net(net) for port, net in zip(cell.ports, nets)}))
+
     def capacitor(self, name, top, bottom, farads):
         params = IdealCapacitorParams(c=h.Prefixed.new(farads))
         self.add(name, IdealCapacitor(params)(p=self.net(top), n=self.net(bottom)))

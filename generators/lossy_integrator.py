@@ -12,7 +12,13 @@ from parts import NMOS, PMOS, main
 def lossy_integrator(design, name, Cell):
     if name != "lossy_integrator":
         sys.exit(f"lossy_integrator.py builds lossy_integrator, not {name}")
-    cell = Cell(name, ["VDD", "VSS", "IREF", "IIN", "IOUT"])
+    return integrator(Cell(name, ["VDD", "VSS", "IREF", "IIN", "IOUT"]), design)
+
+
+def integrator(cell, design, a="a"):
+    """The integrator's devices in cell. With the loop input a given as a port, the input mirror from IIN is
+    left out, because the block draws the input current out of that port with mirrors of its own."""
+    mirror = a == "a"
     nunit, pcas, ncas = design["nmos_unit"], design["pmos_cascode"], design["nmos_cascode"]
     punit, loop, lcas = design["pmos_unit"], design["loop"], design["loop_cascode"]
 
@@ -25,13 +31,14 @@ def lossy_integrator(design, name, Cell):
     cell.units("NBP", NMOS, "vcp", "IREF", "VSS", "VSS", nunit)
 
     # input mirror, whose gates sit on the signal pin IIN
-    iunit = design["input_unit"]
-    cell.units("NIN", NMOS, "ni", "IIN", "VSS", "VSS", iunit)
-    cell.units("NO", NMOS, "no", "IIN", "VSS", "VSS", iunit)
+    if mirror:
+        iunit = design["input_unit"]
+        cell.units("NIN", NMOS, "ni", "IIN", "VSS", "VSS", iunit)
+        cell.units("NO", NMOS, "no", "IIN", "VSS", "VSS", iunit)
 
     # nmos cascodes and their gate bias
-    for device, drain, source in [("NREF", "IREF", "nr"), ("NE", "e", "ne"), ("NP", "gp", "np"),
-                                  ("NIN", "IIN", "ni"), ("NO", "a", "no")]:
+    cascoded = [("NREF", "IREF", "nr"), ("NE", "e", "ne"), ("NP", "gp", "np")]
+    for device, drain, source in cascoded + ([("NIN", "IIN", "ni"), ("NO", "a", "no")] if mirror else []):
         cell.mos(f"{device}CAS", NMOS, drain, "vcn", source, "VSS", ncas["w"], ncas["l"])
     bias = design["nmos_cascode_bias"]
     cell.mos("NBN", NMOS, "vcn", "vcn", "VSS", "VSS", bias["w"], bias["l"])
@@ -52,13 +59,13 @@ def lossy_integrator(design, name, Cell):
         cell.mos(f"R{index + 1}", PMOS, "vr", "vr", "VDD", "VDD", rail["w"], rail["l"])
 
     # translinear loop
-    cell.units("D1", PMOS, "d1", "a", "vr", "vr", loop)
+    cell.units("D1", PMOS, "d1", a, "vr", "vr", loop)
     cell.units("M4", PMOS, "d4", "e", "vr", "vr", loop)
-    cell.units("M3", PMOS, "d3", "a", "c", "c", loop)
+    cell.units("M3", PMOS, "d3", a, "c", "c", loop)
     cell.units("D2", PMOS, "d2", "e", "c", "c", loop)
 
     # loop cascodes on one gate
-    for device, drain, source in [("D1", "a", "d1"), ("M3", "VSS", "d3"), ("D2", "e", "d2"), ("M4", "IOUT", "d4")]:
+    for device, drain, source in [("D1", a, "d1"), ("M3", "VSS", "d3"), ("D2", "e", "d2"), ("M4", "IOUT", "d4")]:
         cell.mos(f"{device}CAS", PMOS, drain, "vb", source, "vr", lcas["w"], lcas["l"])
 
     # cascode gate, a stack of long devices below the rail

@@ -20,12 +20,23 @@ class Builder:
         self.name = name
         self.ports = list(ports)
         self.names = set()
+        # the cells placed in this one and in those, by name, each written once before it
+        self.cells = {}
 
     def claim(self, name):
         # hdl21 keeps one of two instances of the same name without a word
         if name in self.names:
             raise ValueError(f"{self.name}: two instances named {name}")
         self.names.add(name)
+
+    def instance(self, name, cell, nets):
+        nets = list(nets)
+        if len(nets) != len(cell.ports):
+            raise ValueError(f"{self.name}: {name} joins {len(nets)} nets to the {len(cell.ports)} ports of {cell.name}")
+        for inner in [*cell.cells.values(), cell]:
+            if self.cells.setdefault(inner.name, inner) is not inner:
+                raise ValueError(f"{self.name}: two different cells named {inner.name}")
+        self.place(name, cell, nets)
 
     def units(self, name, kind, drain, gate, source, bulk, size, count=None):
         for index in range(size["units"] if count is None else count):

@@ -38,10 +38,18 @@ class Cell(Builder):
     def current(self, name, source, sink, amps):
         self.add(name, f"i{name} {source} {sink} {number(amps)}")
 
+    def place(self, name, cell, nets):
+        self.add(name, f"x{name} {' '.join(nets)} {cell.name}")
+
     def capacitor(self, name, top, bottom, farads):
         self.add(name, f"c{name} {top} {bottom} {number(farads)}")
 
+    def subcircuit(self):
+        return [f".subckt {self.name} {' '.join(self.ports)}", *self.lines, f".ends {self.name}", ""]
+
     def write(self, path, note):
-        text = [f"* {note}", "", f".subckt {self.name} {' '.join(self.ports)}", *self.lines, f".ends {self.name}"]
+        text = [f"* {note}", ""]
+        for cell in [*self.cells.values(), self]:
+            text += cell.subcircuit()
         with open(path, "w") as file:
-            file.write("\n".join(text) + "\n")
+            file.write("\n".join(text))

@@ -19,7 +19,14 @@ def loop_units(design, cell):
 def tl_scaler(design, name, Cell):
     if name not in design.get("cells", {}):
         sys.exit(f"tl_scaler.py: the design has no cell {name}")
-    cell = Cell(name, ["VDD", "VSS", "IREF", "IIN", "IOUT"])
+    return scaler(Cell(name, ["VDD", "VSS", "IREF", "IIN", "IOUT"]), design, name)
+
+
+def scaler(cell, design, name, a="a", e="e"):
+    """The scaler's devices in cell, with the gain of the design's cell name. With the loop input a given as a
+    port, the input mirror from IIN is left out, and with node e given as a port, so is the sink of I_DC1,
+    which the block then draws from e itself."""
+    mirror, sink = a == "a", e == "e"
     first, second = design["cells"][name]["gain"]
     nunit, pcas, ncas = design["nmos_unit"], design["pmos_cascode"], design["nmos_cascode"]
     punit, loop, lcas = design["pmos_unit"], design["loop"], design["loop_cascode"]
@@ -28,7 +35,8 @@ def tl_scaler(design, name, Cell):
 
     # nmos reference bank on IREF, in half units
     cell.units("NREF", NMOS, "nr", "IREF", "VSS", "VSS", nunit, units)
-    cell.units("NE", NMOS, "ne", "IREF", "VSS", "VSS", nunit, first)
+    if sink:
+        cell.units("NE", NMOS, "ne", "IREF", "VSS", "VSS", nunit, first)
     cell.units("NS", NMOS, "ns", "IREF", "VSS", "VSS", nunit, second)
     cell.units("NP", NMOS, "np", "IREF", "VSS", "VSS", nunit, units)
     for index in range(design["cascode_bias"]["sinks"]):
@@ -36,12 +44,15 @@ def tl_scaler(design, name, Cell):
     cell.units("NBP", NMOS, "vcp", "IREF", "VSS", "VSS", nunit, units)
 
     # input mirror
-    cell.units("NIN", NMOS, "ni", "IIN", "VSS", "VSS", nunit, units)
-    cell.units("NO", NMOS, "no", "IIN", "VSS", "VSS", nunit, units)
+    if mirror:
+        cell.units("NIN", NMOS, "ni", "IIN", "VSS", "VSS", nunit, units)
+        cell.units("NO", NMOS, "no", "IIN", "VSS", "VSS", nunit, units)
 
     # a cascode unit on every half unit, so that every unit drain sits at one voltage
-    for device, drain, source, count in [("NREF", "IREF", "nr", units), ("NE", "e", "ne", first), ("NS", "f", "ns", second),
-                                         ("NP", "gp", "np", units), ("NIN", "IIN", "ni", units), ("NO", "a", "no", units)]:
+    cascoded = [("NREF", "IREF", "nr", units)] + ([("NE", "e", "ne", first)] if sink else [])
+    cascoded += [("NS", "f", "ns", second), ("NP", "gp", "np", units)]
+    cascoded += [("NIN", "IIN", "ni", units), ("NO", "a", "no", units)] if mirror else []
+    for device, drain, source, count in cascoded:
         cell.units(f"{device}CAS", NMOS, drain, "vcn", source, "VSS", ncas, count)
     bias = design["nmos_cascode_bias"]
     cell.mos("NBN", NMOS, "vcn", "vcn", "VSS", "VSS", bias["w"], bias["l"])
@@ -69,11 +80,11 @@ def tl_scaler(design, name, Cell):
 
     # translinear loop at one current density, and a cascode unit on every loop unit
     count = loop_units(design, name)
-    cell.units("D1", PMOS, "d1", "a", "vr", "vr", loop, count["D1"])
-    cell.units("M4", PMOS, "d4", "e", "vr", "vr", loop, count["M4"])
-    cell.units("M3", PMOS, "d3", "a", "c", "c", loop, count["M3"])
-    cell.units("D2", PMOS, "d2", "e", "c", "c", loop, count["D2"])
-    for device, drain, source in [("D1", "a", "d1"), ("M3", "f", "d3"), ("D2", "e", "d2"), ("M4", "IOUT", "d4")]:
+    cell.units("D1", PMOS, "d1", a, "vr", "vr", loop, count["D1"])
+    cell.units("M4", PMOS, "d4", e, "vr", "vr", loop, count["M4"])
+    cell.units("M3", PMOS, "d3", a, "c", "c", loop, count["M3"])
+    cell.units("D2", PMOS, "d2", e, "c", "c", loop, count["D2"])
+    for device, drain, source in [("D1", a, "d1"), ("M3", "f", "d3"), ("D2", e, "d2"), ("M4", "IOUT", "d4")]:
         cell.units(f"{device}CAS", PMOS, drain, "vb", source, "vr", lcas, count[device])
 
     # cascode gate, a stack of long devices below the rail

@@ -1,6 +1,7 @@
 """Command line of Ophelin."""
 
 import argparse
+import math
 import sys
 
 
@@ -24,6 +25,9 @@ def main(argv=None):
     if argv[:1] == ["trims"]:
         from ophelin import trims
         return trims.main(argv[1:])
+    if argv[:1] == ["codes"]:
+        from ophelin import codes
+        return codes.main(argv[1:])
 
     parser = argparse.ArgumentParser(prog="ophelin")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -37,6 +41,7 @@ def main(argv=None):
     commands.add_parser("size", help="size a cell's devices from their threshold weights (see ophelin size -h)")
     commands.add_parser("weights", help="threshold weights of a cell's figures and the sigmas they predict (see ophelin weights -h)")
     commands.add_parser("trims", help="a trim cell's figures from its bench log, and its hand count at tt (see ophelin trims -h)")
+    commands.add_parser("codes", help="choose lognotch's default trim codes from its schematic (see ophelin codes -h)")
     layout = commands.add_parser("layout", help="write and run a cell's layout script")
     layout.add_argument("cell", nargs="?", default="lossy_integrator")
     sim = commands.add_parser("sim", help="run a cell bench at every corner and temperature given and print its figures")
@@ -102,6 +107,13 @@ def main(argv=None):
             return 2
         if args.workers is not None and args.workers < 1:
             print(f"ophelin sim: --workers takes a count of at least 1, not {args.workers}", file=sys.stderr)
+            return 2
+        for temp in args.temp or []:
+            if not math.isfinite(temp):
+                print(f"ophelin sim: --temp takes a finite temperature in C, not {temp}", file=sys.stderr)
+                return 2
+        if not (math.isfinite(args.vdd) and args.vdd > 0):
+            print(f"ophelin sim: --vdd takes a finite positive supply in V, not {args.vdd}", file=sys.stderr)
             return 2
         netlists = [ROOT / "build" / "netlist" / f"{cell}.spice" for cell in args.cell or ["lossy_integrator"]]
 

@@ -7,7 +7,7 @@ import tempfile
 from dataclasses import dataclass
 from pathlib import Path
 
-from ophelin import characterise, conditions, devices, integrator, khn, spice
+from ophelin import characterise, conditions, devices, integrator, khn, spice, trims
 from ophelin.system import DesignError, entry, number, read_system, section
 
 OUTPUT = spice.ROOT / "build" / "design"
@@ -170,6 +170,16 @@ def map_terms(design, setting, capacitance, n, ut):
     return iref0, denominator, mapped, scaled
 
 
+def default_codes(design, trim_design=trims.DESIGN):
+    """The committed default code of each trim cell, from the design's [trims]; none for a design without it."""
+    if "trims" not in design.table:
+        return {}
+    try:
+        return trims.default_codes(design.table["trims"], str(design.path), trim_design)
+    except trims.TrimError as error:
+        raise DesignError(str(error)) from None
+
+
 def units(count):
     return f"{count} unit" if count == 1 else f"{count} units"
 
@@ -226,6 +236,7 @@ def design(path, output=OUTPUT, table=None, echo=print):
         echo(f"slope: {setting.pmos} {setting.unit_w:g}/{setting.unit_l:g} um, {setting.unit_count} units, "
              f"at {runs[-1][0] * 1e9:.4f} nA and {setting.temp:g} C: n = {n:.5f}, n UT = {n * ut * 1e3:.3f} mV")
 
+    codes = default_codes(system)
     iref0, denominator, mapped, scaled = map_terms(system, setting, capacitance, n, ut)
     echo(f"map: I_REF0 = {iref0 * 1e9:.5f} nA, unit current I_REF0/{denominator} = {iref0 / denominator * 1e9:.5f} nA")
     for term in mapped:
@@ -248,9 +259,12 @@ def design(path, output=OUTPUT, table=None, echo=print):
         "capacitors": capacitance, "synthesis": synthesis,
         "reference": {"iref0_a": iref0, "i_f_a": iref0, "denominator": denominator,
                       "unit_a": iref0 / denominator},
-        "terms": mapped, "scalers": scaled,
+        "terms": mapped, "scalers": scaled, "codes": codes,
     }
     params = f"* {note}\n.param iref0={iref0:.6e} i_f={iref0:.6e}\n"
+    if codes:
+        echo("codes: " + ", ".join(f"{name} {code}" for name, code in codes.items()))
+        params += ".param " + " ".join(f"{name}_code={code}" for name, code in codes.items()) + "\n"
 
     output = Path(output)
     report = output / f"{setting.block}.json"

@@ -16,6 +16,8 @@ CELLS = {
     "paper_notch": ["VCC", "VSS", "IIN", "IOUT"],
     "ftrim": ["VDD", "VSS", "IREF", *(f"FTRIM{bit}" for bit in range(6)), "IOUT"],
     "ktrim": ["VDD", "VSS", "IREF", *(f"KTRIM{bit}" for bit in range(7)), "IOUT1", "IOUT2"],
+    "lognotch": ["VDD", "VSS", "IREF", "IIN", "IOUT", *(f"KTRIM{bit}" for bit in range(7)),
+                 *(f"FTRIM{bit}" for bit in range(6))],
 }
 # one generator and design file can hold several cells
 GENERATORS = {"tl_scaler_k": "tl_scaler", "tl_scaler_a": "tl_scaler", "ftrim": "trims", "ktrim": "trims"}
@@ -68,7 +70,7 @@ def generate(cell, design=None, output=None, python=None, generator=None, writer
 
 def check(path, cell, models=None):
     text = Path(path).read_text()
-    match = re.search(rf"^\.subckt\s+{cell}\s*\n?((?:\+.*\n|[^\n*.]+\n?)*)", text, re.IGNORECASE | re.MULTILINE)
+    match = re.search(rf"^\.subckt\s+{cell}(?!\S)\s*\n?((?:\+.*\n|[^\n*.]+\n?)*)", text, re.IGNORECASE | re.MULTILINE)
     if not match:
         raise NetlistError(f"{path} holds no subcircuit {cell}")
     header = re.sub(r"^\+", " ", match.group(1), flags=re.MULTILINE).split()
@@ -80,15 +82,41 @@ def check(path, cell, models=None):
     check_bins(path, text, models)
 
 
-def read_instances(path):
-    """Every instance of a netlist as its model, nets and parameters, by name."""
+def read_subcircuits(path):
+    """Every subcircuit of a netlist with its instances, each as its model, nets and parameters, by name."""
     text = re.sub(r"\n\+", " ", Path(path).read_text())
-    instances = {}
+    subcircuits, cell = {}, None
     for line in text.splitlines():
         words = re.findall(r"[^\s=]+='[^']*'|[^\s=]+=\S+|\S+", re.sub(r"\s*=\s*", "=", line))
+        keyword = words[0].lower() if words else ""
+
+        # subcircuit bounds
+        if keyword == ".subckt":
+            if len(words) < 2:
+                raise NetlistError(f"{path}: a .subckt line without a name")
+            if cell is not None:
+                raise NetlistError(f"{path}: subcircuit {words[1]} opens inside subcircuit {cell}")
+            cell = words[1].lower()
+            if cell in subcircuits:
+                raise NetlistError(f"{path}: two subcircuits named {words[1]}")
+            subcircuits[cell] = {}
+            continue
+        if keyword == ".ends":
+            if cell is None:
+                raise NetlistError(f"{path}: .ends outside any subcircuit")
+            if len(words) > 1 and words[1].lower() != cell:
+                raise NetlistError(f"{path}: .ends {words[1]} closes subcircuit {cell}")
+            if not subcircuits[cell]:
+                raise NetlistError(f"{path}: subcircuit {cell} holds no instance")
+            cell = None
+            continue
         if not words or words[0][0] in "*." or not words[0][0].isalpha():
             continue
+
+        # one instance
         name, rest = words[0], words[1:]
+        if cell is None:
+            raise NetlistError(f"{path}: the instance {name} lies outside any subcircuit")
         # primitive devices carry their value or model last and positionally
         fields = [word for word in rest if "=" not in word]
         settings = [word for word in rest if "=" in word]
@@ -98,12 +126,27 @@ def read_instances(path):
         for setting in settings:
             key, _, value = setting.partition("=")
             params[key.lower()] = normal(value)
+        instances = subcircuits[cell]
         if name.lower() in instances:
-            raise NetlistError(f"{path}: two instances named {name}")
+            raise NetlistError(f"{path}: two instances named {name} in subcircuit {cell}")
         instances[name.lower()] = {"model": normal(fields[-1]), "nets": tuple(fields[:-1]), "params": params}
-    if not instances:
+    if cell is not None:
+        raise NetlistError(f"{path}: subcircuit {cell} is not closed")
+    if not subcircuits:
         raise NetlistError(f"{path} holds no instance")
-    return instances
+    return subcircuits
+
+
+def read_instances(path, cell=None):
+    """The instances of the subcircuit cell, or of the netlist's only subcircuit."""
+    subcircuits = read_subcircuits(path)
+    if cell is None:
+        if len(subcircuits) > 1:
+            raise NetlistError(f"{path} holds the subcircuits {', '.join(subcircuits)}; name one as cell")
+        return next(iter(subcircuits.values()))
+    if cell.lower() not in subcircuits:
+        raise NetlistError(f"{path} holds no subcircuit {cell}")
+    return subcircuits[cell.lower()]
 
 
 def normal(value):

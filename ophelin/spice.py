@@ -148,7 +148,8 @@ def run(deck, folder=None, need=(), seed=None, files=()):
         deck = f"{title}\n.option seed={seed}\n{body}"
     (folder / "run.sp").write_text(deck)
 
-    environment = os.environ | {"OMP_NUM_THREADS": "1"}
+    # benches include the design step's parameters as $ROOT/build/design/..., as signoff runs them
+    environment = os.environ | {"OMP_NUM_THREADS": "1", "ROOT": str(ROOT)}
     result = subprocess.run(
         [ngspice, "-b", "run.sp"], cwd=folder, env=environment,
         stdin=subprocess.DEVNULL, capture_output=True, text=True,

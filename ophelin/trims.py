@@ -11,10 +11,13 @@ from pathlib import Path
 from ophelin import batch, spice
 
 DESIGN = spice.ROOT / "designs" / "trims.toml"
+# the block's design, whose [trims] holds the committed default codes
+BLOCK = spice.ROOT / "designs" / "notch50.toml"
 TOLERANCE = 0.03
 CORNER = "tt"
 TEMP = 27.0
 
+CELLS = ("ftrim", "ktrim")
 KEYWORDS = ("trim_code", "trim_double")
 COUNTS = ("reference", "base", "copy", "sub")
 FIGURES = ("centre_ratio", "low_pct", "high_pct", "step_max_pct", "step_min_pct", "top_ratio", "leak_lsb")
@@ -106,6 +109,35 @@ def read_design(name, path=DESIGN):
                 turn=tuple(turn), sub=spec["sub"], centre=spec["centre"])
 
 
+def default_codes(table, where, design=DESIGN, names=CELLS):
+    """The default code of each trim cell named from a design's [trims] table, each checked against its range."""
+    if not isinstance(table, dict):
+        raise TrimError(f"{where} has no [trims] table of default codes")
+    if names == CELLS:
+        unknown = sorted(set(table) - set(CELLS))
+        if unknown:
+            raise TrimError(f"{where}: [trims] names no trim cell {', '.join(unknown)}")
+    codes = {}
+    for name in names:
+        top = read_design(name, design).top
+        code = table.get(name)
+        if not count(code) or not 0 <= code <= top:
+            raise TrimError(f"{where}: trims.{name} must be a code from 0 to {top}, not {code!r}")
+        codes[name] = code
+    return codes
+
+
+def default_code(name, block=BLOCK, design=DESIGN):
+    block = Path(block)
+    try:
+        table = tomllib.loads(block.read_text())
+    except OSError as error:
+        raise TrimError(f"cannot read the block design {block}: {error}") from None
+    except tomllib.TOMLDecodeError as error:
+        raise TrimError(f"{block} is not valid TOML: {error}") from None
+    return default_codes(table.get("trims"), str(block), design, names=(name,))[name]
+
+
 def codes_text(codes):
     codes = sorted(codes)
     shown = ", ".join(str(code) for code in codes[:12])
@@ -163,6 +195,7 @@ def read_log(path, bits):
 
 
 def figures(ratios, doubled, centre, bits):
+    """The figures about the code centre, which is the block's default code in sign-off."""
     top = 2 ** bits - 1
     centre_ratio = ratios[centre]
     if centre_ratio <= 0:
@@ -236,6 +269,7 @@ def main(argv=None):
     post.add_argument("cell")
     post.add_argument("--log", default=None, help="ngspice log of the bench (default $SIGNOFF_DIR/run.log)")
     post.add_argument("--design", default=str(DESIGN))
+    post.add_argument("--block", default=str(BLOCK), help="design whose [trims] gives the default code")
     check = commands.add_parser("check", help=f"run the bench at {CORNER} and {TEMP:g} C and compare it with the hand count")
     check.add_argument("cell")
     check.add_argument("--log", default=None, help="compare this ngspice log of the bench instead of running it")
@@ -251,7 +285,8 @@ def main(argv=None):
         try:
             cell = read_design(args.cell, args.design)
             ratios, doubled = read_log(args.log or Path(folder) / "run.log", cell.bits)
-            result = figures(ratios, doubled, cell.centre, cell.bits)
+            code = default_code(cell.name, args.block, args.design)
+            result = figures(ratios, doubled, code, cell.bits)
         except TrimError as error:
             print(f"{prefix}: {error}", file=sys.stderr)
             return 2

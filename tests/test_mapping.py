@@ -1,4 +1,5 @@
 import json
+import tomllib
 from pathlib import Path
 
 import pytest
@@ -172,3 +173,28 @@ def test_missing_kit_root_writes_nothing(tmp_path, monkeypatch, capsys):
     assert status == 1
     assert "PDK_ROOT is not set" in error
     assert not (tmp_path / "out").exists()
+
+
+def test_default_codes_of_the_design(tmp_path):
+    system = read_system(ROOT / "designs" / "notch50.toml")
+    codes = mapping.default_codes(system)
+    assert set(codes) == {"ftrim", "ktrim"}
+    assert codes == tomllib.loads((ROOT / "designs" / "notch50.toml").read_text())["trims"]
+
+
+@pytest.mark.parametrize("trims_text, message", [
+    ("[trims]\nftrim = 64\nktrim = 75\n", "trims.ftrim must be a code from 0 to 63"),
+    ("[trims]\nftrim = 30\n", "trims.ktrim must be a code"),
+    ("trims = 3\n", "no \\[trims\\] table"),
+])
+def test_garbled_default_codes_refuse_the_design(trims_text, message, tmp_path):
+    text = (ROOT / "designs" / "notch50.toml").read_text()
+    text = text[:text.index("[trims]")]
+    path = tmp_path / "notch.toml"
+    path.write_text(trims_text + text if trims_text.startswith("trims =") else text + trims_text)
+    with pytest.raises(DesignError, match=message):
+        mapping.default_codes(read_system(path))
+
+
+def test_a_design_without_trims_has_no_codes():
+    assert mapping.default_codes(read_system(ROOT / "designs" / "paper_bipolar.toml")) == {}

@@ -1,5 +1,7 @@
 from pathlib import Path
 
+import pytest
+
 from ophelin import batch, cli, spice
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -60,3 +62,12 @@ def test_garbled_corner_fails(tmp_path, monkeypatch, capsys):
 def test_bad_worker_count_is_refused(capsys):
     assert cli.main(["sim", str(ROOT / "benches" / "integrator_op.sp"), "--workers", "0"]) == 2
     assert "--workers" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("option", ["--temp=nan", "--temp=inf", "--temp=-inf", "--vdd=nan", "--vdd=inf", "--vdd=0",
+                                    "--vdd=-3.3"])
+def test_temperature_or_supply_out_of_range_is_refused(option, monkeypatch, capsys):
+    monkeypatch.setattr(batch, "run", lambda runs, **options: pytest.fail("a run started"))
+    assert cli.main(["sim", str(ROOT / "benches" / "integrator_op.sp"), "--temp", "27", option]) == 2
+    error = capsys.readouterr().err
+    assert error.count("\n") == 1 and option.split("=")[0] in error

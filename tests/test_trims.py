@@ -5,6 +5,7 @@ import pytest
 from ophelin import cli, spice, trims
 
 CASES = Path(__file__).parent / "cases"
+SMALL_BLOCK = CASES / "trim_small_block.toml"
 SMALL = CASES / "trim_small.toml"
 RAMP = [0.8 + 0.05 * code for code in range(8)]
 LEGS = (0, 1, 2, 4)
@@ -323,7 +324,7 @@ def test_check_runs_the_ftrim_bench(capsys):
 def test_figures_reads_the_signoff_folder(tmp_path, monkeypatch, capsys):
     (tmp_path / "run.log").write_text((CASES / "trim_ramp.txt").read_text())
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    assert cli.main(["trims", "figures", "small", "--design", str(SMALL)]) == 0
+    assert cli.main(["trims", "figures", "small", "--design", str(SMALL), "--block", str(SMALL_BLOCK)]) == 0
     out = capsys.readouterr().out
     lines = out.splitlines()
     assert [line.split(" = ")[0] for line in lines] == list(trims.FIGURES)
@@ -344,7 +345,8 @@ def test_figures_without_a_log_fails(monkeypatch, capsys):
 
 @pytest.mark.parametrize("case", ["absent.log", "trim_empty.txt", "trim_garbled.txt", "trim_missing_code.txt"])
 def test_figures_of_a_bad_log_print_nothing(capsys, case):
-    assert trims.main(["figures", "small", "--design", str(SMALL), "--log", str(CASES / case)]) == 2
+    assert trims.main(["figures", "small", "--design", str(SMALL), "--block", str(SMALL_BLOCK),
+                       "--log", str(CASES / case)]) == 2
     captured = capsys.readouterr()
     assert captured.out == ""
     assert case in captured.err
@@ -359,3 +361,35 @@ def test_figures_of_an_empty_signoff_folder_fail(tmp_path, monkeypatch, capsys):
 def test_figures_of_an_unknown_cell_fail(capsys):
     assert trims.main(["figures", "mtrim", "--log", str(CASES / "trim_ramp.txt")]) == 2
     assert "no cell 'mtrim'" in capsys.readouterr().err
+
+
+def test_default_codes_come_from_the_block_design(tmp_path):
+    block = tmp_path / "block.toml"
+    block.write_text("[trims]\nftrim = 30\nktrim = 75\n")
+    assert trims.default_code("ftrim", block) == 30
+    assert trims.default_code("ktrim", block) == 75
+
+
+@pytest.mark.parametrize("text, name, message", [
+    ("[target]\nf0 = 50.0\n", "ftrim", "no \\[trims\\] table"),
+    ("[trims]\nftrim = 64\nktrim = 75\n", "ftrim", "trims.ftrim must be a code from 0 to 63"),
+    ("[trims]\nftrim = 30\nktrim = -1\n", "ktrim", "trims.ktrim must be a code from 0 to 127"),
+    ("[trims]\nftrim = 30\n", "ktrim", "trims.ktrim must be a code"),
+    ("[trims]\nftrim = 30.0\nktrim = 75\n", "ftrim", "trims.ftrim must be a code"),
+    ("[trims\nftrim = 30\n", "ftrim", "not valid TOML"),
+])
+def test_garbled_default_codes_fail(text, name, message, tmp_path):
+    block = tmp_path / "block.toml"
+    block.write_text(text)
+    with pytest.raises(trims.TrimError, match=message):
+        trims.default_code(name, block)
+
+
+def test_default_codes_of_an_unknown_cell_fail():
+    with pytest.raises(trims.TrimError, match="names no trim cell qtrim"):
+        trims.default_codes({"ftrim": 30, "ktrim": 75, "qtrim": 3}, "block")
+
+
+def test_missing_block_design_fails(tmp_path):
+    with pytest.raises(trims.TrimError, match="cannot read the block design"):
+        trims.default_code("ftrim", tmp_path / "none.toml")

@@ -13,8 +13,8 @@ HDL21 = ROOT / ".venv-hdl21" / "bin" / "python"
 def both(cell, tmp_path, design=None):
     if not HDL21.exists():
         pytest.fail(f"{HDL21} missing; run make first")
-    return [netlist.read_instances(netlist.generate(cell, design=design, output=tmp_path / f"{writer}.spice",
-                                                    writer=writer))
+    return [netlist.read_subcircuits(netlist.generate(cell, design=design, output=tmp_path / f"{writer}.spice",
+                                                      writer=writer))
             for writer in ("hdl21", "plain")]
 
 
@@ -24,22 +24,28 @@ def differences(first, second):
     return named + changed
 
 
+def subcircuit_differences(first, second):
+    return sorted(set(first) ^ set(second)) + [f"{cell}/{name}" for cell in sorted(set(first) & set(second))
+                                               for name in differences(first[cell], second[cell])]
+
+
 @pytest.mark.parametrize("cell, count", [("lossy_integrator", 232), ("tl_scaler_k", 74), ("tl_scaler_a", 60),
-                                         ("ftrim", 157), ("ktrim", 229)])
+                                         ("ftrim", 157), ("ktrim", 229), ("lognotch", 200)])
 def test_writers_agree_device_by_device(cell, count, tmp_path):
     hdl21, plain = both(cell, tmp_path)
-    assert len(hdl21) == count
-    assert differences(hdl21, plain) == []
+    assert len(hdl21[cell]) == count
+    assert subcircuit_differences(hdl21, plain) == []
 
 
 def test_writers_agree_on_the_paper_case(tmp_path):
     result = mapping.design(ROOT / "designs" / "paper_bipolar.toml", output=tmp_path, echo=lambda line: None)
     hdl21, plain = both("paper_notch", tmp_path, design=tmp_path / f"{result['block']}.json")
-    assert len(hdl21) == 54
-    assert differences(hdl21, plain) == []
-    assert hdl21["iint1feed"] == {"model": pytest.approx(2e-5), "nets": ("VCC", "int1c"), "params": {}}
-    assert hdl21["cint2c"]["model"] == pytest.approx(738e-12)
-    assert hdl21["qk2m4a"] == {"model": "qpnp", "nets": ("int1a", "k2e", "VCC"), "params": {}}
+    assert subcircuit_differences(hdl21, plain) == []
+    top = hdl21["paper_notch"]
+    assert len(top) == 54
+    assert top["iint1feed"] == {"model": pytest.approx(2e-5), "nets": ("VCC", "int1c"), "params": {}}
+    assert top["cint2c"]["model"] == pytest.approx(738e-12)
+    assert top["qk2m4a"] == {"model": "qpnp", "nets": ("int1a", "k2e", "VCC"), "params": {}}
 
 
 def test_plain_writer_needs_no_hdl21(tmp_path):
@@ -67,13 +73,40 @@ def test_unknown_writer_fails(monkeypatch):
 @pytest.mark.parametrize("text, message", [
     ("", "holds no instance"),
     (".subckt a x y\nxA x\n.ends\n", "cannot read the instance xA"),
-    (".subckt a x y\nxA x y m\nxa y x m\n.ends\n", "two instances named xa"),
+    (".subckt a x y\nxA x y m\nxa y x m\n.ends\n", "two instances named xa in subcircuit a"),
+    (".subckt a x y\nxa x y m\n.ends\n.subckt b x y\nxa x y m\nxb x y m\nxA y x m\n.ends\n",
+     "two instances named xA in subcircuit b"),
+    ("xa x y m\n.subckt a x y\nxb x y m\n.ends\n", "the instance xa lies outside any subcircuit"),
+    (".subckt a x y\nxa x y m\n.ends\nxb x y m\n", "the instance xb lies outside any subcircuit"),
+    (".subckt a x y\nxa x y m\n", "subcircuit a is not closed"),
+    (".subckt a x y\n.subckt b x y\nxa x y m\n.ends b\n.ends a\n", "subcircuit b opens inside subcircuit a"),
+    (".subckt a x y\nxa x y m\n.ends b\n", ".ends b closes subcircuit a"),
+    (".ends\n", ".ends outside any subcircuit"),
+    (".subckt a x y\n.ends\n", "subcircuit a holds no instance"),
+    (".subckt a x y\nxa x y m\n.ends\n.SUBCKT A x y\nxa x y m\n.ENDS\n", "two subcircuits named A"),
+    ("* a comment\n.end\n", "holds no instance"),
 ])
 def test_unreadable_netlist_fails(text, message, tmp_path):
     path = tmp_path / "bad.spice"
     path.write_text(text)
     with pytest.raises(netlist.NetlistError, match=message):
         netlist.read_instances(path)
+
+
+def test_subcircuits_are_read_each_on_its_own():
+    subcircuits = netlist.read_subcircuits(CASES / "two_subcircuits.spice")
+    assert list(subcircuits) == ["inner", "outer"]
+    assert subcircuits["inner"] == {"xa": {"model": "sky130_fd_pr__nfet_g5v0d10v5", "nets": ("A", "B", "VSS", "VSS"),
+                                           "params": {"w": 2.5, "l": 10.0, "nf": 1.0, "mult": 1.0}}}
+    assert subcircuits["outer"]["xa"] == {"model": "inner", "nets": ("IN", "OUT", "VSS"), "params": {}}
+    assert netlist.read_instances(CASES / "two_subcircuits.spice", cell="outer") == subcircuits["outer"]
+
+
+@pytest.mark.parametrize("cell, message", [(None, "holds the subcircuits inner, outer; name one as cell"),
+                                           ("nokit_cell", "holds no subcircuit nokit_cell")])
+def test_netlist_of_several_subcircuits_needs_a_cell_it_holds(cell, message):
+    with pytest.raises(netlist.NetlistError, match=message):
+        netlist.read_instances(CASES / "two_subcircuits.spice", cell=cell)
 
 
 def test_missing_netlist_fails(tmp_path):

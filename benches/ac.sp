@@ -1,0 +1,113 @@
+lognotch, notch frequency and depth at the nominal and the 6/5 reference current, and the passband gain
+.param vout=0.7
+.include $ROOT/build/design/lognotch_params.spice
+
+* ptat reference and input, I_f at DC; v(scale) scales only the reference, 6/5 for the 60 Hz notch
+vdd VDD 0 {vdd}
+vscale scale 0 1
+bref 0 IREF i={v(scale)*iref0*(temper+273.15)/300.15}
+bin 0 IIN i={i_f*(temper+273.15)/300.15}
+iac 0 IIN dc 0 ac 1
+vout IOUT 0 {vout}
+
+* the committed default codes; the pins follow the binary digits of v(kcode) and v(fcode), high at VDD
+vkcode kcode 0 {ktrim_code}
+vfcode fcode 0 {ftrim_code}
+bk0 KTRIM0 0 v={vdd*(floor((v(kcode)+0.5)/1)-2*floor((v(kcode)+0.5)/2))}
+bk1 KTRIM1 0 v={vdd*(floor((v(kcode)+0.5)/2)-2*floor((v(kcode)+0.5)/4))}
+bk2 KTRIM2 0 v={vdd*(floor((v(kcode)+0.5)/4)-2*floor((v(kcode)+0.5)/8))}
+bk3 KTRIM3 0 v={vdd*(floor((v(kcode)+0.5)/8)-2*floor((v(kcode)+0.5)/16))}
+bk4 KTRIM4 0 v={vdd*(floor((v(kcode)+0.5)/16)-2*floor((v(kcode)+0.5)/32))}
+bk5 KTRIM5 0 v={vdd*(floor((v(kcode)+0.5)/32)-2*floor((v(kcode)+0.5)/64))}
+bk6 KTRIM6 0 v={vdd*(floor((v(kcode)+0.5)/64)-2*floor((v(kcode)+0.5)/128))}
+bf0 FTRIM0 0 v={vdd*(floor((v(fcode)+0.5)/1)-2*floor((v(fcode)+0.5)/2))}
+bf1 FTRIM1 0 v={vdd*(floor((v(fcode)+0.5)/2)-2*floor((v(fcode)+0.5)/4))}
+bf2 FTRIM2 0 v={vdd*(floor((v(fcode)+0.5)/4)-2*floor((v(fcode)+0.5)/8))}
+bf3 FTRIM3 0 v={vdd*(floor((v(fcode)+0.5)/8)-2*floor((v(fcode)+0.5)/16))}
+bf4 FTRIM4 0 v={vdd*(floor((v(fcode)+0.5)/16)-2*floor((v(fcode)+0.5)/32))}
+bf5 FTRIM5 0 v={vdd*(floor((v(fcode)+0.5)/32)-2*floor((v(fcode)+0.5)/64))}
+
+xdut VDD 0 IREF IIN IOUT KTRIM0 KTRIM1 KTRIM2 KTRIM3 KTRIM4 KTRIM5 KTRIM6
++ FTRIM0 FTRIM1 FTRIM2 FTRIM3 FTRIM4 FTRIM5 lognotch
+
+.control
+* i(vout) is the current sourced by the block into IOUT, so with 1 A of ac input it is the gain.
+* The notch is found on a sweep from 0.5 Hz to 150 Hz in 0.58 % steps, which holds every notch from
+* 25 Hz up. Near it the gain is a straight line in frequency, so the least gain and its frequency come
+* from the line through the least point and its lower neighbour, both complex. A least gain on an end
+* point of the sweep is no notch, and no figure is printed.
+
+* passband gain and the 50 Hz notch
+ac dec 400 0.5 150
+let hm = mag(i(vout))
+meas ac g05 find hm at=0.5
+meas ac g150 find hm at=150
+meas ac g50 find hm at=50
+let gain_0p5_db = 20*log10(g05)
+let gain_150_db = 20*log10(g150)
+let gain_50_db = 20*log10(g50)
+print gain_0p5_db gain_150_db gain_50_db
+let h = i(vout)
+let hm = mag(h)
+let f = real(frequency)
+let last = length(hm) - 1
+let best = 0
+let k = 1
+while k <= last
+  if hm[k] < hm[best]
+    let best = k
+  end
+  let k = k + 1
+end
+if best = 0 | best = last
+  echo "Error: the least gain of the 50 Hz sweep lies at an end of it, so there is no notch"
+else
+  let near = best + 1
+  if hm[best - 1] < hm[best + 1]
+    let near = best - 1
+  end
+  let slope = (h[near] - h[best])/(f[near] - f[best])
+  let sr = real(slope)
+  let si = imag(slope)
+  let hr = real(h[best])
+  let hi = imag(h[best])
+  let shift = -(sr*hr + si*hi)/(sr^2 + si^2)
+  let f0_hz = f[best] + shift
+  let depth_db = -20*log10(abs(sr*hi - si*hr)/sqrt(sr^2 + si^2))
+  print f0_hz depth_db
+end
+
+* the 60 Hz notch, with the reference scaled by 6/5
+alter vscale dc = 1.2
+ac dec 400 0.5 150
+let h = i(vout)
+let hm = mag(h)
+let f = real(frequency)
+let last = length(hm) - 1
+let best = 0
+let k = 1
+while k <= last
+  if hm[k] < hm[best]
+    let best = k
+  end
+  let k = k + 1
+end
+if best = 0 | best = last
+  echo "Error: the least gain of the 60 Hz sweep lies at an end of it, so there is no notch"
+else
+  let near = best + 1
+  if hm[best - 1] < hm[best + 1]
+    let near = best - 1
+  end
+  let slope = (h[near] - h[best])/(f[near] - f[best])
+  let sr = real(slope)
+  let si = imag(slope)
+  let hr = real(h[best])
+  let hi = imag(h[best])
+  let shift = -(sr*hr + si*hi)/(sr^2 + si^2)
+  let f0_60_hz = f[best] + shift
+  let depth_60_db = -20*log10(abs(sr*hi - si*hr)/sqrt(sr^2 + si^2))
+  print f0_60_hz depth_60_db
+end
+.endc
+.end

@@ -1,0 +1,3 @@
+# the block design of the small trim cell, whose default code is its centre
+[trims]
+small = 4

@@ -4,13 +4,15 @@ Ophelin is the Python tool that designs lognotch, a current-mode, log-domain, Cl
 
 A design starts from designs/notch50.toml, which holds the filter's log-domain core as a state-space system, the network of scalers and sums around it, and the target. `ophelin check` reports the realization conditions of the ELIN synthesis on it, and `ophelin design` synthesizes the KHN notch from f0 and Q and maps every term to a bias current and a capacitor (doc/synthesis.rst).
 
-The cells built so far are lossy_integrator, the weak-inversion PMOS translinear lossy integrator (doc/lossy_integrator.rst), the translinear scalers tl_scaler_k (gain 1.5) and tl_scaler_a (gain 0.5) (doc/tl_scaler.rst), and the trim cells ftrim (notch frequency, 6 bits) and ktrim (damping, 7 bits) (doc/trims.rst). Their schematics come from Hdl21 generators (generators/), their layouts from a Python script that writes Magic Tcl (ophelin/layout.py, doc/layout.rst), and their sign-off benches are benches/integrator_ac.sp, benches/scaler_ac.sp, benches/ftrim.sp and benches/ktrim.sp. `ophelin layout-check GDS` checks a built layout for common centroids, end dummies and guard rings (doc/layout_check.rst).
+The cells built so far are lossy_integrator, the weak-inversion PMOS translinear lossy integrator (doc/lossy_integrator.rst), the translinear scalers tl_scaler_k (gain 1.5) and tl_scaler_a (gain 0.5) (doc/tl_scaler.rst), and the trim cells ftrim (notch frequency, 6 bits) and ktrim (damping, 7 bits) (doc/trims.rst). Their schematics come from Hdl21 generators (generators/), their layouts from a Python script that writes Magic Tcl (ophelin/layout.py, doc/layout.rst), and their sign-off benches are benches/integrator_ac.sp, benches/scaler_ac.sp, benches/ftrim.sp and benches/ktrim.sp.
+
+The block lognotch joins two integrators, four scalers and both trim cells with its own bias banks and signal mirrors (doc/lognotch.rst). Its schematic comes from generators/lognotch.py and designs/lognotch.toml, its benches are benches/ac.sp (notch frequency, depth and passband gain) and benches/op.sp (supply current), and its layout comes later, so signoff judges its rows on the schematic. The benches take I_REF0 and the committed default trim codes from build/design/lognotch_params.spice, which `ophelin design` writes. `ophelin layout-check GDS` checks a built layout for common centroids, end dummies and guard rings (doc/layout_check.rst).
 
 ## Commands
 
 | command | what it does |
 |---|---|
-| `make` | sets up .venv (Ophelin, NumPy, KLayout and pytest) and .venv-hdl21 (Hdl21 and sky130-hdl21), runs `ophelin design designs/notch50.toml` into build/design/, then builds every netlist into build/netlist/ and every layout into build/gds/ |
+| `make` | sets up .venv (Ophelin, NumPy, KLayout and pytest) and .venv-hdl21 (Hdl21 and sky130-hdl21), runs `ophelin design designs/notch50.toml` into build/design/, then builds every netlist into build/netlist/ and every layout into build/gds/ (lognotch has no layout yet) |
 | `make check` | runs the tests, `ophelin paper`, `ophelin characterise` on the integrator at tt and 27 C and `ophelin noise`, `ophelin weights lossy_integrator --check` and `ophelin size lossy_integrator` (`make weights`, `make size`), `ophelin trims check` on both trim cells (`make trims`), then `signoff run signoff/lognotch.toml` whole, then prints signoff/pending; it fails when the tests, the paper case, the characterisation, the noise comparison, the weights' check, the sizing, the trims' hand count or sign-off fail, or when the committed designs/lossy_integrator.toml differs from what `ophelin size` writes |
 
 `.venv/bin/ophelin check DESIGN` prints one line for each realization condition and exits non-zero when one fails. `.venv/bin/ophelin design DESIGN` checks, synthesizes and maps a design, and writes build/design/BLOCK.json and build/design/BLOCK_params.spice.
@@ -27,7 +29,9 @@ The cells built so far are lossy_integrator, the weak-inversion PMOS translinear
 
 `.venv/bin/ophelin size CELL` sizes the cell from its sizing source designs/CELL.sizing.toml: the signal devices share a phase budget, the bias banks take the least area that holds the sigma targets, units wider than the layout allows are split, and every transistor of the result must sit below an inversion coefficient of 0.1 at tt, ss and ff at 0 C, 27 C and 70 C. It writes designs/CELL.toml, which is committed and names its generator in its first line, and build/design/CELL.sizing.json (Lossy integrator, section "Sizing").
 
-`.venv/bin/ophelin trims figures CELL` is the post command of the trim benches: it reads the bench's ngspice log ($SIGNOFF_DIR/run.log, or `--log`) and prints the range, step, monotonicity, top-code and leakage figures of the cell (doc/trims.rst). It exits 2 when the log is missing, garbled or lacks a code. `.venv/bin/ophelin trims check CELL` runs the cell's bench on the schematic at tt and 27 C and compares the ratio at code 0 and at the centre code and the mean step with the hand count of the cell's units from designs/trims.toml; it exits 1 when one is more than 3 % off.
+`.venv/bin/ophelin trims figures CELL` is the post command of the trim benches: it reads the bench's ngspice log ($SIGNOFF_DIR/run.log, or `--log`) and prints the range, step, monotonicity, top-code and leakage figures of the cell about lognotch's default code of that cell (doc/trims.rst). It exits 2 when the log is missing, garbled or lacks a code. `.venv/bin/ophelin trims check CELL` runs the cell's bench on the schematic at tt and 27 C and compares the ratio at code 0 and at the centre code and the mean step with the hand count of the cell's units from designs/trims.toml; it exits 1 when one is more than 3 % off.
+
+`.venv/bin/ophelin codes` chooses lognotch's default trim codes from the ac bench on the schematic at tt, 27 C and 3.3 V: the FTRIM code whose notch lies nearest 50 Hz, then the KTRIM code of the deepest notch at it. A best code at either end of a trim's range, or one whose neighbours were not run, is refused, and so is a run without its figures. `--write` puts the codes into the [trims] section of designs/notch50.toml, which is committed; CI never runs it (doc/lognotch.rst, "Default codes").
 
 `.ci/run` installs what it uses and calls `make check`.
 
@@ -37,7 +41,7 @@ The project needs ngspice, Magic, Netgen and KLayout on the PATH, the sky130A ki
 
 ## Netlist writers
 
-Every generator builds its cell once, through the builder of generators/parts.py, and one of two writers puts it out: Hdl21 with sky130-hdl21 (generators/hdl21_writer.py, in .venv-hdl21) or plain SPICE (generators/spice_writer.py, which imports no Hdl21 and runs in .venv). `make` uses Hdl21. `make WRITER=plain` (or `OPHELIN_WRITER=plain` for `ophelin netlist` and `ophelin paper`) selects the plain writer and does not build .venv-hdl21, and a change of writer rebuilds every netlist. The tests compare the two writers, so `make check` builds .venv-hdl21 with either. tests/test_writers.py holds the two outputs of every cell and of the paper case equal instance by instance, in nets, model and parameters.
+Every generator builds its cell once, through the builder of generators/parts.py, and one of two writers puts it out: Hdl21 with sky130-hdl21 (generators/hdl21_writer.py, in .venv-hdl21) or plain SPICE (generators/spice_writer.py, which imports no Hdl21 and runs in .venv). `make` uses Hdl21. `make WRITER=plain` (or `OPHELIN_WRITER=plain` for `ophelin netlist` and `ophelin paper`) selects the plain writer and does not build .venv-hdl21, and a change of writer rebuilds every netlist. The tests compare the two writers, so `make check` builds .venv-hdl21 with either. tests/test_writers.py holds the two outputs of every cell, of lognotch and of the paper case equal subcircuit by subcircuit and instance by instance, in nets, model and parameters.
 
 ## Hdl21 and the kit
 
@@ -47,9 +51,9 @@ sky130-hdl21 writes an mf parameter on every cap_mim_m3_1, which the kit's combi
 
 | folder | contents |
 |---|---|
-| ophelin/ | the tool: system, conditions, khn, mapping, netlist, devices, characterise, noise, weights, sizing, trims, spice, batch, paper, integrator, layout and its row plans, layout_check, cli |
+| ophelin/ | the tool: system, conditions, khn, mapping, netlist, devices, characterise, noise, weights, sizing, trims, codes, spice, batch, paper, integrator, layout and its row plans, layout_check, cli |
 | generators/ | cell generators, their builder and the Hdl21 and plain SPICE writers |
-| designs/ | design files, the integrator's sizing source, and its design file that `ophelin size` writes |
+| designs/ | design files (notch50.toml with the committed default trim codes, and the cells' and lognotch's own), the integrator's sizing source, and its design file that `ophelin size` writes |
 | benches/ | ngspice decks for sign-off and characterisation, and a Magic script for the MIM extraction check |
 | signoff/ | lognotch.toml, the locked lognotch.limits.toml, pending |
 | doc/ | cell reference pages and the design review table |
