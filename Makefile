@@ -14,9 +14,9 @@ export OPHELIN_WRITER := $(WRITER)
 WRITER_VENV := $(if $(filter hdl21,$(WRITER)),$(HDL21)/.done)
 GENERATED := generators/parts.py generators/hdl21_writer.py generators/spice_writer.py build/netlist/.writer
 
-.PHONY: all venvs design netlist layout test paper devices noise weights size trims signoff check clean FORCE
+.PHONY: all venvs design netlist nodeset layout test paper devices noise weights size trims signoff check clean FORCE
 
-all: venvs design netlist layout
+all: venvs design netlist layout nodeset
 
 venvs: $(VENV)/.done $(WRITER_VENV)
 
@@ -53,6 +53,12 @@ build/netlist/ftrim.spice build/netlist/ktrim.spice: build/netlist/%.spice: gene
 
 build/netlist/lognotch.spice: generators/lognotch.py designs/lognotch.toml generators/lossy_integrator.py generators/tl_scaler.py generators/trims.py designs/lossy_integrator.toml designs/tl_scaler.toml designs/trims.toml $(GENERATED) ophelin/netlist.py $(VENV)/.done $(WRITER_VENV)
 	$(VENV)/bin/ophelin netlist lognotch
+
+# the block's benches start every op from this nodeset, made from two ops of the schematic
+nodeset: build/nodeset/lognotch.spice
+
+build/nodeset/lognotch.spice: build/netlist/lognotch.spice build/design/lognotch.json benches/op.sp ophelin/nodeset.py
+	$(VENV)/bin/ophelin nodeset lognotch
 
 layout: $(LAYOUTS)
 

@@ -1,6 +1,8 @@
 lognotch, notch frequency and depth at the nominal and the 6/5 reference current, and the passband gain
 .param vout=0.7
 .include $ROOT/build/design/lognotch_params.spice
+* a start for every op, from ophelin nodeset; without it ngspice reaches the op only by gmin stepping
+.include $ROOT/build/nodeset/lognotch.spice
 
 * ptat reference and input, I_f at DC; v(scale) scales only the reference, 6/5 for the 60 Hz notch
 vdd VDD 0 {vdd}

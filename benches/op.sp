@@ -1,6 +1,8 @@
 lognotch, supply current with the input at I_f
 .param vout=0.7
 .include $ROOT/build/design/lognotch_params.spice
+* a start for every op, from ophelin nodeset; without it ngspice reaches the op only by gmin stepping
+.include $ROOT/build/nodeset/lognotch.spice
 
 * ptat reference and input, I_f at DC
 vdd VDD 0 {vdd}

@@ -25,6 +25,9 @@ def main(argv=None):
     if argv[:1] == ["trims"]:
         from ophelin import trims
         return trims.main(argv[1:])
+    if argv[:1] == ["nodeset"]:
+        from ophelin import nodeset
+        return nodeset.main(argv[1:])
     if argv[:1] == ["codes"]:
         from ophelin import codes
         return codes.main(argv[1:])
@@ -41,6 +44,7 @@ def main(argv=None):
     commands.add_parser("size", help="size a cell's devices from their threshold weights (see ophelin size -h)")
     commands.add_parser("weights", help="threshold weights of a cell's figures and the sigmas they predict (see ophelin weights -h)")
     commands.add_parser("trims", help="a trim cell's figures from its bench log, and its hand count at tt (see ophelin trims -h)")
+    commands.add_parser("nodeset", help="a .nodeset of lognotch's nodes for its benches (see ophelin nodeset -h)")
     commands.add_parser("codes", help="choose lognotch's default trim codes from its schematic (see ophelin codes -h)")
     layout = commands.add_parser("layout", help="write and run a cell's layout script")
     layout.add_argument("cell", nargs="?", default="lossy_integrator")

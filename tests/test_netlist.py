@@ -149,3 +149,46 @@ def test_models_without_bins_fail():
 def test_missing_models_fail(tmp_path):
     with pytest.raises(NetlistError, match="does not exist"):
         check(CASES / "bin_inside_l.spice", "lossy_integrator", models=tmp_path / "nokit_models.spice")
+
+
+def drains(instances, node):
+    """The devices of the block whose drain (or a subcircuit's output port) is on a node."""
+    return sorted(name for name, device in instances.items() if device["nets"][0] == node)
+
+
+def test_lognotch_sums_carry_their_signs():
+    path = ROOT / "build" / "netlist" / "lognotch.spice"
+    if not path.exists():
+        pytest.fail(f"{path} missing; run make first")
+    check(path, "lognotch")
+    cells = netlist.read_subcircuits(path)
+    top = cells["lognotch"]
+    outputs = {name: device["nets"][-1] for name, device in top.items() if device["model"].startswith("lognotch_")}
+    assert outputs == {"xxi1": "x1", "xxi2": "x2", "xxk1": "k1", "xxk2": "a1", "xxa1": "o1", "xxa2": "IOUT"}
+
+    # e1 = u + k1 x1 - k2 x2: u and k1 x1 drawn out of a1 by NMOS cascodes, k2 x2 sourced by XK2
+    assert drains(top, "a1") == ["xnk1ecasa", "xnk1ecasb", "xnk1ecasc", "xnuecasa", "xnuecasb"]
+    assert all("nfet" in top[name]["model"] for name in drains(top, "a1"))
+    # y = u - a1 x1 + a2 x2: u sourced by a PMOS cascode, a1 x1 drawn out by an NMOS one, a2 x2 sourced by XA2
+    assert drains(top, "IOUT") == ["xna1ycasa", "xpuycasa", "xpuycasb"]
+    assert "nfet" in top["xna1ycasa"]["model"] and "pfet" in top["xpuycasa"]["model"]
+    # the k biases from the damping trim's two outputs, the a biases from the bank
+    assert top["xxktrim"]["model"] == "ktrim" and top["xxktrim"]["nets"][-2:] == ("ek1", "ek2")
+    assert drains(top, "ea1") == ["xnea1casa"] and drains(top, "ea2") == ["xnea2casa"]
+
+
+@pytest.mark.parametrize("cell, core, left_out", [
+    ("lossy_integrator", "lognotch_integrator", {"xnina", "xninb", "xnoa", "xnob", "xnincas", "xnocas"}),
+    ("tl_scaler_k", "lognotch_scaler_k", {"xnina", "xninb", "xnoa", "xnob", "xnea", "xneb", "xnec",
+                                          "xnincasa", "xnincasb", "xnocasa", "xnocasb", "xnecasa", "xnecasb",
+                                          "xnecasc"}),
+    ("tl_scaler_a", "lognotch_scaler_a", {"xnina", "xninb", "xnoa", "xnob", "xnea", "xnincasa", "xnincasb",
+                                          "xnocasa", "xnocasb", "xnecasa"}),
+])
+def test_lognotch_cores_are_the_cells_without_their_input_and_bias_sinks(cell, core, left_out):
+    block = netlist.read_subcircuits(ROOT / "build" / "netlist" / "lognotch.spice")[core]
+    alone = netlist.read_instances(ROOT / "build" / "netlist" / f"{cell}.spice")
+    assert set(alone) - set(block) == left_out
+    assert set(block) <= set(alone)
+    assert all(block[name]["model"] == alone[name]["model"] and block[name]["params"] == alone[name]["params"]
+               for name in block)

@@ -1,0 +1,69 @@
+import pytest
+
+from ophelin import nodeset
+from ophelin.nodeset import NodesetError
+
+PRINT_ALL = """vdd#branch = -1.2e-07
+@m.xdut.xna.msky130[id] = 1e-9
+m.xdut.xna.msky130_fd_pr__nfet_g5v0d10v5#body = 1.7e-14
+iout = 7.000000e-01
+xdut.a1 = 1.604360e+00
+xdut.x1 = 5.400000e-01
+"""
+
+
+def test_print_all_gives_the_node_voltages_only():
+    assert nodeset.read_nodes(PRINT_ALL, "op") == {"iout": 0.7, "xdut.a1": 1.60436, "xdut.x1": 0.54}
+
+
+@pytest.mark.parametrize("text, message", [
+    ("", "holds no node voltage"),
+    ("vdd#branch = 1e-7\n", "holds no node voltage"),
+    ("xdut.a1 = 1.6\nxdut.x1 1.6\n", "line 2: cannot read"),
+    ("xdut.a1 = nan\n", "line 1: cannot read"),
+    ("xdut.a1 = 1.6 V\n", "line 1: cannot read"),
+    (" = 1.6\n", "line 1: cannot read"),
+])
+def test_garbled_print_all_fails(text, message):
+    with pytest.raises(NodesetError, match=message):
+        nodeset.read_nodes(text, "op")
+
+
+@pytest.mark.parametrize("points", [
+    {3.3: {"a": 1.6, "x": 0.54}, 3.0: {"a": 1.3, "x": 0.53}},
+    {3.0: {"a": 1.3, "x": 0.53}, 3.3: {"a": 1.6, "x": 0.54}},
+])
+def test_each_node_follows_the_supply_through_both_points(points):
+    assert nodeset.lines(points) == [".nodeset v(a)={1.6+1.00000*(vdd-3.3)}",
+                                     ".nodeset v(x)={0.54+0.03333*(vdd-3.3)}"]
+
+
+def test_points_of_different_nodes_or_one_supply_fail():
+    with pytest.raises(NodesetError, match="different nodes: y"):
+        nodeset.lines({3.3: {"a": 1.6}, 3.0: {"a": 1.3, "y": 0.1}})
+    with pytest.raises(NodesetError, match="two supplies, not 1"):
+        nodeset.lines({3.3: {"a": 1.6}})
+
+
+def test_the_deck_runs_one_op_without_the_nodeset_it_makes(tmp_path):
+    bench = tmp_path / "op.sp"
+    bench.write_text("title\n.include $ROOT/build/nodeset/lognotch.spice\nv1 a 0 1\n.control\nop\nprint v(a)\n.endc\n.end\n")
+    netlist = tmp_path / "cell.spice"
+    netlist.write_text(".subckt cell a\n.ends\n")
+    deck = nodeset.deck(bench, netlist, 3.0)
+    assert "build/nodeset" not in deck
+    assert ".control\nop\nprint all > op_all.txt\n.endc" in deck
+    assert deck.count(".control") == 1 and ".param vdd=3" in deck
+
+
+def test_a_bench_without_control_fails(tmp_path):
+    bench = tmp_path / "op.sp"
+    bench.write_text("title\nv1 a 0 1\n.end\n")
+    with pytest.raises(NodesetError, match="no .control section"):
+        nodeset.deck(bench, tmp_path / "cell.spice", 3.3)
+
+
+@pytest.mark.parametrize("log", ["Note: Transient op started\n", "Warning: source stepping failed\n"])
+def test_an_unsettled_op_is_recognised(log):
+    assert nodeset.UNSETTLED.search("Note: Starting dynamic gmin stepping\n" + log)
+    assert not nodeset.UNSETTLED.search("Warning: Dynamic gmin stepping failed\nNote: True gmin stepping completed\n")
