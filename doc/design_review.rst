@@ -1,7 +1,7 @@
 Design review
 =============
 
-This table holds the findings of the design review of the lognotch plan (R1 to R12) and the findings that the project added as the design moved on (P1 onward). P1 and P2 came from ngspice runs of the integrator cell with the kit's combined models, P3 to P5 from a second review of the plan, P6 and P7 from the first sign-off runs of the integrator layout, P8 to P11 from the scaler cells and the layout check, P12 and P13 from the netlist writers and the batch runner, P14 and P15 from the device characterisation, P16 to P23 from the weights and the sizing of the integrator, and P24 to P28 from the trim cells. T1 to T6 are the findings of the review of the trims in the plan's own review, restated here. Each row gives the failing case, its severity, the fix and the test or run that covers it. A finding that no test covers yet names the build step that will cover it. Every later change of the lognotch architecture gets a row here.
+This table holds the findings of the design review of the lognotch plan (R1 to R12) and the findings that the project added as the design moved on (P1 onward). P1 and P2 came from ngspice runs of the integrator cell with the kit's combined models, P3 to P5 from a second review of the plan, P6 and P7 from the first sign-off runs of the integrator layout, P8 to P11 from the scaler cells and the layout check, P12 and P13 from the netlist writers and the batch runner, P14 and P15 from the device characterisation, P16 to P23 from the weights and the sizing of the integrator, P24 to P28 from the trim cells, and P29 to P36 from the lognotch schematic and its benches. T1 to T6 are the findings of the review of the trims in the plan's own review, restated here. Each row gives the failing case, its severity, the fix and the test or run that covers it. A finding that no test covers yet names the build step that will cover it. Every later change of the lognotch architecture gets a row here.
 
 .. list-table::
    :header-rows: 1
@@ -16,7 +16,7 @@ This table holds the findings of the design review of the lognotch plan (R1 to R
      - Every loop input is a PMOS diode, whose current must be drawn out of its node, but positive terms were pushed in. Integrator 1 then had no operating point.
      - serious
      - Positive terms reach a loop input through an NMOS mirror that sinks a copy, and negative terms are PMOS copies (the lognotch architecture, "Signal flow").
-     - The integrator and both scalers draw their input out of node a through an NMOS mirror from IIN. Covered by row ``integrator_input`` (V(vr) - V(a) between 0.5 V and 1.2 V at all seven corners, after extraction), by ``tests/test_integrator.py`` (the simulated pole at tt), and for the scalers by rows ``scaler_k_gain``, ``scaler_a_gain`` and ``scaler_k_dc`` after extraction at all seven corners, which hold only when D1 carries the input, and by ``tests/test_scaler.py`` (the gain against the bias ratio at tt). Lognotch not covered yet (step 6).
+     - The integrator and both scalers draw their input out of node a through an NMOS mirror from IIN. Covered by row ``integrator_input`` (V(vr) - V(a) between 0.5 V and 1.2 V at all seven corners, after extraction), by ``tests/test_integrator.py`` (the simulated pole at tt), and for the scalers by rows ``scaler_k_gain``, ``scaler_a_gain`` and ``scaler_k_dc`` after extraction at all seven corners, which hold only when D1 carries the input, and by ``tests/test_scaler.py`` (the gain against the bias ratio at tt). In lognotch the signs of both sums are held by ``tests/test_netlist.py`` and the rows of the ac bench on the schematic at all seven corners (page "lognotch"), after extraction in step 7.
    * - R2
      - The residual formula left out the DC gain and excess phase of the integrators. A gain of 0.991 alone limits the depth to 29 dB.
      - serious
@@ -41,12 +41,12 @@ This table holds the findings of the design review of the lognotch plan (R1 to R
      - At ss, 0 C and 3.0 V an output cascode reaches only about 0.98 V, so the 1.5 V of the pin table is out of reach.
      - moderate
      - IOUT compliance is 0.4 V to 0.9 V, the benches sense at 0.7 V and the cascodes are wide-swing (the lognotch architecture, "Pins").
-     - For the cell, covered by rows ``integrator_pole_iout`` and ``integrator_gain_iout`` (IOUT at 0.4 V and 0.9 V at every corner) and ``integrator_pole_low_supply`` and ``integrator_gain_low_supply`` (ss, 0 C, 3.0 V). Lognotch not covered yet (steps 6 and 9).
+     - For the cell, covered by rows ``integrator_pole_iout`` and ``integrator_gain_iout`` (IOUT at 0.4 V and 0.9 V at every corner) and ``integrator_pole_low_supply`` and ``integrator_gain_low_supply`` (ss, 0 C, 3.0 V). For lognotch, the project rows ``f0_50_iout``, ``depth_iout``, ``gain_low_iout`` and ``gain_high_iout`` at every corner and their ``_low_supply`` forms at ss, 0 C, 3.0 V, met on the schematic; after extraction in step 7, and the crossings in step 9.
    * - R7
      - Two planted faults can miss the depth row. An a2 bias of 0.55 I_f keeps 94 dB of depth, and a k2 mirror error is caught only because the bench reports the sweep edge as the notch.
      - moderate
      - Faults aimed at the rows that k2 and a2 move, and a least gain at a sweep edge fails the measure (the lognotch architecture, "Sign-off").
-     - Not covered yet (step 6, the ``[[fault]]`` entries).
+     - The ``[[fault]]`` entries missized_k2_mirror (row f0_50) and unbalanced_a2_scaler (row gain_low) with their patches under ``tests/faults/``, and the ac bench, which sweeps from 0.5 Hz and prints no notch figure for a least gain at either end of its sweep (page "lognotch", sections "Benches" and "Faults").
    * - R8
      - A singular A (for example [[0]]) makes the DC operating point raise a numerical error, and the checker crashes without naming a term.
      - moderate
@@ -207,6 +207,46 @@ This table holds the findings of the design review of the lognotch plan (R1 to R
      - minor
      - Each stack is fed by a device narrower than a unit (2.2/10 for vcn, 1.2/10 for vcp), so the units' drains sit 0.1 V to 0.2 V below their gates.
      - ``make trims`` (ratios within 3 % of the hand count at tt) and the ktrim rows after extraction.
+   * - P29
+     - The block's own bias bank had a second operating point with no current: the vcp diode was fed by a copy of gn, and gn by a copy under the cascodes that vcp biases, so with vcp at VDD every PMOS cascode of the bank was off and so was its feed. Under the fault missized_k2_mirror ngspice's op fell into that state at every corner (gain at 0.5 Hz near -134 dB, from a one-second transient op too).
+     - serious
+     - The vcp diode is fed from the vcn diode, whose own feed from gb has no cascode, so any current drawn by ftrim at gb turns every cascode gate on (``generators/lognotch.py``).
+     - The fault runs of ``signoff run`` reach their rows with a notch of the faulted circuit (section "Faults" of page "lognotch"), and ``tests/test_netlist.py`` holds the block's sums and signs. A start-up test from zero is not built.
+   * - P30
+     - On the block of about 1140 transistors ngspice loads a session in about 29 s and reaches each op only by gmin stepping, 10 s to 20 s at reltol 1e-5; the op after an ``alter`` failed gmin and source stepping at tt, 0 C and 3.0 V and ended in ngspice's 10 us transient op, which left garbage (f0 = 0.79 Hz, depth 166 dB) without an error.
+     - serious
+     - Every op of the block's benches starts from a nodeset that ``ophelin nodeset`` makes from two ops of the schematic at tt, 27 C, 3.3 V and 3.0 V, each node a straight line in vdd. The op then converges directly in about 0.25 s at every locked corner but ss_cold (where gmin stepping still finishes), and no run of the ac bench needed the transient fallback. ``ophelin nodeset`` refuses an op that only the transient fallback or a failed source stepping reached.
+     - ``signoff sim signoff/lognotch.toml ac --schematic``: all 37 conditions in 5 min on 8 cores, none with the fallback (page "lognotch", section "Simulation"). ``tests/test_nodeset.py``. The 29 s load is left: it is above the 15 s a sample that the mc bench may cost (T4), so the mc bench must take its samples in fewer sessions (step 6, next issue).
+   * - P31
+     - A fine sweep about the notch costs a second op for each notch, and with the 60 Hz mode four ops a run.
+     - moderate
+     - The ac bench finds each notch on one sweep of 0.58 % steps from 0.5 Hz to 150 Hz, and gives f0 and the least gain from the straight line in frequency of the complex gain through the least point and its lower neighbour. A least gain at either end of the sweep prints no figure.
+     - At tt and 27 C the line gives 49.6207 Hz and 26.261 dB where a fine sweep of 0.2 mHz steps gives 49.6341 Hz and 26.2625 dB (``ophelin sim`` of a copy of the bench with the fine sweep added, KTRIM code 70, a script outside the repository).
+   * - P32
+     - With copies of I_f equal to 5/6 of the master diode the block's notch lay at 48.26 Hz at ftrim's centre code, so the default code would have been 35, about which ftrim_high is only 24.1 %, below its 25 %.
+     - moderate
+     - Copy over master is 6/7, which puts f0 at 49.52 Hz at code 31 and the chosen default at 32, about which ftrim keeps 28 % each way (``designs/lognotch.toml``).
+     - Rows ``ftrim_low`` and ``ftrim_high``, now measured about the default code after extraction at all seven corners.
+   * - P33
+     - The block's null needs k 3.6 % below 1.5 (KTRIM code 73 against 80): at code 80 the depth is 18.6 dB at tt and 27 C. The study with ideal copies puts the null at 0.95 of k and 15.3 dB at k = 1.5.
+     - moderate
+     - The default KTRIM code, chosen once on the schematic at tt and 27 C, takes up the systematic part, and its one code holds every locked corner at 42.8 dB or more.
+     - Rows ``depth`` and ``depth_60`` on the schematic at all seven corners; ``ophelin codes`` and ``tests/test_codes.py``.
+   * - P34
+     - The default codes were values of nobody's choice: the benches could not take them from the design, and the trim rows measured their range about the centre codes.
+     - moderate
+     - ``ophelin codes`` chooses them once on the schematic and writes them into ``designs/notch50.toml``; ``ophelin design`` writes them beside I_REF0 into build/design/lognotch_params.spice, from which every bench takes them; ``ophelin trims figures`` measures the trim rows about them.
+     - ``tests/test_codes.py`` (unequal results in both orders, a best code at either end, missing and garbled results), ``tests/test_mapping.py`` and ``tests/test_trims.py`` (the codes read and refused). CI never runs ``ophelin codes``.
+   * - P35
+     - The netlist reader took the instances of every subcircuit of a file into one table, so two subcircuits of the block that share an instance name read as one repeated name.
+     - moderate
+     - ``netlist.read_subcircuits`` reads each subcircuit on its own, and the writers are compared subcircuit by subcircuit.
+     - ``tests/test_writers.py`` (``tests/cases/two_subcircuits.spice`` and lognotch with both writers) and ``tests/test_netlist.py``.
+   * - P36
+     - ``ophelin sim --temp nan`` ran a case named tt_nan.
+     - minor
+     - A temperature or supply that is not a finite number, or a supply not above zero, is refused with exit 2 before anything runs.
+     - ``tests/test_sim.py``.
    * - T1
      - On a sample whose untrimmed damping is below a/2 the gain is at least 1 at every frequency, so a code search at the default code finds no notch: a sample with g1 = 1.15 keeps 10.3 dB where another code gives 38.5 dB.
      - serious
@@ -221,7 +261,7 @@ This table holds the findings of the design review of the lognotch plan (R1 to R
      - A default code fitted in CI to the build's own extraction nulls a planted fault: a1 at 0.55 I_f fails the depth at 20.0 dB untrimmed but reaches 40.8 dB with a code fitted three steps down.
      - serious
      - The default codes are values of the design file, chosen once and committed. CI never recomputes them, and every bench but mc, and every fault, is judged at them.
-     - Not covered yet: the committed codes and the ``[[fault]]`` entries come with the lognotch schematic (step 6). Until then the trim benches hold the centre codes of ``designs/trims.toml``.
+     - The codes are committed in ``designs/notch50.toml`` (P34), every bench takes them from build/design/lognotch_params.spice, and the five ``[[fault]]`` entries of the specification are judged at them by ``signoff run``.
    * - T4
      - A code search of 7 to 10 solves on 280 samples, each reloading the model library, needs 210 to 280 core-minutes against about 120 for all of CI.
      - serious

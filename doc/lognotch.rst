@@ -92,10 +92,11 @@ master diode 7 (12/20 um units, each under its own 12/3 um cascode), so
 
    I_f = (6/7) r(FTRIM) I_REF
 
-which is 1.066 I_REF at ftrim's centre code 31. The ratio 6/7 takes up most
-of the block's own f0 error at the trim's centre, so the default code stays
-near the middle of ftrim's range and the rows ``ftrim_low`` and ``ftrim_high``
-keep their margin about it.
+which is 1.066 I_REF at ftrim's centre code 31 and 1.076 I_REF at the default
+code 32. The ratio 6/7 takes up the block's own f0 error at the trim's centre,
+so the default code stays near the middle of ftrim's range and the rows
+``ftrim_low`` and ``ftrim_high`` keep their margin about it (row P32 of the
+design review).
 
 Each cell makes its own bias currents from the I_f at its IREF port, as the
 cell does on its own. ktrim makes k I_f twice from its I_f, and each output
@@ -151,3 +152,201 @@ So e1 = u + k1 x1 - k2 x2 and y = u - a1 x1 + a2 x2, and at DC every state
 and the output sit at I_f. Node E of each integrator carries the gates of D2
 and M4 only: the one copy of each state leaves through M4 into a diode, whose
 bank makes the others.
+
+Default codes
+-------------
+
+The codes of both trims are values of ``designs/notch50.toml`` ([trims]),
+chosen once by ``ophelin codes`` from the ac bench on the schematic at tt,
+27 C and 3.3 V, and committed. CI never chooses them again, every bench takes
+them from build/design/lognotch_params.spice (written by ``ophelin design``
+beside I_REF0), and the trim rows ``ftrim_*`` and ``ktrim_*`` measure their
+ranges about them. Step 7 chooses them again from the extracted run.
+
+``ophelin codes`` first runs ftrim four codes either side of the design's
+code, at its KTRIM code, draws the straight line through the two notch
+frequencies to the code that gives 50 Hz, and runs that code and two on each
+side; the code whose notch lies nearest 50 Hz is chosen. It then runs every
+eighth KTRIM code from 0 up to the last with k at most 1.7, where a notch
+still exists, and every code within seven of the deepest; the deepest is
+chosen. A best code at either end of a trim's range, or one whose neighbours
+were not run, is refused, and so is a run that printed no f0 or depth.
+
+.. list-table:: ``ophelin codes --write`` at cbeb2d0, tt, 27 C, 3.3 V
+   :header-rows: 1
+   :widths: 20 20 60
+
+   * - Trim
+     - Code
+     - Measured
+   * - FTRIM
+     - 32
+     - f0 of 49.14 Hz, 49.52 Hz, 49.96 Hz, 50.34 Hz and 50.72 Hz at codes 30
+       to 34 (KTRIM 80), so a step of 0.41 Hz (0.8 % of f0)
+   * - KTRIM
+     - 73
+     - depth 34.4 dB, 48.3 dB and 38.5 dB at codes 72, 73 and 74; 18.6 dB at
+       the centre code 80
+
+The KTRIM code is 7 steps below the centre, k(73) = 1.4453 against 1.5, or
+3.6 % of k. A hand count from the trim's measured step (``ktrim.step_max_pct``
+of 0.527 % at the centre) gives 3.65 / 0.527 = 6.9 steps for the k that the
+block's null needs, and 1.5 / 0.527 = 2.8 steps for the 1.5 % of the study
+with ideal copies and the integrators as first built, which the block does not
+reproduce: the same study with the sized integrators puts its null at 0.95 of
+k (9.5 steps), and the block's own copies take 1.4 points of that back (row
+P33 of the design review).
+
+Benches
+-------
+
+Both benches drive IREF with the PTAT I_REF0 (T / 300.15 K) and IIN with I_f
+at DC, tie the trim pins to the committed codes through B sources on the
+binary digits of v(kcode) and v(fcode), and hold IOUT at 0.7 V (``vout``),
+where the current into the source is the output.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 30 48
+
+   * - Bench
+     - Figures
+     - Method
+   * - ``benches/ac.sp``
+     - gain_0p5_db, gain_150_db, gain_50_db, f0_hz, depth_db, f0_60_hz,
+       depth_60_db
+     - one ac sweep of 400 points a decade from 0.5 Hz to 150 Hz for the
+       passband gains and the 50 Hz notch, and one more with the reference
+       scaled by 6/5 for the 60 Hz notch
+   * - ``benches/op.sp``
+     - idd_ua
+     - the current out of VDD at the operating point
+
+Each notch is the least gain of its sweep. Near the notch the complex gain is
+a straight line in frequency, so f0 and the least gain come from the line
+through the least point and the lower of its neighbours. At tt and 27 C, with
+KTRIM at 70, the line gives 49.6207 Hz and 26.261 dB where a fine sweep of
+0.2 mHz steps about it gives 49.6341 Hz and 26.2625 dB (a copy of the bench
+with the fine sweep added, run with ``ophelin sim`` outside the repository).
+A least gain on either end of the sweep is no notch, so the bench prints an
+error and no f0 or depth. The sweep holds every notch from 25 Hz up, which
+covers the faults below.
+
+Simulation
+----------
+
+The block has about 1140 transistors. ngspice loads a session of it in about
+29 s and, from its own start, reaches each op only by gmin stepping, which
+takes 10 s to 20 s at the project's reltol of 1e-5 and failed after an
+``alter`` at tt, 0 C and 3.0 V, where ngspice fell back to a 10 us transient
+op and went on with an op that was not settled (f0 of 0.79 Hz, depth 166 dB).
+
+Both benches therefore include build/nodeset/lognotch.spice, which
+``ophelin nodeset`` writes from two ops of ``benches/op.sp`` on the schematic
+at tt and 27 C, at 3.3 V and at 3.0 V: each node's start is the straight line
+in the parameter vdd through the two. From it every op of the ac bench
+converges directly, in about 0.25 s, at every corner and supply but ss_cold,
+where gmin stepping still finishes. ``signoff sim signoff/lognotch.toml ac
+--schematic`` at a88b300 ran all 37 conditions of the ac rows in 5 min on
+8 cores, none of them through the transient fallback.
+
+Figures on the schematic
+------------------------
+
+``signoff run signoff/lognotch.toml`` at a88b300, on the schematic with the
+default codes FTRIM 32 and KTRIM 73, IOUT at 0.7 V and VDD at 3.3 V:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 12 12 12 12 12 12 12
+
+   * - Corner
+     - f0_hz
+     - depth_db
+     - f0_60_hz
+     - depth_60_db
+     - gain_0p5_db
+     - gain_150_db
+     - idd_ua
+   * - tt
+     - 50.010
+     - 48.76
+     - 59.106
+     - 40.50
+     - +0.024
+     - +0.135
+     - 0.1245
+   * - tt_cold
+     - 49.594
+     - 45.60
+     - 58.548
+     - 42.49
+     - +0.026
+     - +0.158
+     - 0.1133
+   * - tt_hot
+     - 50.508
+     - 67.44
+     - 59.771
+     - 37.85
+     - +0.022
+     - +0.106
+     - 0.1423
+   * - ss_cold
+     - 49.559
+     - 42.83
+     - 58.507
+     - 44.97
+     - +0.026
+     - +0.158
+     - 0.1130
+   * - ss_hot
+     - 50.470
+     - 51.74
+     - 59.727
+     - 39.32
+     - +0.021
+     - +0.105
+     - 0.1421
+   * - ff_cold
+     - 49.628
+     - 49.46
+     - 58.589
+     - 40.62
+     - +0.027
+     - +0.158
+     - 0.1135
+   * - ff_hot
+     - 50.550
+     - 53.59
+     - 59.817
+     - 36.38
+     - +0.022
+     - +0.107
+     - 0.1425
+
+Every locked row holds at every corner with the one pair of codes. The
+narrowest margin is f0_60 at ss_cold, 0.31 Hz above its 58.2 Hz, because f0
+follows the reference by 1.18 rather than 1.2 when it is scaled by 6/5 (the
+slope factor rises with the current). With IOUT at 0.4 V and 0.9 V the depth
+is at least 41.2 dB at the seven corners and 33.3 dB at ss, 0 C, 3.0 V, and
+f0 moves by at most 0.01 Hz; over 3.0 V to 3.6 V the depth is at least
+33.7 dB, at ss, 0 C, 3.0 V (the same run).
+
+Beside the study with ideal copies
+----------------------------------
+
+The study ``notch_from_cells.sp`` joins the sized integrators and the scalers
+with ideal current copies. Run with ``ophelin sim`` at tt and 27 C it gives
+15.3 dB at k = 1.5 and 49.0 dB at 0.95 of k, where the block gives 18.6 dB at
+its centre code (k = 1.5) and 48.3 dB at 0.9635 of k. Over the seven corners
+at one code the block keeps 42.8 dB or more, as the study does with 37.8 dB
+or more over its nine. What the block's real copies and bias add:
+
+- The null moves from 0.95 to 0.9635 of k, so the copies take 1.4 points of
+  the correction that the integrators' excess phase needs.
+- f0 moves by 0.96 Hz from 0 C to 70 C at tt (49.59 Hz to 50.51 Hz), against
+  0.5 Hz in the study. What adds the drift was not looked for here; the
+  sizing of the scalers takes it up.
+- The gain at 150 Hz rises to +0.16 dB (study +0.05 dB).
+- The supply is 0.11 uA to 0.14 uA, about 80 I_f.

@@ -67,3 +67,11 @@ def test_a_bench_without_control_fails(tmp_path):
 def test_an_unsettled_op_is_recognised(log):
     assert nodeset.UNSETTLED.search("Note: Starting dynamic gmin stepping\n" + log)
     assert not nodeset.UNSETTLED.search("Warning: Dynamic gmin stepping failed\nNote: True gmin stepping completed\n")
+
+
+def test_an_earlier_nodeset_is_kept_as_the_start(tmp_path):
+    bench = tmp_path / "op.sp"
+    bench.write_text("title\n.include $ROOT/build/nodeset/lognotch.spice\nv1 a 0 1\n.control\nop\n.endc\n.end\n")
+    netlist = tmp_path / "cell.spice"
+    netlist.write_text(".subckt cell a\n.ends\n")
+    assert ".include $ROOT/build/nodeset/lognotch.spice" in nodeset.deck(bench, netlist, 3.3, start=True)

@@ -12,7 +12,7 @@ The block lognotch joins two integrators, four scalers and both trim cells with 
 
 | command | what it does |
 |---|---|
-| `make` | sets up .venv (Ophelin, NumPy, KLayout and pytest) and .venv-hdl21 (Hdl21 and sky130-hdl21), runs `ophelin design designs/notch50.toml` into build/design/, then builds every netlist into build/netlist/ and every layout into build/gds/ (lognotch has no layout yet) |
+| `make` | sets up .venv (Ophelin, NumPy, KLayout and pytest) and .venv-hdl21 (Hdl21 and sky130-hdl21), runs `ophelin design designs/notch50.toml` into build/design/, then builds every netlist into build/netlist/, every layout into build/gds/ (lognotch has no layout yet) and the nodeset of lognotch's benches into build/nodeset/ |
 | `make check` | runs the tests, `ophelin paper`, `ophelin characterise` on the integrator at tt and 27 C and `ophelin noise`, `ophelin weights lossy_integrator --check` and `ophelin size lossy_integrator` (`make weights`, `make size`), `ophelin trims check` on both trim cells (`make trims`), then `signoff run signoff/lognotch.toml` whole, then prints signoff/pending; it fails when the tests, the paper case, the characterisation, the noise comparison, the weights' check, the sizing, the trims' hand count or sign-off fail, or when the committed designs/lossy_integrator.toml differs from what `ophelin size` writes |
 
 `.venv/bin/ophelin check DESIGN` prints one line for each realization condition and exits non-zero when one fails. `.venv/bin/ophelin design DESIGN` checks, synthesizes and maps a design, and writes build/design/BLOCK.json and build/design/BLOCK_params.spice.
@@ -32,6 +32,8 @@ The block lognotch joins two integrators, four scalers and both trim cells with 
 `.venv/bin/ophelin trims figures CELL` is the post command of the trim benches: it reads the bench's ngspice log ($SIGNOFF_DIR/run.log, or `--log`) and prints the range, step, monotonicity, top-code and leakage figures of the cell about lognotch's default code of that cell (doc/trims.rst). It exits 2 when the log is missing, garbled or lacks a code. `.venv/bin/ophelin trims check CELL` runs the cell's bench on the schematic at tt and 27 C and compares the ratio at code 0 and at the centre code and the mean step with the hand count of the cell's units from designs/trims.toml; it exits 1 when one is more than 3 % off.
 
 `.venv/bin/ophelin codes` chooses lognotch's default trim codes from the ac bench on the schematic at tt, 27 C and 3.3 V: the FTRIM code whose notch lies nearest 50 Hz, then the KTRIM code of the deepest notch at it. A best code at either end of a trim's range, or one whose neighbours were not run, is refused, and so is a run without its figures. `--write` puts the codes into the [trims] section of designs/notch50.toml, which is committed; CI never runs it (doc/lognotch.rst, "Default codes").
+
+`.venv/bin/ophelin nodeset` runs lognotch's op bench on the schematic at tt and 27 C at 3.3 V and at 3.0 V and writes build/nodeset/lognotch.spice, a .nodeset of every node as a straight line in the parameter vdd, which the block's benches include so that each op starts near its solution. It fails when an op was reached only by ngspice's transient fallback or a failed source stepping.
 
 `.ci/run` installs what it uses and calls `make check`.
 
