@@ -172,7 +172,7 @@ still exists, and every code within seven of the deepest; the deepest is
 chosen. A best code at either end of a trim's range, or one whose neighbours
 were not run, is refused, and so is a run that printed no f0 or depth.
 
-.. list-table:: ``ophelin codes --write`` at cbeb2d0, tt, 27 C, 3.3 V
+.. list-table:: ``ophelin codes --write`` on the schematic of the commit that follows a88b300, tt, 27 C, 3.3 V
    :header-rows: 1
    :widths: 20 20 60
 
@@ -181,12 +181,15 @@ were not run, is refused, and so is a run that printed no f0 or depth.
      - Measured
    * - FTRIM
      - 32
-     - f0 of 49.14 Hz, 49.52 Hz, 49.96 Hz, 50.34 Hz and 50.72 Hz at codes 30
-       to 34 (KTRIM 80), so a step of 0.41 Hz (0.8 % of f0)
+     - f0 of 49.20 Hz, 49.61 Hz, 50.01 Hz, 50.42 Hz and 50.83 Hz at codes 30
+       to 34 (KTRIM 73), so a step of 0.41 Hz (0.8 % of f0)
    * - KTRIM
      - 73
-     - depth 34.4 dB, 48.3 dB and 38.5 dB at codes 72, 73 and 74; 18.6 dB at
+     - depth 34.4 dB, 48.8 dB and 38.3 dB at codes 72, 73 and 74; 18.6 dB at
        the centre code 80
+
+The first choice, on the schematic of cbeb2d0 (whose vcp diode was still fed
+from gn, row P29), gave the same two codes.
 
 The KTRIM code is 7 steps below the centre, k(73) = 1.4453 against 1.5, or
 3.6 % of k. A hand count from the trim's measured step (``ktrim.step_max_pct``

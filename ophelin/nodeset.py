@@ -9,7 +9,9 @@ from ophelin import batch, spice
 
 BENCH = spice.ROOT / "benches" / "op.sp"
 OUTPUT = spice.ROOT / "build" / "nodeset"
-CORNER, TEMP = "tt", 27.0
+# ss at 0 C is the corner whose op ngspice reaches worst from its own start, and from its op every other
+# corner's op converges directly, which the op at tt and 27 C does not do for ss at 0 C
+CORNER, TEMP = "ss", 0.0
 # the nodeset follows the supply between two operating points, since most nodes hang from VDD
 SUPPLIES = (3.3, 3.0)
 INCLUDE = re.compile(r"^\.include\s+\$ROOT/build/nodeset/\S+\s*$", re.MULTILINE)
