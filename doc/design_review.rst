@@ -215,7 +215,7 @@ This table holds the findings of the design review of the lognotch plan (R1 to R
    * - P30
      - On the block of about 1140 transistors ngspice loads a session in about 29 s and reaches each op only by gmin stepping, 10 s to 20 s at reltol 1e-5; the op after an ``alter`` failed gmin and source stepping at tt, 0 C and 3.0 V and ended in ngspice's 10 us transient op, which left garbage (f0 = 0.79 Hz, depth 166 dB) without an error.
      - serious
-     - Every op of the block's benches starts from a nodeset that ``ophelin nodeset`` makes from two ops of the schematic at tt, 27 C, 3.3 V and 3.0 V, each node a straight line in vdd. The op then converges directly in about 0.25 s at every locked corner but ss_cold (where gmin stepping still finishes), and no run of the ac bench needed the transient fallback. ``ophelin nodeset`` refuses an op that only the transient fallback or a failed source stepping reached.
+     - Every op of the block's benches starts from a nodeset that ``ophelin nodeset`` makes from two ops of the schematic at ss, 0 C, 3.3 V and 3.0 V, each node a straight line in vdd. The op then converges directly in about 0.2 s at every corner and supply. One made at tt and 27 C left ss at 0 C to gmin stepping, and under the fault missized_k2_mirror to the transient fallback. ``ophelin nodeset`` refuses an op that only the transient fallback or a failed source stepping reached, and each fault's build makes the nodeset again from the one before.
      - ``signoff sim signoff/lognotch.toml ac --schematic``: all 37 conditions in 5 min on 8 cores, none with the fallback (page "lognotch", section "Simulation"). ``tests/test_nodeset.py``. The 29 s load is left: it is above the 15 s a sample that the mc bench may cost (T4), so the mc bench must take its samples in fewer sessions (step 6, next issue).
    * - P31
      - A fine sweep about the notch costs a second op for each notch, and with the 60 Hz mode four ops a run.

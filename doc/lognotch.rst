@@ -172,7 +172,7 @@ still exists, and every code within seven of the deepest; the deepest is
 chosen. A best code at either end of a trim's range, or one whose neighbours
 were not run, is refused, and so is a run that printed no f0 or depth.
 
-.. list-table:: ``ophelin codes --write`` on the schematic of the commit that follows a88b300, tt, 27 C, 3.3 V
+.. list-table:: ``ophelin codes --write`` at af7cf2e, tt, 27 C, 3.3 V
    :header-rows: 1
    :widths: 20 20 60
 
@@ -246,110 +246,16 @@ op and went on with an op that was not settled (f0 of 0.79 Hz, depth 166 dB).
 
 Both benches therefore include build/nodeset/lognotch.spice, which
 ``ophelin nodeset`` writes from two ops of ``benches/op.sp`` on the schematic
-at tt and 27 C, at 3.3 V and at 3.0 V: each node's start is the straight line
+at ss and 0 C, at 3.3 V and at 3.0 V: each node's start is the straight line
 in the parameter vdd through the two. From it every op of the ac bench
-converges directly, in about 0.25 s, at every corner and supply but ss_cold,
-where gmin stepping still finishes. ``signoff sim signoff/lognotch.toml ac
---schematic`` at a88b300 ran all 37 conditions of the ac rows in 5 min on
-8 cores, none of them through the transient fallback.
+converges directly, in about 0.2 s, at all seven corners and at 3.0 V and
+3.6 V. A nodeset made at tt and 27 C did the same everywhere but at ss and
+0 C, where gmin stepping still had to finish it (``signoff sim
+signoff/lognotch.toml ac --schematic`` at a88b300 ran the 37 conditions of
+the ac rows so in 5 min on 8 cores, none of them through the transient
+fallback). ss at 0 C is also where ngspice reaches the op worst from its own
+start, so the nodeset is made there.
 
-Figures on the schematic
-------------------------
-
-``signoff run signoff/lognotch.toml`` at a88b300, on the schematic with the
-default codes FTRIM 32 and KTRIM 73, IOUT at 0.7 V and VDD at 3.3 V:
-
-.. list-table::
-   :header-rows: 1
-   :widths: 16 12 12 12 12 12 12 12
-
-   * - Corner
-     - f0_hz
-     - depth_db
-     - f0_60_hz
-     - depth_60_db
-     - gain_0p5_db
-     - gain_150_db
-     - idd_ua
-   * - tt
-     - 50.010
-     - 48.76
-     - 59.106
-     - 40.50
-     - +0.024
-     - +0.135
-     - 0.1245
-   * - tt_cold
-     - 49.594
-     - 45.60
-     - 58.548
-     - 42.49
-     - +0.026
-     - +0.158
-     - 0.1133
-   * - tt_hot
-     - 50.508
-     - 67.44
-     - 59.771
-     - 37.85
-     - +0.022
-     - +0.106
-     - 0.1423
-   * - ss_cold
-     - 49.559
-     - 42.83
-     - 58.507
-     - 44.97
-     - +0.026
-     - +0.158
-     - 0.1130
-   * - ss_hot
-     - 50.470
-     - 51.74
-     - 59.727
-     - 39.32
-     - +0.021
-     - +0.105
-     - 0.1421
-   * - ff_cold
-     - 49.628
-     - 49.46
-     - 58.589
-     - 40.62
-     - +0.027
-     - +0.158
-     - 0.1135
-   * - ff_hot
-     - 50.550
-     - 53.59
-     - 59.817
-     - 36.38
-     - +0.022
-     - +0.107
-     - 0.1425
-
-Every locked row holds at every corner with the one pair of codes. The
-narrowest margin is f0_60 at ss_cold, 0.31 Hz above its 58.2 Hz, because f0
-follows the reference by 1.18 rather than 1.2 when it is scaled by 6/5 (the
-slope factor rises with the current). With IOUT at 0.4 V and 0.9 V the depth
-is at least 41.2 dB at the seven corners and 33.3 dB at ss, 0 C, 3.0 V, and
-f0 moves by at most 0.01 Hz; over 3.0 V to 3.6 V the depth is at least
-33.7 dB, at ss, 0 C, 3.0 V (the same run).
-
-Beside the study with ideal copies
-----------------------------------
-
-The study ``notch_from_cells.sp`` joins the sized integrators and the scalers
-with ideal current copies. Run with ``ophelin sim`` at tt and 27 C it gives
-15.3 dB at k = 1.5 and 49.0 dB at 0.95 of k, where the block gives 18.6 dB at
-its centre code (k = 1.5) and 48.3 dB at 0.9635 of k. Over the seven corners
-at one code the block keeps 42.8 dB or more, as the study does with 37.8 dB
-or more over its nine. What the block's real copies and bias add:
-
-- The null moves from 0.95 to 0.9635 of k, so the copies take 1.4 points of
-  the correction that the integrators' excess phase needs.
-- f0 moves by 0.96 Hz from 0 C to 70 C at tt (49.59 Hz to 50.51 Hz), against
-  0.5 Hz in the study. What adds the drift was not looked for here; the
-  sizing of the scalers takes it up.
-- The gain at 150 Hz rises to +0.16 dB (study +0.05 dB).
-- The supply is 0.11 uA to 0.14 uA, about 80 I_f.
+When it exists, ``ophelin nodeset`` starts its own ops from the nodeset it
+replaces, and every fault's build makes it again, so a faulted block starts
+its ops from its own operating point.

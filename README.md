@@ -33,7 +33,7 @@ The block lognotch joins two integrators, four scalers and both trim cells with 
 
 `.venv/bin/ophelin codes` chooses lognotch's default trim codes from the ac bench on the schematic at tt, 27 C and 3.3 V: the FTRIM code whose notch lies nearest 50 Hz, then the KTRIM code of the deepest notch at it. A best code at either end of a trim's range, or one whose neighbours were not run, is refused, and so is a run without its figures. `--write` puts the codes into the [trims] section of designs/notch50.toml, which is committed; CI never runs it (doc/lognotch.rst, "Default codes").
 
-`.venv/bin/ophelin nodeset` runs lognotch's op bench on the schematic at tt and 27 C at 3.3 V and at 3.0 V and writes build/nodeset/lognotch.spice, a .nodeset of every node as a straight line in the parameter vdd, which the block's benches include so that each op starts near its solution. It fails when an op was reached only by ngspice's transient fallback or a failed source stepping.
+`.venv/bin/ophelin nodeset` runs lognotch's op bench on the schematic at ss and 0 C at 3.3 V and at 3.0 V (starting from the nodeset it replaces, where there is one) and writes build/nodeset/lognotch.spice, a .nodeset of every node as a straight line in the parameter vdd, which the block's benches include so that each op starts near its solution. It fails when an op was reached only by ngspice's transient fallback or a failed source stepping.
 
 `.ci/run` installs what it uses and calls `make check`.
 
