@@ -1,7 +1,7 @@
 Design review
 =============
 
-This table holds the findings of the design review of the lognotch plan (R1 to R12) and the findings that the project added as the design moved on (P1 onward). P1 and P2 came from ngspice runs of the integrator cell with the kit's combined models, P3 to P5 from a second review of the plan, P6 and P7 from the first sign-off runs of the integrator layout, P8 to P11 from the scaler cells and the layout check, P12 and P13 from the netlist writers and the batch runner, P14 and P15 from the device characterisation, P16 to P23 from the weights and the sizing of the integrator, P24 to P28 from the trim cells, and P29 to P36 from the lognotch schematic and its benches. T1 to T6 are the findings of the review of the trims in the plan's own review, restated here. Each row gives the failing case, its severity, the fix and the test or run that covers it. A finding that no test covers yet names the build step that will cover it. Every later change of the lognotch architecture gets a row here.
+This table holds the findings of the design review of the lognotch plan (R1 to R12) and the findings that the project added as the design moved on (P1 onward). P1 and P2 came from ngspice runs of the integrator cell with the kit's combined models, P3 to P5 from a second review of the plan, P6 and P7 from the first sign-off runs of the integrator layout, P8 to P11 from the scaler cells and the layout check, P12 and P13 from the netlist writers and the batch runner, P14 and P15 from the device characterisation, P16 to P23 from the weights and the sizing of the integrator, P24 to P28 from the trim cells, and P29 to P37 from the lognotch schematic and its benches. T1 to T6 are the findings of the review of the trims in the plan's own review, restated here. Each row gives the failing case, its severity, the fix and the test or run that covers it. A finding that no test covers yet names the build step that will cover it. Every later change of the lognotch architecture gets a row here.
 
 .. list-table::
    :header-rows: 1
@@ -247,6 +247,11 @@ This table holds the findings of the design review of the lognotch plan (R1 to R
      - minor
      - A temperature or supply that is not a finite number, or a supply not above zero, is refused with exit 2 before anything runs.
      - ``tests/test_sim.py``.
+   * - P37
+     - Under mismatch at tt (30 fixed-seed samples on the schematic) the gain at 0.5 Hz has a sigma of 0.43 dB, from -1.52 dB to +0.66 dB, and one sample lies outside the 1 dB of row gain_low. Neither trim moves the gain at DC, which the copies of u and the a paths set.
+     - moderate
+     - None yet: the signal mirrors keep the integrator's input unit (10.8/20 um) until the sizing of the scalers and of the block's mirrors (step 5, ``ophelin:step:sizing``), and no row holds gain_low under mismatch.
+     - ``signoff sim signoff/lognotch.toml ac --schematic --samples 30 --corner tt`` (page "lognotch", section "Mismatch"), not a gate.
    * - T1
      - On a sample whose untrimmed damping is below a/2 the gain is at least 1 at every frequency, so a code search at the default code finds no notch: a sample with g1 = 1.15 keeps 10.3 dB where another code gives 38.5 dB.
      - serious

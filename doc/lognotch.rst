@@ -259,3 +259,97 @@ start, so the nodeset is made there.
 When it exists, ``ophelin nodeset`` starts its own ops from the nodeset it
 replaces, and every fault's build makes it again, so a faulted block starts
 its ops from its own operating point.
+
+Faults
+------
+
+The five faults of the specification are ``[[fault]]`` entries of
+``signoff/lognotch.toml``, each a patch under ``tests/faults/`` that says in
+its first lines that it is a deliberate test bug. Each build makes the
+netlist (or the design) and the nodeset again, and the row is judged at the
+committed default codes, which are not chosen again under the fault.
+``signoff run signoff/lognotch.toml`` at af7cf2e caught all five:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 26 14 40
+
+   * - Fault
+     - Patch
+     - Row
+     - Hand figure, and the faulted block at tt (all seven corners)
+   * - ut_without_n
+     - the mapping takes UT for n UT
+     - f0_50
+     - f0 near 50/n = 26.4 Hz (n = 1.893); f0 = 26.94 Hz (26.71 Hz to
+       27.20 Hz)
+   * - missized_mirror
+     - k1's 1.5 I_f bias drawn as two half units of the bank
+     - depth
+     - k1 = 1.0, the zeros leave the jw axis, a least gain near 0.5 (6 dB)
+       near 61 Hz; depth 7.24 dB at 59.17 Hz (7.20 dB to 7.26 dB)
+   * - missized_k2_mirror
+     - k2's 1.5 I_f bias drawn as two half units of the bank
+     - f0_50
+     - f0 near 50 sqrt(0.5) = 35.4 Hz with k1 = 1.5, 50 sqrt(1 - 1.445 + 1) =
+       37.2 Hz with the default code's k1 = 1.445; f0 = 38.46 Hz (38.26 Hz to
+       38.67 Hz)
+   * - unbalanced_scaler
+     - a1's 0.5 I_f bias drawn with a unit 10 % wider
+     - depth
+     - a residual near 0.1, a depth near 20 dB; depth 21.53 dB (20.95 dB to
+       21.89 dB)
+   * - unbalanced_a2_scaler
+     - a2's 0.5 I_f bias drawn as two half units
+     - gain_low
+     - a gain at DC of 1 - 0.5 + 1.0 = 1.5, +3.5 dB; +3.63 dB (+3.58 dB to
+       +3.73 dB)
+
+Every notch of a fault lies inside the sweep, so each fault is caught by its
+figure and not by a failed measure.
+
+Mismatch
+--------
+
+``signoff sim signoff/lognotch.toml ac --schematic --samples 30 --corner tt``
+at d4aedc5, 30 fixed-seed samples at the default
+codes, without the per-chip trim:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 26 14 38
+
+   * - Figure
+     - Range
+     - Sigma
+     - Samples within the row's limit
+   * - f0_hz
+     - 41.17 Hz to 53.45 Hz
+     - 3.15 Hz
+     - 6 of 30 within 48.5 Hz to 51.5 Hz
+   * - depth_db
+     - 2.5 dB to 71.6 dB
+     - 15.3 dB
+     - 9 of 30 at 26 dB or more, 16 at 20 dB or more
+   * - f0_60_hz
+     - 48.65 Hz to 63.08 Hz
+     - 3.68 Hz
+     -
+   * - gain_0p5_db
+     - -1.52 dB to +0.66 dB
+     - 0.43 dB
+     - 29 of 30 within 1 dB
+   * - gain_150_db
+     - -0.24 dB to +0.40 dB
+     - 0.16 dB
+     - 30 of 30 within 1 dB
+   * - gain_50_db
+     - -27.4 dB to -1.0 dB
+     - 6.3 dB
+     -
+
+The untrimmed f0 sigma is 6.3 % of f0, as in the study of the cells with
+ideal copies (6.4 %), and the untrimmed depth reaches 20 dB in about half of
+the samples, also as there (15 of 40). Both are for the per-chip trim, which
+the mc bench applies (next step). The gain at 0.5 Hz is not trimmed, and one
+sample of 30 lies 1.52 dB low (row P37 of the design review).
