@@ -74,14 +74,18 @@ def count(value):
     return isinstance(value, int) and not isinstance(value, bool)
 
 
-def read_design(name, path=DESIGN):
-    path = Path(path)
+def load(path, what):
     try:
-        design = tomllib.loads(path.read_text())
+        return tomllib.loads(Path(path).read_text())
     except OSError as error:
-        raise TrimError(f"cannot read the trim design {path}: {error}") from None
+        raise TrimError(f"cannot read the {what} {path}: {error}") from None
     except tomllib.TOMLDecodeError as error:
         raise TrimError(f"{path} is not valid TOML: {error}") from None
+
+
+def read_design(name, path=DESIGN):
+    path = Path(path)
+    design = load(path, "trim design")
 
     cells = design.get("cells")
     if not isinstance(cells, dict) or not isinstance(cells.get(name), dict):
@@ -128,13 +132,7 @@ def default_codes(table, where, design=DESIGN, names=CELLS):
 
 
 def default_code(name, block=BLOCK, design=DESIGN):
-    block = Path(block)
-    try:
-        table = tomllib.loads(block.read_text())
-    except OSError as error:
-        raise TrimError(f"cannot read the block design {block}: {error}") from None
-    except tomllib.TOMLDecodeError as error:
-        raise TrimError(f"{block} is not valid TOML: {error}") from None
+    table = load(block, "block design")
     return default_codes(table.get("trims"), str(block), design, names=(name,))[name]
 
 

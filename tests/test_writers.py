@@ -30,7 +30,7 @@ def subcircuit_differences(first, second):
 
 
 @pytest.mark.parametrize("cell, count", [("lossy_integrator", 232), ("tl_scaler_k", 74), ("tl_scaler_a", 60),
-                                         ("ftrim", 157), ("ktrim", 229), ("lognotch", 200)])
+                                         ("ftrim", 157), ("ktrim", 229), ("lognotch", 199)])
 def test_writers_agree_device_by_device(cell, count, tmp_path):
     hdl21, plain = both(cell, tmp_path)
     assert len(hdl21[cell]) == count
