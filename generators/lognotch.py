@@ -59,7 +59,6 @@ def lognotch(design, name, Cell):
     cell.mos("NBN", NMOS, "vcn", "vcn", "VSS", "VSS", size["w"], size["l"])
     # the vcp diode is fed from the vcn diode, whose own feed has no cascode, and not from a copy under the
     # cascodes that vcp biases, where the block would have a second operating point with no current at all
-    size = design["nmos_cascode_bias"]
     cell.mos("NBP", NMOS, "vcp", "vcn", "VSS", "VSS", size["w"], size["l"])
     bias("PGN", "gn")
     nunit, ncascode = design["nmos_bank"], design["nmos_bank_cascode"]
