@@ -260,6 +260,107 @@ When it exists, ``ophelin nodeset`` starts its own ops from the nodeset it
 replaces, and every fault's build makes it again, so a faulted block starts
 its ops from its own operating point.
 
+Figures on the schematic
+------------------------
+
+``signoff run signoff/lognotch.toml`` at af7cf2e, on the schematic with the
+default codes FTRIM 32 and KTRIM 73, IOUT at 0.7 V and VDD at 3.3 V:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 12 12 12 12 12 12 12
+
+   * - Corner
+     - f0_hz
+     - depth_db
+     - f0_60_hz
+     - depth_60_db
+     - gain_0p5_db
+     - gain_150_db
+     - idd_ua
+   * - tt
+     - 50.010
+     - 48.76
+     - 59.106
+     - 40.50
+     - +0.024
+     - +0.135
+     - 0.1245
+   * - tt_cold
+     - 49.594
+     - 45.60
+     - 58.548
+     - 42.49
+     - +0.026
+     - +0.158
+     - 0.1133
+   * - tt_hot
+     - 50.508
+     - 67.44
+     - 59.771
+     - 37.85
+     - +0.022
+     - +0.106
+     - 0.1423
+   * - ss_cold
+     - 49.559
+     - 42.83
+     - 58.507
+     - 44.97
+     - +0.026
+     - +0.158
+     - 0.1130
+   * - ss_hot
+     - 50.470
+     - 51.74
+     - 59.727
+     - 39.32
+     - +0.021
+     - +0.105
+     - 0.1421
+   * - ff_cold
+     - 49.628
+     - 49.46
+     - 58.589
+     - 40.62
+     - +0.027
+     - +0.158
+     - 0.1135
+   * - ff_hot
+     - 50.550
+     - 53.59
+     - 59.817
+     - 36.38
+     - +0.022
+     - +0.107
+     - 0.1425
+
+Every locked row holds at every corner with the one pair of codes. The
+narrowest margin is f0_60 at ss_cold, 0.31 Hz above its 58.2 Hz, because f0
+rises by 1.18 and not 1.2 when the reference is scaled by 6/5 (58.507 Hz over
+49.559 Hz); what takes the rest was not looked for here. With IOUT at 0.4 V
+and 0.9 V the depth is at least 41.2 dB at the seven corners and 33.3 dB at
+ss, 0 C, 3.0 V, and f0 moves by at most 0.01 Hz; over 3.0 V to 3.6 V the
+depth is at least 33.7 dB, at ss, 0 C, 3.0 V (the same run).
+
+Beside the study with ideal copies
+----------------------------------
+
+The study ``notch_from_cells.sp`` joins the sized integrators and the scalers
+with ideal current copies. Run with ``ophelin sim`` at tt and 27 C it gives
+15.3 dB at k = 1.5 and 49.0 dB at 0.95 of k, where the block gives 18.6 dB at
+its centre code (k = 1.5) and 48.8 dB at 0.9635 of k. Over the seven corners
+at one code the block keeps 42.8 dB or more, as the study does with 37.8 dB
+or more over its nine. What the block's real copies and bias add:
+
+- The null moves from 0.95 to 0.9635 of k, so the copies take 1.4 points of
+  the correction that the integrators' excess phase needs.
+- f0 moves by 0.91 Hz from 0 C to 70 C at tt (49.59 Hz to 50.51 Hz), against
+  0.46 Hz in the study. What adds the drift was not looked for here; the
+  sizing of the scalers takes it up.
+- The gain at 150 Hz rises to +0.16 dB (study +0.05 dB).
+- The supply is 0.11 uA to 0.14 uA, about 80 I_f.
+
 Faults
 ------
 
