@@ -21,12 +21,12 @@ This table holds the findings of the design review of the lognotch plan (R1 to R
      - The residual formula left out the DC gain and excess phase of the integrators. A gain of 0.991 alone limits the depth to 29 dB.
      - serious
      - The formula gains 4 e_g1 and 4 (phi_1 + phi_2). The gain budget is 0.25 % and the phase budget 0.14 degrees after correction (the lognotch architecture, "Notch depth and its sensitivities").
-     - For the cell, covered by rows ``integrator_gain`` (within 0.25 %) and ``integrator_phase`` (stretch row, 1.0 degree), fitted from the magnitude. ``ophelin weights`` sums each device's weights into the formula's terms for two integrators (Lossy integrator, section "Sizing"); the comparison of the formula with a lognotch run is not covered yet (step 6).
+     - For the cell, covered by rows ``integrator_gain`` (within 0.25 %) and ``integrator_phase`` (stretch row, 1.0 degree), fitted from the magnitude. ``ophelin weights`` sums each device's weights into the formula's terms for two integrators (Lossy integrator, section "Sizing"); the comparison of the formula with a lognotch run is not covered yet (the sizing of the scalers, step 5).
    * - R3
      - Bias currents formed as differences multiply mirror errors by 2 and 2.5. Devices large enough for the mismatch put 20 pF or more on node E and cost 5 dB to 16 dB of depth.
      - serious
      - Weights found numerically from the netlist, large bias units, moderate loop devices, a lightly loaded node E, a correction bank on k1 and a1, and C_int up to 250 pF (the lognotch architecture, "Parasitic capacitance").
-     - In the scalers no loop bias is a difference: M3 is held at I_DC2 by its own sink and a follower takes the rest of node c's feed (``doc/tl_scaler.rst``, rows ``scaler_k_gain`` and ``scaler_k_dc``). In the integrator the difference at node c stays (row P16), and its weight of 2 is found by ``ophelin weights``, held to 40 mismatch samples within 25 % by ``make weights``, and met by large bias banks (rows ``integrator_gain_spread`` and ``integrator_pole_spread`` after extraction at all seven corners). Not covered yet: ``depth`` and ``depth_mc`` on the schematic at every corner (step 6), and the locked rows after extraction (step 7).
+     - In the scalers no loop bias is a difference: M3 is held at I_DC2 by its own sink and a follower takes the rest of node c's feed (``doc/tl_scaler.rst``, rows ``scaler_k_gain`` and ``scaler_k_dc``). In the integrator the difference at node c stays (row P16), and its weight of 2 is found by ``ophelin weights``, held to 40 mismatch samples within 25 % by ``make weights``, and met by large bias banks (rows ``integrator_gain_spread`` and ``integrator_pole_spread`` after extraction at all seven corners). ``depth`` holds on the schematic at all seven corners at the committed codes (42.8 dB at worst, page "lognotch"). Not covered yet: ``depth_mc`` (the mc bench, step 6) and the locked rows after extraction (step 7).
    * - R4
      - A k scaler of four equal devices has a small-signal gain of 1.471 (1.9 % low) although its DC ratio is exact, because n rises with current density.
      - serious
