@@ -34,8 +34,8 @@ xdut VDD 0 IREF IIN IOUT KTRIM0 KTRIM1 KTRIM2 KTRIM3 KTRIM4 KTRIM5 KTRIM6
 
 .control
 * i(vout) is the current sourced by the block into IOUT, so with 1 A of ac input it is the gain.
-* The notch is found on a sweep from 0.5 Hz to 150 Hz in 0.58 % steps, which holds every notch from
-* 25 Hz up. Near it the gain is a straight line in frequency, so the least gain and its frequency come
+* The notch is found on a sweep from 0.5 Hz to 150 Hz in 0.58 % steps, well wide of the faults' notches
+* (26 Hz and up). Near it the gain is a straight line in frequency, so the least gain and its frequency come
 * from the line through the least point and its lower neighbour, both complex. A least gain on an end
 * point of the sweep is no notch, and no figure is printed.
 

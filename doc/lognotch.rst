@@ -232,8 +232,8 @@ KTRIM at 70, the line gives 49.6207 Hz and 26.261 dB where a fine sweep of
 0.2 mHz steps about it gives 49.6341 Hz and 26.2625 dB (a copy of the bench
 with the fine sweep added, run with ``ophelin sim`` outside the repository).
 A least gain on either end of the sweep is no notch, so the bench prints an
-error and no f0 or depth. The sweep holds every notch from 25 Hz up, which
-covers the faults below.
+error and no f0 or depth. Every notch of the faults below, from 26 Hz up,
+lies well inside the sweep.
 
 Simulation
 ----------
@@ -247,13 +247,13 @@ op and went on with an op that was not settled (f0 of 0.79 Hz, depth 166 dB).
 Both benches therefore include build/nodeset/lognotch.spice, which
 ``ophelin nodeset`` writes from two ops of ``benches/op.sp`` on the schematic
 at ss and 0 C, at 3.3 V and at 3.0 V: each node's start is the straight line
-in the parameter vdd through the two. From it every op of the ac bench
-converges directly, in about 0.2 s, at all seven corners and at 3.0 V and
-3.6 V. A nodeset made at tt and 27 C did the same everywhere but at ss and
+in the parameter vdd through the two. From it every op converges directly,
+in about 0.2 s: in ``.ci/run`` at 8cf956a none of the 37 runs of the ac bench
+(seven corners, 3.0 V and 3.6 V, IOUT at 0.4 V and 0.9 V) needed gmin
+stepping. A nodeset made at tt and 27 C did the same everywhere but at ss and
 0 C, where gmin stepping still had to finish it (``signoff sim
-signoff/lognotch.toml ac --schematic`` at a88b300 ran the 37 conditions of
-the ac rows so in 5 min on 8 cores, none of them through the transient
-fallback). ss at 0 C is also where ngspice reaches the op worst from its own
+signoff/lognotch.toml ac --schematic`` at a88b300, 37 conditions in 5 min on
+8 cores). ss at 0 C is also where ngspice reaches the op worst from its own
 start, so the nodeset is made there.
 
 When it exists, ``ophelin nodeset`` starts its own ops from the nodeset it
