@@ -98,9 +98,10 @@ The output over the input follows the code c as a count of units:
      - 1.6 I_REF
      - k = 1.867
 
-The centre code gives the nominal ratio, and the rows measure the range about
-it until the lognotch design commits the default codes (step 6, on
-``signoff/pending``). By the hand count, ftrim meets its range of 25 % each way
+The centre code gives the nominal ratio. Since lognotch commits its default
+codes (FTRIM 32 and KTRIM 73 in ``designs/notch50.toml``, page "lognotch"),
+the rows measure the range and the steps about those codes, which ``ophelin
+trims figures`` reads from the block's design. By the hand count, ftrim meets its range of 25 % each way
 and its 1 % step about any default code from 27 to 34, and ktrim its 20 % each
 way about any default code from 28 to 87 (k from 1.094 to 1.555). The damping
 trim's default code sits below k = 1.5 by about 1.2 % for each 0.5 degree of
@@ -290,7 +291,12 @@ gave it. The leakage rows run at ff and 70 C only.
      - 0.023
      - 0.071
 
-All figures are over the output at the centre code. The least step of both
+All figures of this table are over the output at the centre code, as the
+rows measured them at 685a379. About the default codes the same rows give, in
+``.ci/run`` at 8cf956a at the worst corner: ftrim 28.33 % down and 27.45 % up
+with a largest step of 0.894 %, and ktrim 39.47 % down and 29.20 % up with a
+largest step of 0.547 %; the least steps, top code and leakage are as above
+within 0.02 % and 0.001 LSB. The least step of both
 cells is the carry into the most significant bit at ff and 70 C. The ratio at
 the centre code (``centre_ratio``, printed without a row) lies between 1.2452
 and 1.2469 for ftrim and between 1.5015 and 1.5040 for ktrim over the seven
