@@ -213,7 +213,7 @@ This table holds the findings of the design review of the lognotch plan (R1 to R
      - The vcp diode is fed from the vcn diode, whose own feed from gb has no cascode, so any current drawn by ftrim at gb turns every cascode gate on (``generators/lognotch.py``).
      - The fault runs of ``signoff run`` reach their rows with a notch of the faulted circuit (section "Faults" of page "lognotch"), and ``tests/test_netlist.py`` holds the block's sums and signs. A start-up test from zero is not built.
    * - P30
-     - On the block of about 1140 transistors ngspice loads a session in about 29 s and reaches each op only by gmin stepping, 10 s to 20 s at reltol 1e-5; the op after an ``alter`` failed gmin and source stepping at tt, 0 C and 3.0 V and ended in ngspice's 10 us transient op, which left garbage (f0 = 0.79 Hz, depth 166 dB) without an error.
+     - On the block of 1137 transistors ngspice loads a session in 15 s to 29 s and reaches each op only by gmin stepping, 10 s to 20 s at reltol 1e-5 (copies of the ac bench's deck, outside the repository); in ``signoff run`` at cbeb2d0 the op after an ``alter`` failed gmin and source stepping at tt, 0 C and 3.0 V and ended in ngspice's 10 us transient op, which left garbage (f0_60 = 1.09 Hz, depth 153 dB) without an error.
      - serious
      - Every op of the block's benches starts from a nodeset that ``ophelin nodeset`` makes from two ops of the schematic at ss, 0 C, 3.3 V and 3.0 V, each node a straight line in vdd. The op then converges directly in about 0.2 s at every corner and supply. One made at tt and 27 C left ss at 0 C to gmin stepping, and under the fault missized_k2_mirror to the transient fallback. ``ophelin nodeset`` refuses an op that only the transient fallback or a failed source stepping reached, and each fault's build makes the nodeset again from the one before.
      - ``signoff sim signoff/lognotch.toml ac --schematic``: all 37 conditions in 5 min on 8 cores, none with the fallback (page "lognotch", section "Simulation"). ``tests/test_nodeset.py``. The 29 s load is left: it is above the 15 s a sample that the mc bench may cost (T4), so the mc bench must take its samples in fewer sessions (step 6, next issue).

@@ -238,11 +238,14 @@ lies well inside the sweep.
 Simulation
 ----------
 
-The block has about 1140 transistors. ngspice loads a session of it in about
-29 s and, from its own start, reaches each op only by gmin stepping, which
-takes 10 s to 20 s at the project's reltol of 1e-5 and failed after an
-``alter`` at tt, 0 C and 3.0 V, where ngspice fell back to a 10 us transient
-op and went on with an op that was not settled (f0 of 0.79 Hz, depth 166 dB).
+The block has 1137 transistors and 112 MIM units. ngspice loads a session of
+it in 15 s to 29 s and, from its own start, reaches each op only by gmin
+stepping, which takes 10 s to 20 s at the project's reltol of 1e-5 (``rusage``
+in copies of the ac bench's deck at cbeb2d0, run with ngspice outside the
+repository). In the ac bench of ``signoff run`` at cbeb2d0, the op after the
+``alter`` at tt, 0 C and 3.0 V failed gmin and source stepping, and ngspice
+fell back to a 10 us transient op and went on with an op that was not settled
+(f0_60 of 1.09 Hz, depth 153 dB).
 
 Both benches therefore include build/nodeset/lognotch.spice, which
 ``ophelin nodeset`` writes from two ops of ``benches/op.sp`` on the schematic
