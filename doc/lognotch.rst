@@ -83,10 +83,11 @@ Bias
 ~~~~
 
 ftrim takes I_REF at its own diode and sinks r(FTRIM) I_REF from the master
-PMOS diode gb, with r = 0.9 + code/90. Every PMOS copy on gb gives one I_f:
-into the IREF port of each of the six cells, into ktrim's IREF, into the NMOS
-diode gn and into the feed of the vcn diode. The copies have 6 units and the
-master diode 7 (12/20 um units, each under its own 12/3 um cascode), so
+PMOS diode gb, with r = 0.9 + code/90. Each cascoded PMOS copy on gb gives
+one I_f: into the IREF port of each of the six cells, into ktrim's IREF and
+into the NMOS diode gn; one more, without cascode, feeds the vcn diode. The
+copies have 6 units and the master diode 7 (12/20 um units, each under its
+own 12/3 um cascode), so
 
 .. code-block:: text
 
@@ -104,7 +105,9 @@ sinks the bias I_DC1 of one k scaler at its node e. The cascoded diode gn
 (two 10.8/20 um units) carries I_f, and one unit of it on each a scaler's
 node e sinks that scaler's I_DC1 = 0.5 I_f. The cascode gates of the block's
 own mirrors are long diodes fed by uncascoded copies: vcn a 1.2/20 um NMOS
-diode fed from gb, vcp a 1.5/20 um PMOS diode fed from gn.
+diode fed from gb, and vcp a 1.5/20 um PMOS diode fed by a copy of the vcn
+diode. vcp is fed from no copy under the cascodes that it biases, so the bank
+has no operating point without current (row P29 of the design review).
 
 Signal path
 ~~~~~~~~~~~
