@@ -264,7 +264,11 @@ start, so the nodeset is made there.
 
 When it exists, ``ophelin nodeset`` starts its own ops from the nodeset it
 replaces, and every fault's build makes it again, so a faulted block starts
-its ops from its own operating point.
+its ops from its own operating point. ngspice refuses a .nodeset expression
+on a node that the netlist lacks (a plain number it only warns about), so
+when the earlier nodeset names a node that a changed netlist dropped, the ops
+run again from ngspice's own start. For the same reason the extracted netlist
+of step 7 needs a nodeset made from itself.
 
 Figures on the schematic
 ------------------------

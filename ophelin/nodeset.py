@@ -85,10 +85,21 @@ def make(cell, bench=BENCH, output=OUTPUT, workers=None):
             raise NodesetError(f"{path} is missing; run make netlist first")
     path = Path(output) / f"{cell}.spice"
     start = path.is_file() and Path(output) == OUTPUT
-    runs = [batch.Run(f"vdd_{vdd:g}".replace(".", "p"), deck(bench, netlist, vdd, start),
-                      files=("op_all.txt", "run.log"))
-            for vdd in SUPPLIES]
-    results = batch.run(runs, workers=workers, name=f"nodeset-{cell}")
+
+    def ops(start):
+        runs = [batch.Run(f"vdd_{vdd:g}".replace(".", "p"), deck(bench, netlist, vdd, start),
+                          files=("op_all.txt", "run.log"))
+                for vdd in SUPPLIES]
+        return runs, batch.run(runs, workers=workers, name=f"nodeset-{cell}")
+
+    # ngspice refuses a .nodeset expression on a node that the netlist no longer has, so an earlier nodeset
+    # that names such a node is dropped and the ops start from ngspice's own start
+    try:
+        runs, results = ops(start)
+    except batch.BatchError as error:
+        if not start or ".nodeset" not in str(error):
+            raise
+        runs, results = ops(False)
     points = {}
     for vdd, run in zip(SUPPLIES, runs):
         _, texts = results[run.name]

@@ -1,6 +1,6 @@
 import pytest
 
-from ophelin import nodeset
+from ophelin import batch, nodeset
 from ophelin.nodeset import NodesetError
 
 PRINT_ALL = """vdd#branch = -1.2e-07
@@ -75,3 +75,44 @@ def test_an_earlier_nodeset_is_kept_as_the_start(tmp_path):
     netlist = tmp_path / "cell.spice"
     netlist.write_text(".subckt cell a\n.ends\n")
     assert ".include $ROOT/build/nodeset/lognotch.spice" in nodeset.deck(bench, netlist, 3.3, start=True)
+
+
+def test_an_earlier_nodeset_that_the_netlist_refuses_is_dropped(tmp_path, monkeypatch):
+    """A stand-in of the batch runner that refuses every deck with the earlier nodeset, as ngspice does when
+    that nodeset names a node the netlist lacks, and prints one node otherwise."""
+    (tmp_path / "build" / "netlist").mkdir(parents=True)
+    (tmp_path / "build" / "netlist" / "cell.spice").write_text(".subckt cell a\n.ends\n")
+    (tmp_path / "cell.spice").write_text(".nodeset v(gone)={1+0*(vdd-3.3)}\n")
+    bench = tmp_path / "op.sp"
+    bench.write_text("title\n.include $ROOT/build/nodeset/cell.spice\nv1 a 0 1\n.control\nop\n.endc\n.end\n")
+    decks = []
+
+    def run(runs, workers=None, name="batch"):
+        decks.extend(item.deck for item in runs)
+        if any("build/nodeset" in item.deck for item in runs):
+            raise batch.BatchError("batch: vdd_3p3: Error: .nodeset syntax error.")
+        return {item.name: ({}, {"op_all.txt": "xdut.a = 1.5\n", "run.log": ""}) for item in runs}
+
+    monkeypatch.setattr(nodeset.spice, "ROOT", tmp_path)
+    monkeypatch.setattr(nodeset, "OUTPUT", tmp_path)
+    monkeypatch.setattr(nodeset.batch, "run", run)
+    monkeypatch.setattr(nodeset.spice, "model_library", lambda kit, corner: "* models")
+    path = nodeset.make("cell", bench=bench, output=tmp_path)
+    assert path.read_text().splitlines()[1] == ".nodeset v(xdut.a)={1.5+0.00000*(vdd-3.3)}"
+    assert len(decks) == 4 and not any("build/nodeset" in deck for deck in decks[2:])
+
+
+def test_a_failure_with_no_earlier_nodeset_is_not_retried(tmp_path, monkeypatch):
+    (tmp_path / "build" / "netlist").mkdir(parents=True)
+    (tmp_path / "build" / "netlist" / "cell.spice").write_text(".subckt cell a\n.ends\n")
+    bench = tmp_path / "op.sp"
+    bench.write_text("title\nv1 a 0 1\n.control\nop\n.endc\n.end\n")
+
+    def run(runs, workers=None, name="batch"):
+        raise batch.BatchError("batch: vdd_3p3: Error: .nodeset syntax error.")
+
+    monkeypatch.setattr(nodeset.spice, "ROOT", tmp_path)
+    monkeypatch.setattr(nodeset.batch, "run", run)
+    monkeypatch.setattr(nodeset.spice, "model_library", lambda kit, corner: "* models")
+    with pytest.raises(batch.BatchError):
+        nodeset.make("cell", bench=bench, output=tmp_path / "out")
