@@ -1,4 +1,8 @@
-PYTHON ?= python3
+# the interpreter of both venvs, which tools/python-for-venvs chooses (Hdl21 asks for
+# Python below 3.13); make PYTHON=... overrides the choice
+ifndef PYTHON
+PYTHON := $(shell tools/python-for-venvs 2>/dev/null)
+endif
 VENV := .venv
 HDL21 := .venv-hdl21
 DESIGN := designs/notch50.toml
@@ -14,18 +18,24 @@ export OPHELIN_WRITER := $(WRITER)
 WRITER_VENV := $(if $(filter hdl21,$(WRITER)),$(HDL21)/.done)
 GENERATED := generators/parts.py generators/hdl21_writer.py generators/spice_writer.py build/netlist/.writer
 
-.PHONY: all venvs design netlist nodeset layout test paper devices noise weights size trims signoff check clean FORCE
+.PHONY: all python venvs design netlist nodeset layout test paper devices noise weights size trims signoff check clean FORCE
 
 all: venvs design netlist layout nodeset
 
 venvs: $(VENV)/.done $(WRITER_VENV)
 
+# prints the chosen interpreter, or without one the need and the versions found, and fails
+python:
+	$(if $(PYTHON),$(info $(PYTHON)),@tools/python-for-venvs)
+
 $(VENV)/.done: pyproject.toml
+	$(if $(PYTHON),,@tools/python-for-venvs)
 	$(PYTHON) -m venv $(VENV)
 	$(VENV)/bin/pip install -q -e '.[test]'
 	touch $@
 
 $(HDL21)/.done: generators/requirements.txt
+	$(if $(PYTHON),,@tools/python-for-venvs)
 	$(PYTHON) -m venv $(HDL21)
 	$(HDL21)/bin/pip install -q -r generators/requirements.txt
 	touch $@

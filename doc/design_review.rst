@@ -1,7 +1,7 @@
 Design review
 =============
 
-This table holds the findings of the design review of the lognotch plan (R1 to R12) and the findings that the project added as the design moved on (P1 onward). P1 and P2 came from ngspice runs of the integrator cell with the kit's combined models, P3 to P5 from a second review of the plan, P6 and P7 from the first sign-off runs of the integrator layout, P8 to P11 from the scaler cells and the layout check, P12 and P13 from the netlist writers and the batch runner, P14 and P15 from the device characterisation, P16 to P23 from the weights and the sizing of the integrator, P24 to P28 from the trim cells, and P29 to P37 from the lognotch schematic and its benches. T1 to T6 are the findings of the review of the trims in the plan's own review, restated here. Each row gives the failing case, its severity, the fix and the test or run that covers it. A finding that no test covers yet names the build step that will cover it. Every later change of the lognotch architecture gets a row here.
+This table holds the findings of the design review of the lognotch plan (R1 to R12) and the findings that the project added as the design moved on (P1 onward). P1 and P2 came from ngspice runs of the integrator cell with the kit's combined models, P3 to P5 from a second review of the plan, P6 and P7 from the first sign-off runs of the integrator layout, P8 to P11 from the scaler cells and the layout check, P12 and P13 from the netlist writers and the batch runner, P14 and P15 from the device characterisation, P16 to P23 from the weights and the sizing of the integrator, P24 to P28 from the trim cells, P29 to P37 from the lognotch schematic and its benches, and P38 from running the Makefile on a machine whose python3 is 3.13. T1 to T6 are the findings of the review of the trims in the plan's own review, restated here. Each row gives the failing case, its severity, the fix and the test or run that covers it. A finding that no test covers yet names the build step that will cover it. Every later change of the lognotch architecture gets a row here.
 
 .. list-table::
    :header-rows: 1
@@ -252,6 +252,11 @@ This table holds the findings of the design review of the lognotch plan (R1 to R
      - moderate
      - None yet: the signal mirrors keep the integrator's input unit (10.8/20 um) until the sizing of the scalers and of the block's mirrors (step 5, ``ophelin:step:sizing``), and no row holds gain_low under mismatch.
      - ``signoff sim signoff/lognotch.toml ac --schematic --samples 30 --corner tt`` (page "lognotch", section "Mismatch"), not a gate.
+   * - P38
+     - On a machine whose ``python3`` is 3.13 (Debian 13's), ``make`` made the venvs with it and stopped inside pip with "No matching distribution found for hdl21==7.0.0", since hdl21 7.0.0 and sky130-hdl21 7.0.0 declare Python below 3.13; nothing chose another interpreter and the error named no need.
+     - moderate
+     - tools/python-for-venvs chooses python3.12 or python3.11 where one runs, else ``python3`` at 3.11 or 3.12, and the Makefile makes both venvs with it; without one, ``make`` stops before a venv with one line naming the need and the versions found. ``.ci/run`` installs what the choice needs where the distribution serves it, and otherwise stops with that line.
+     - ``tests/test_python_choice.py``: stand-in interpreters on a PATH of their own, a lone 3.13 refused with the message and no venv made, 3.11 and 3.12 chosen in both orders, a shim that does not run skipped, and ``.ci/run`` against stand-in apt tools.
    * - T1
      - On a sample whose untrimmed damping is below a/2 the gain is at least 1 at every frequency, so a code search at the default code finds no notch: a sample with g1 = 1.15 keeps 10.3 dB where another code gives 38.5 dB.
      - serious

@@ -242,7 +242,7 @@ ophelin.integrator`` at tt and 27 C unless another run is named.
      - 101.81 pF
      - 56 units of 2 fF/um^2 times (30 um + 0.15 um)^2, with sw_cap_mim_ca
        and sw_cap_mim_dw read from the kit's parameters_cap_nom.spice by
-       ``ophelin.integrator``
+       ``ophelin.devices``, which the mapping of every design takes too
    * - n
      - 1.8934
      - the slope case of the device table (``ophelin.characterise``), tt,

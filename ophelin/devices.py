@@ -11,6 +11,32 @@ def thermal_voltage(temp):
     return BOLTZMANN * (temp + 273.15) / CHARGE
 
 
+# MIM capacitors
+
+# kit parameter prefix of each capacitor model
+CAPACITORS = {"cap_mim_m3_1": "sw_cap_mim"}
+
+
+def kit_parameter(text, name, source):
+    number = spice.NUMBER
+    pattern = rf"^\.param\s+{name}\s*=\s*\{{\s*({number})\s*\+\s*corner_factor\s*\*\s*({number})\s*\}}"
+    match = re.search(pattern, text, re.MULTILINE)
+    if not match:
+        raise spice.KitError(f"{name} not found in {source}")
+    # corner_factor is 1 in every section of the library
+    return float(match.group(1)) + float(match.group(2))
+
+
+def mim_capacitance(kit, device, w, l, count):
+    if device not in CAPACITORS:
+        raise spice.KitError(f"capacitor {device} is not one of {', '.join(CAPACITORS)}")
+    source = spice.kit_file(kit, "libs.tech/combined/continuous/parameters_cap_nom.spice")
+    text = source.read_text()
+    density = kit_parameter(text, CAPACITORS[device] + "_ca", source)
+    shrink = kit_parameter(text, CAPACITORS[device] + "_dw", source)
+    return count * density * (w + shrink * 1e6) * (l + shrink * 1e6)
+
+
 # model bins
 
 BIN_TOLERANCE = 0.005

@@ -1,5 +1,4 @@
 import math
-import re
 import sys
 from dataclasses import dataclass
 
@@ -7,9 +6,6 @@ from ophelin import characterise, devices, spice
 from ophelin.system import DesignError, load_toml
 
 DESIGN = spice.ROOT / "designs" / "lossy_integrator.toml"
-
-# kit parameter prefix of each capacitor model
-CAPACITORS = {"cap_mim_m3_1": "sw_cap_mim"}
 
 KEYS = {
     "target": ("f0", "temp"),
@@ -79,28 +75,8 @@ def read_design(path=DESIGN):
         raise DesignError(f"design file {path} holds a value of the wrong type: {error}") from None
 
 
-def kit_parameter(text, name, source):
-    number = spice.NUMBER
-    pattern = rf"^\.param\s+{name}\s*=\s*\{{\s*({number})\s*\+\s*corner_factor\s*\*\s*({number})\s*\}}"
-    match = re.search(pattern, text, re.MULTILINE)
-    if not match:
-        raise spice.KitError(f"{name} not found in {source}")
-    # corner_factor is 1 in every section of the library
-    return float(match.group(1)) + float(match.group(2))
-
-
-def mim_capacitance(kit, device, w, l, count):
-    if device not in CAPACITORS:
-        raise DesignError(f"capacitor {device} is not one of {', '.join(CAPACITORS)}")
-    source = spice.kit_file(kit, "libs.tech/combined/continuous/parameters_cap_nom.spice")
-    text = source.read_text()
-    density = kit_parameter(text, CAPACITORS[device] + "_ca", source)
-    shrink = kit_parameter(text, CAPACITORS[device] + "_dw", source)
-    return count * density * (w + shrink * 1e6) * (l + shrink * 1e6)
-
-
 def hand_calculation(design, table=None):
-    c_int = mim_capacitance(design.kit, design.cap_device, design.cap_w, design.cap_l, design.cap_units)
+    c_int = devices.mim_capacitance(design.kit, design.cap_device, design.cap_w, design.cap_l, design.cap_units)
     ut = devices.thermal_voltage(design.temp)
     w0 = 2 * math.pi * design.f0
 

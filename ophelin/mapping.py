@@ -7,7 +7,7 @@ import tempfile
 from dataclasses import dataclass
 from pathlib import Path
 
-from ophelin import characterise, conditions, devices, integrator, khn, spice, trims
+from ophelin import characterise, conditions, devices, khn, spice, trims
 from ophelin.system import DesignError, entry, number, read_system, section
 
 OUTPUT = spice.ROOT / "build" / "design"
@@ -141,7 +141,7 @@ def capacitors(setting, core):
     if setting.kind == "bipolar":
         return {state: {"target_f": setting.c_int, "units": 1, "unit_f": setting.c_int, "c_f": setting.c_int}
                 for state in core.states}
-    unit_c = integrator.mim_capacitance(setting.kit, setting.capacitor, setting.cap_w, setting.cap_l, 1)
+    unit_c = devices.mim_capacitance(setting.kit, setting.capacitor, setting.cap_w, setting.cap_l, 1)
     count = math.ceil(setting.c_int / unit_c - 1e-9)
     return {state: {"target_f": setting.c_int, "units": count, "unit_f": unit_c, "c_f": count * unit_c}
             for state in core.states}

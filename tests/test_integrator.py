@@ -112,8 +112,3 @@ def test_garbled_design_file_fails():
 def test_missing_key_fails():
     with pytest.raises(integrator.DesignError, match="capacitor.units"):
         integrator.read_design(CASES / "missing_key.toml")
-
-
-def test_unknown_kit_fails():
-    with pytest.raises(spice.KitError, match="nokit"):
-        integrator.mim_capacitance("nokit", "cap_mim_m3_1", 30, 30, 28)

@@ -39,7 +39,9 @@ The block lognotch joins two integrators, four scalers and both trim cells with 
 
 ## Tools
 
-The project needs ngspice, Magic, Netgen and KLayout on the PATH, the sky130A kit under $PDK_ROOT, Python 3.11, and `signoff`, the sign-off command of the machine. The venv takes the klayout Python module from PyPI, which the layout check and the tests use to read the built GDS. Only a last line of SIGNOFF PASS from `signoff run` means signed off. SIGNOFF OPEN means that everything that failed is on signoff/pending, which lists every unmet figure and every row, cell and fault of the specification not yet built.
+The project needs ngspice, Magic, Netgen and KLayout on the PATH, the sky130A kit under $PDK_ROOT, Python 3.11 or 3.12, and `signoff`, the sign-off command of the machine. The venv takes the klayout Python module from PyPI, which the layout check and the tests use to read the built GDS. Only a last line of SIGNOFF PASS from `signoff run` means signed off. SIGNOFF OPEN means that everything that failed is on signoff/pending, which lists every unmet figure and every row, cell and fault of the specification not yet built.
+
+Both venvs are made with one interpreter, which tools/python-for-venvs chooses: python3.12 or python3.11 where one runs, else `python3` when it is 3.11 or 3.12. Python 3.13 does not work, because hdl21 7.0.0 and sky130-hdl21 7.0.0, which generators/requirements.txt pins, declare Python at least 3.7 and below 3.13 in their package metadata, so pip finds no release for it; 3.10 and older do not work, because ophelin reads TOML with tomllib. Without such an interpreter `make` stops before it makes a venv, with one line that names the need and the versions that it found. `make python` prints the choice, and `make PYTHON=...` overrides it. `.ci/run` installs the distribution's python3.12 or python3.11 venv package where the chooser finds no interpreter and the distribution serves one, and the venv package of the chosen interpreter where that interpreter cannot make a venv; otherwise it stops with the chooser's line. Debian 13's `python3` is 3.13, and its package lists of 2026-12-23 hold neither python3.12-venv nor python3.11-venv, so there Python 3.11 or 3.12 has to come from elsewhere (pyenv, for one).
 
 ## Netlist writers
 
@@ -60,3 +62,4 @@ sky130-hdl21 writes an mf parameter on every cap_mim_m3_1, which the kit's combi
 | signoff/ | lognotch.toml, the locked lognotch.limits.toml, pending |
 | doc/ | cell reference pages and the design review table |
 | tests/ | pytest files, tests/cases/ for own inputs, tests/faults/ for the patches of the specification's faults |
+| tools/ | python-for-venvs, the Makefile's choice of interpreter |
