@@ -1,5 +1,5 @@
-# the interpreter of both venvs, which tools/python-for-venvs chooses (Hdl21 asks for
-# Python below 3.13); make PYTHON=... overrides the choice
+# the interpreter of both venvs, which tools/python-for-venvs chooses (the pinned Hdl21
+# asks for Python below 3.13); make PYTHON=... overrides the choice
 ifndef PYTHON
 PYTHON := $(shell tools/python-for-venvs 2>/dev/null)
 endif
