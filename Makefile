@@ -91,15 +91,22 @@ noise: all
 	$(VENV)/bin/ophelin characterise --cell lossy_integrator --corner tt --temp 27
 	$(VENV)/bin/ophelin noise
 
-# the integrator's threshold weights, with the predicted sigmas held to 40 fixed-seed mismatch samples
+# the cells' threshold weights, with the predicted sigmas held to 40 fixed-seed mismatch samples, and what
+# two integrators and four scalers of these weights imply for the notch
 weights: all
-	$(VENV)/bin/ophelin weights lossy_integrator --check
+	$(VENV)/bin/ophelin weights lossy_integrator tl_scaler_k tl_scaler_a --check
 
-# the committed design file of the integrator must be what ophelin size writes from its sizing source
+# the committed design files must be what ophelin size writes from their sizing sources; both scalers are
+# sized into one file, each keeping the other's sizes from it
 size: all
 	$(VENV)/bin/ophelin size lossy_integrator --output build/size/lossy_integrator.toml
 	@cmp -s designs/lossy_integrator.toml build/size/lossy_integrator.toml || { \
 	  echo "designs/lossy_integrator.toml is not what ophelin size writes now; run ophelin size lossy_integrator"; exit 1; }
+	@rm -f build/size/tl_scaler.toml
+	$(VENV)/bin/ophelin size tl_scaler_k --output build/size/tl_scaler.toml
+	$(VENV)/bin/ophelin size tl_scaler_a --output build/size/tl_scaler.toml
+	@cmp -s designs/tl_scaler.toml build/size/tl_scaler.toml || { \
+	  echo "designs/tl_scaler.toml is not what ophelin size writes now; run ophelin size tl_scaler_k and tl_scaler_a"; exit 1; }
 
 # each trim cell's ratio at code 0 and its centre code, and its mean step, against the hand count of its units
 trims: all

@@ -8,6 +8,17 @@ import sys
 from parts import NMOS, PMOS, main
 
 
+def section(design, cell, key):
+    """A cell's own size of key where the design gives one, else the size that both cells share."""
+    own = design["cells"][cell]
+    return own[key] if key in own else design[key]
+
+
+def half(size, count):
+    """Devices of count half units, each half unit drawn as size's units in parallel (one if not given)."""
+    return count * size.get("units", 1)
+
+
 def loop_units(design, cell):
     first, second = design["cells"][cell]["gain"]
     units = design["input"]["units"]
@@ -28,25 +39,26 @@ def scaler(cell, design, name, a="a", e="e"):
     which the block then draws from e itself."""
     mirror, sink = a == "a", e == "e"
     first, second = design["cells"][name]["gain"]
-    nunit, pcas, ncas = design["nmos_unit"], design["pmos_cascode"], design["nmos_cascode"]
-    punit, loop, lcas = design["pmos_unit"], design["loop"], design["loop_cascode"]
+    nunit, iunit, loop = (section(design, name, key) for key in ("nmos_unit", "input_unit", "loop"))
+    pcas, ncas = design["pmos_cascode"], design["nmos_cascode"]
+    punit, lcas = design["pmos_unit"], design["loop_cascode"]
     units = design["input"]["units"]
     feed = first + second + design["follower"]["spare"]
 
     # nmos reference bank on IREF, in half units
-    cell.units("NREF", NMOS, "nr", "IREF", "VSS", "VSS", nunit, units)
+    cell.units("NREF", NMOS, "nr", "IREF", "VSS", "VSS", nunit, half(nunit, units))
     if sink:
-        cell.units("NE", NMOS, "ne", "IREF", "VSS", "VSS", nunit, first)
-    cell.units("NS", NMOS, "ns", "IREF", "VSS", "VSS", nunit, second)
-    cell.units("NP", NMOS, "np", "IREF", "VSS", "VSS", nunit, units)
+        cell.units("NE", NMOS, "ne", "IREF", "VSS", "VSS", nunit, half(nunit, first))
+    cell.units("NS", NMOS, "ns", "IREF", "VSS", "VSS", nunit, half(nunit, second))
+    cell.units("NP", NMOS, "np", "IREF", "VSS", "VSS", nunit, half(nunit, units))
     for index in range(design["cascode_bias"]["sinks"]):
-        cell.units(f"NVB{index + 1}", NMOS, "vb", "IREF", "VSS", "VSS", nunit, units)
-    cell.units("NBP", NMOS, "vcp", "IREF", "VSS", "VSS", nunit, units)
+        cell.units(f"NVB{index + 1}", NMOS, "vb", "IREF", "VSS", "VSS", nunit, half(nunit, units))
+    cell.units("NBP", NMOS, "vcp", "IREF", "VSS", "VSS", nunit, half(nunit, units))
 
     # input mirror
     if mirror:
-        cell.units("NIN", NMOS, "ni", "IIN", "VSS", "VSS", nunit, units)
-        cell.units("NO", NMOS, "no", "IIN", "VSS", "VSS", nunit, units)
+        cell.units("NIN", NMOS, "ni", "IIN", "VSS", "VSS", iunit, half(iunit, units))
+        cell.units("NO", NMOS, "no", "IIN", "VSS", "VSS", iunit, half(iunit, units))
 
     # a cascode unit on every half unit, so that every unit drain sits at one voltage
     cascoded = [("NREF", "IREF", "nr", units)] + ([("NE", "e", "ne", first)] if sink else [])
@@ -78,12 +90,12 @@ def scaler(cell, design, name, a="a", e="e"):
     for index in range(rail["units"]):
         cell.mos(f"R{index + 1}", PMOS, "vr", "vr", "VDD", "VDD", rail["w"], rail["l"])
 
-    # translinear loop at one current density, and a cascode unit on every loop unit
+    # translinear loop at one current density, and a cascode unit on every half unit of the loop
     count = loop_units(design, name)
-    cell.units("D1", PMOS, "d1", a, "vr", "vr", loop, count["D1"])
-    cell.units("M4", PMOS, "d4", e, "vr", "vr", loop, count["M4"])
-    cell.units("M3", PMOS, "d3", a, "c", "c", loop, count["M3"])
-    cell.units("D2", PMOS, "d2", e, "c", "c", loop, count["D2"])
+    cell.units("D1", PMOS, "d1", a, "vr", "vr", loop, half(loop, count["D1"]))
+    cell.units("M4", PMOS, "d4", e, "vr", "vr", loop, half(loop, count["M4"]))
+    cell.units("M3", PMOS, "d3", a, "c", "c", loop, half(loop, count["M3"]))
+    cell.units("D2", PMOS, "d2", e, "c", "c", loop, half(loop, count["D2"]))
     for device, drain, source in [("D1", a, "d1"), ("M3", "f", "d3"), ("D2", e, "d2"), ("M4", "IOUT", "d4")]:
         cell.units(f"{device}CAS", PMOS, drain, "vb", source, "vr", lcas, count[device])
 

@@ -2,6 +2,7 @@ import argparse
 import math
 import re
 import sys
+import tomllib
 from pathlib import Path
 
 from ophelin import batch, spice, trims
@@ -9,8 +10,10 @@ from ophelin import batch, spice, trims
 DESIGN = spice.ROOT / "designs" / "notch50.toml"
 BENCH = spice.ROOT / "benches" / "ac.sp"
 NETLIST = spice.ROOT / "build" / "netlist" / "lognotch.spice"
+LIMITS = spice.ROOT / "signoff" / "lognotch.limits.toml"
 CORNER, TEMP, VDD = "tt", 27.0, 3.3
-TARGET_HZ = 50.0
+# the rows whose windows the ftrim code centres both notches in, by the bench's figure
+NOTCH_ROWS = {"f0_hz": "f0_50", "f0_60_hz": "f0_60"}
 
 # the ftrim codes about the one predicted for the target, and the ktrim codes of the coarse and fine scans
 NEIGHBOURS = 2
@@ -48,18 +51,49 @@ def inside(code, top, what, evaluated):
     return code
 
 
-def nearest(frequencies, target, top):
-    """The code whose notch lies nearest the target, from {code: f0 in Hz}."""
-    checked(frequencies, top, "ftrim")
-    code = min(frequencies, key=lambda code: (abs(frequencies[code] - target), code))
-    return inside(code, top, "ftrim", frequencies)
-
-
 def deepest(depths, top):
     """The code of the deepest notch, from {code: depth in dB}."""
     checked(depths, top, "ktrim")
     code = max(depths, key=lambda code: (depths[code], -code))
     return inside(code, top, "ktrim", depths)
+
+
+def windows(path=LIMITS):
+    """The lower and upper limit of each notch frequency, by the bench's figure, from the specification."""
+    try:
+        with open(path, "rb") as file:
+            rows = {row.get("name"): row for row in tomllib.load(file).get("spec", []) if isinstance(row, dict)}
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise CodeError(f"cannot read the notch windows from {path}: {error}") from None
+    found = {}
+    for figure, name in NOTCH_ROWS.items():
+        row = rows.get(name, {})
+        low, high = row.get("min"), row.get("max")
+        if not (finite(low) and finite(high) and low < high):
+            raise CodeError(f"{path}: the row {name} has no window of min and max, but {low!r} and {high!r}")
+        found[figure] = (float(low), float(high))
+    return found
+
+
+def margin(values, limits):
+    """The least distance, in Hz, of the notch frequencies to the ends of their windows."""
+    return min(min(values[figure] - low, high - values[figure]) for figure, (low, high) in limits.items())
+
+
+def centred(results, limits, top):
+    """The ftrim code whose two notches lie farthest inside their windows, from {code: {figure: Hz}}."""
+    checked({code: margin(values, limits) for code, values in results.items()}, top, "ftrim")
+    code = max(results, key=lambda code: (margin(results[code], limits), -code))
+    return inside(code, top, "ftrim", results)
+
+
+def balanced(results, limits):
+    """The 50 Hz notch frequency that leaves both notches equally far inside their windows, for the mean ratio
+    of the two notch frequencies in the results."""
+    ratio = sum(values["f0_60_hz"] / values["f0_hz"] for values in results.values()) / len(results)
+    (low, high), (low_60, high_60) = limits["f0_hz"], limits["f0_60_hz"]
+    points = [low + (high - low) * step / 3000 for step in range(3001)]
+    return max(points, key=lambda f0: margin({"f0_hz": f0, "f0_60_hz": ratio * f0}, limits))
 
 
 def predicted(frequencies, target, top):
@@ -73,7 +107,7 @@ def predicted(frequencies, target, top):
 
 def read_figures(figures, where):
     values = []
-    for name in ("f0_hz", "depth_db"):
+    for name in ("f0_hz", "depth_db", "f0_60_hz"):
         value = figures.get(name)
         if not finite(value):
             raise CodeError(f"{where} printed no {name}")
@@ -94,29 +128,44 @@ def evaluate(pairs, netlist=NETLIST, bench=BENCH, workers=None):
     return {pair: read_figures(results[run.name], f"the ac bench at codes {pair}") for pair, run in zip(pairs, runs)}
 
 
-def choose(start, evaluate=evaluate, target=TARGET_HZ):
-    """The ftrim code nearest the target at the starting ktrim code, then the ktrim code of the deepest notch."""
+def choose(start, evaluate=evaluate, limits=None):
+    """The ftrim code that centres the 50 Hz and 60 Hz notches in their windows at the starting ktrim code, then
+    the ktrim code of the deepest notch."""
     ftrim, ktrim = (trims.read_design(name) for name in trims.CELLS)
+    limits = windows() if limits is None else limits
     log = []
 
-    # ftrim: two codes either side of the start, then the predicted code and its neighbours
+    def notches(wanted):
+        return {code: {"f0_hz": f0, "f0_60_hz": f0_60}
+                for (code, _), (f0, _, f0_60) in evaluate([(code, start["ktrim"]) for code in wanted]).items()}
+
+    # ftrim: two codes either side of the start, then the code predicted for the balanced f0 and its
+    # neighbours, and more neighbours while the best code lacks one
     first = sorted({max(start["ftrim"] - 4, 0), min(start["ftrim"] + 4, ftrim.top)})
-    found = {code: f0 for (code, _), (f0, _) in evaluate([(code, start["ktrim"]) for code in first]).items()}
-    guess = predicted(found, target, ftrim.top)
-    more = [code for code in range(guess - NEIGHBOURS, guess + NEIGHBOURS + 1)
-            if 0 <= code <= ftrim.top and code not in found]
-    found |= {code: f0 for (code, _), (f0, _) in evaluate([(code, start["ktrim"]) for code in more]).items()}
-    log += [f"ftrim {code} at ktrim {start['ktrim']}: f0 = {found[code]:.4f} Hz" for code in sorted(found)]
-    chosen_f = nearest(found, target, ftrim.top)
+    found = notches(first)
+    target = balanced(found, limits)
+    guess = predicted({code: values["f0_hz"] for code, values in found.items()}, target, ftrim.top)
+    found |= notches([code for code in range(guess - NEIGHBOURS, guess + NEIGHBOURS + 1)
+                      if 0 <= code <= ftrim.top and code not in found])
+    for _ in range(ftrim.top):
+        best = max(found, key=lambda code: (margin(found[code], limits), -code))
+        missing = [code for code in (best - 1, best + 1) if 0 <= code <= ftrim.top and code not in found]
+        if not missing:
+            break
+        found |= notches(missing)
+    log += [f"ftrim {code} at ktrim {start['ktrim']}: f0 = {found[code]['f0_hz']:.4f} Hz, "
+            f"f0_60 = {found[code]['f0_60_hz']:.4f} Hz, {margin(found[code], limits):.3f} Hz inside the windows"
+            for code in sorted(found)]
+    chosen_f = centred(found, limits, ftrim.top)
 
     # ktrim: a coarse scan where a notch exists, then every code about the deepest
     largest = max(code for code in range(ktrim.top + 1) if ktrim.ratio(code) <= KTRIM_LARGEST)
     coarse = list(range(0, largest + 1, KTRIM_STEP))
-    depths = {code: depth for (_, code), (_, depth) in evaluate([(chosen_f, code) for code in coarse]).items()}
+    depths = {code: depth for (_, code), (_, depth, _) in evaluate([(chosen_f, code) for code in coarse]).items()}
     best = max(depths, key=depths.get)
     fine = [code for code in range(best - KTRIM_STEP + 1, best + KTRIM_STEP)
             if 0 <= code <= ktrim.top and code not in depths]
-    depths |= {code: depth for (_, code), (_, depth) in evaluate([(chosen_f, code) for code in fine]).items()}
+    depths |= {code: depth for (_, code), (_, depth, _) in evaluate([(chosen_f, code) for code in fine]).items()}
     log += [f"ktrim {code} at ftrim {chosen_f}: depth = {depths[code]:.2f} dB" for code in sorted(depths)]
     return {"ftrim": chosen_f, "ktrim": deepest(depths, ktrim.top)}, log
 

@@ -13,6 +13,13 @@ changes, which holds while the devices stay in weak inversion (dI/I = dVt / (n U
   variance, less the signal and fixed groups' part, within its target (one Lagrange multiplier a figure).
 - a fixed group keeps its size; its variance is counted.
 
+A source may size several cells of one design file (cells = [...]), each with its own targets and phase
+budget and its own groups (a group's cell), where a group key may name a table inside another (cells.X.loop).
+Such a cell's signal nodes carry the I_f of the integrator named as the phase reference, whose C_int and n
+the hand phase takes, and a group's phase_weight counts its gate area at the ratio of I_f to the current of
+the node that it loads. The design file written keeps the sizes of the source's other cells from the file
+it replaces, so each cell is sized by a command of its own.
+
 A unit wider than the layout's max_width is split into equal units of the same length. Two steps are made,
 the second from the weights of the first one's sizes, and every transistor of the result must lie below an
 inversion coefficient of IC_LIMIT at tt, ss and ff and at 0 C, 27 C and 70 C. The result goes to
@@ -64,12 +71,50 @@ def number(value):
     return isinstance(value, (int, float)) and not isinstance(value, bool) and math.isfinite(value)
 
 
-def read_source(path):
+def lookup(design, key):
+    """The table of a design that a dotted key names, or None."""
+    table = design
+    for part in key.split("."):
+        table = table.get(part) if isinstance(table, dict) else None
+    return table
+
+
+def for_cell(source, path, cell):
+    """A source of several cells narrowed to one: its targets, phase budget and groups."""
+    cells = source["cells"]
+    if not isinstance(cells, list) or not cells or not all(isinstance(name, str) for name in cells):
+        raise SizingError(f"{path}: cells must be a list of cell names, not {cells!r}")
+    if cell is None:
+        raise SizingError(f"{path} sizes {', '.join(cells)}, so the cell must be named")
+    if cell not in cells:
+        raise SizingError(f"{path} sizes {', '.join(cells)}, not {cell}")
+    narrowed = dict(source, cell=cell)
+    for key in ("targets", "phase"):
+        table = source.get(key)
+        if not isinstance(table, dict) or not isinstance(table.get(cell), dict):
+            raise SizingError(f"{path} has no {key}.{cell}")
+        narrowed[key] = {name: value for name, value in table.items() if name not in cells} | table[cell]
+    groups = source.get("group")
+    if not isinstance(groups, list) or not all(isinstance(item, dict) for item in groups):
+        raise SizingError(f"{path}: the groups must be an array of tables, [[group]]")
+    for item in groups:
+        if item.get("cell") not in cells:
+            raise SizingError(f"{path}: group {item.get('key')!r} names the cell {item.get('cell')!r}, not one of {', '.join(cells)}")
+    narrowed["group"] = [item for item in groups if item["cell"] == cell]
+    narrowed["others"] = [item["key"] for item in groups if item["cell"] != cell and item.get("role") != "fixed"]
+    return narrowed
+
+
+def read_source(path, cell=None):
     try:
         with open(path, "rb") as file:
             source = tomllib.load(file)
     except (OSError, tomllib.TOMLDecodeError) as error:
         raise SizingError(f"cannot read the sizing source {path}: {error}") from None
+    if "cells" in source:
+        source = for_cell(source, path, cell)
+    elif cell is not None and source.get("cell") != cell:
+        raise SizingError(f"{path} sizes {source.get('cell')!r}, not {cell}")
     for key in ("cell", "design", "targets", "phase", "layout", "group"):
         if key not in source:
             raise SizingError(f"the sizing source {path} has no {key}")
@@ -86,13 +131,16 @@ def read_source(path):
         value = source[section].get(key) if isinstance(source[section], dict) else None
         if not number(value) or value <= 0:
             raise SizingError(f"{path}: {section}.{key} must be a positive number, not {value!r}")
+    reference = source["phase"].get("reference")
+    if reference is not None and not isinstance(reference, str):
+        raise SizingError(f"{path}: phase.reference must name a design file, not {reference!r}")
     if not isinstance(source["group"], list) or not all(isinstance(item, dict) for item in source["group"]):
         raise SizingError(f"{path}: the groups must be an array of tables, [[group]]")
     for item in source["group"]:
         key = item.get("key")
         if item.get("role") not in ROLES:
             raise SizingError(f"{path}: group {key!r} has role {item.get('role')!r}, not one of {', '.join(ROLES)}")
-        size = source["design"].get(key)
+        size = lookup(source["design"], key) if isinstance(key, str) else None
         if not isinstance(size, dict):
             raise SizingError(f"{path}: group {key!r} is no section of the design")
         if not all(number(size.get(side)) and size[side] > 0 for side in ("w", "l")):
@@ -108,6 +156,11 @@ def read_source(path):
         length = item.get("length", size["l"])
         if not number(length) or length <= 0:
             raise SizingError(f"{path}: group {key} has a length of {length!r}")
+        weight = item.get("phase_weight", 1.0)
+        if not number(weight) or weight <= 0:
+            raise SizingError(f"{path}: group {key} has a phase weight of {weight!r}")
+        if item.get("gate_capacitor") and item["role"] != "fixed":
+            raise SizingError(f"{path}: group {key} is a gate capacitor, so it must keep its size")
         if item["role"] != "fixed" and "units" not in size:
             raise SizingError(f"{path}: group {key} is sized, so the design's {key} needs a count of units")
     return source
@@ -132,7 +185,7 @@ def groups_of(source, result, c_int, c_ox, n):
         kinds = {weight.device for weight in members}
         if len(kinds) != 1:
             raise SizingError(f"group {item['key']} mixes {', '.join(sorted(kinds))}")
-        size = design[item["key"]]
+        size = lookup(design, item["key"])
         unit_area = size["w"] * size["l"]
         # a member may be several units wide, as a bias copy drawn as one device, but not part of one
         count = 0
@@ -146,7 +199,8 @@ def groups_of(source, result, c_int, c_ox, n):
                       size["w"], size["l"], float(item.get("length", size["l"])), variance)
         if group.role == "signal":
             # each signal node of current I_f has its pole at C_int / C_node times f0
-            group.phase_deg = math.degrees(count * unit_area * 1e-12 * c_ox[group.device] * (1 - 1 / n) / c_int)
+            group.phase_deg = math.degrees(item.get("phase_weight", 1.0) * count * unit_area * 1e-12 * c_ox[group.device]
+                                           * (1 - 1 / n) / c_int)
         groups.append(group)
     left = sorted(weight.path for weight in result["weights"] if weight.path not in taken)
     if left:
@@ -259,15 +313,20 @@ def sized_variance(group, area):
     return {figure: value * group.area / area for figure, value in group.variance.items()}
 
 
-def weigh_design(cell, design, label, header, kit, workers, echo):
-    """The weights of a netlist drawn from a design, with the hand calculation of that design."""
+def weigh_design(cell, design, label, header, kit, workers, echo, reference=None):
+    """The weights of a netlist drawn from a design, with the hand calculation of that design, or of the
+    reference design whose I_f the cell carries."""
     folder = spice.ROOT / "build" / "size"
     folder.mkdir(parents=True, exist_ok=True)
     path = folder / f"{cell}_{label}.toml"
     path.write_text(dump(design, header))
     drawn = netlist.generate(cell, design=path, output=folder / f"{cell}_{label}.spice")
     result = weights.weigh(cell, kit=kit, source=drawn, workers=workers, echo=echo)
-    return result, integrator.hand_calculation(integrator.read_design(path))
+    try:
+        hand = integrator.hand_calculation(integrator.read_design(reference or path))
+    except integrator.DesignError as error:
+        raise SizingError(f"no hand calculation of {reference or path}: {error}") from None
+    return result, hand
 
 
 def size_once(source, design, result, hand, kit):
@@ -286,16 +345,16 @@ def size_once(source, design, result, hand, kit):
     sized = json.loads(json.dumps(design))
     rows = []
     for group in groups:
-        size = design[group.key]
+        size = lookup(design, group.key)
         if group.role == "fixed":
             w, l, units = group.w, group.l, size.get("units")
         else:
             # the area is reckoned per unit of the source, so a split made in one step is made afresh in the next
-            first = source["design"][group.key]["units"]
+            first = lookup(source["design"], group.key)["units"]
             w, l, units = shape(group, areas[group.key] * size["units"] / first,
                                 devices.model_bins(group.device, kit), source["layout"]["max_width"], first)
-            sized[group.key]["units"] = units
-        sized[group.key]["w"], sized[group.key]["l"] = w, l
+            lookup(sized, group.key)["units"] = units
+        lookup(sized, group.key)["w"], lookup(sized, group.key)["l"] = w, l
         split = units / size["units"] if units else 1
         rows.append({"key": group.key, "role": group.role, "device": group.device,
                      "from_units": group.units, "units": round(group.units * split),
@@ -316,16 +375,21 @@ def inversion_of(source, design, kit, workers, echo):
     drawn = netlist.generate(cell, design=path, output=folder / f"{cell}_sized.spice")
     conditions = [(corner, temp) for corner in characterise.CORNERS for temp in characterise.TEMPS]
     biased = characterise.cell_bias([cell], conditions, kit, workers, echo, sources={cell: drawn})
+    # a transistor drawn as a gate capacitor carries no current, so it has no inversion coefficient
+    capacitors = [re.compile(item["members"]) for item in source["group"] if item.get("gate_capacitor")]
+    groups = [item for item in source["group"] if not item.get("gate_capacitor")]
     for condition in conditions:
         if condition not in biased:
             raise SizingError(f"the op bench gave no bias at {condition[0]} and {condition[1]:g} C")
+        biased[condition] = {path: device for path, device in biased[condition].items()
+                             if not any(pattern.fullmatch(path.split(".")[-1]) for pattern in capacitors)}
         if characterise.unbiased(biased[condition]):
             raise SizingError(f"no bias current in {', '.join(characterise.unbiased(biased[condition]))}")
     results = characterise.characterise({condition: characterise.cases_of(biased[condition]) for condition in conditions},
                                         kit, workers=workers, run="ophelin size, check of the inversion coefficients",
                                         echo=echo)
     found, high = {}, []
-    for item in source["group"]:
+    for item in groups:
         pattern = re.compile(item["members"])
         for condition in conditions:
             for path_name, device in biased[condition].items():
@@ -337,7 +401,7 @@ def inversion_of(source, design, kit, workers, echo):
                 members[path_name] = max(members.get(path_name, 0.0), ic)
                 if not ic < IC_LIMIT:
                     high.append(f"{path_name} ({item['key']}) at IC {ic:.3g} at {condition[0]} and {condition[1]:g} C")
-    missing = sorted(set(group["key"] for group in source["group"]) - set(found))
+    missing = sorted(set(group["key"] for group in groups) - set(found))
     if missing:
         raise SizingError(f"the op bench shows no transistor of {', '.join(missing)}")
     if high:
@@ -345,22 +409,25 @@ def inversion_of(source, design, kit, workers, echo):
     return found
 
 
-def size(source_path, kit="sky130A", workers=None, echo=batch.to_stderr):
+def size(source_path, kit="sky130A", workers=None, echo=batch.to_stderr, cell=None):
     """PASSES sizing steps, each from the weights of the last step's sizes, since n moves with the size."""
-    source = read_source(source_path)
+    source = read_source(source_path, cell)
     cell = source["cell"]
+    reference = source["phase"].get("reference")
+    reference = spice.ROOT / reference if reference else None
     design, steps = source["design"], []
     for number in range(PASSES):
         label = "start" if number == 0 else f"pass{number}"
         result, hand = weigh_design(cell, design, label, f"sizes of {cell} weighed in step {number + 1} of "
-                                    f"ophelin size, from {source_path}", kit, workers, echo)
+                                    f"ophelin size, from {source_path}", kit, workers, echo, reference)
         design, rows = size_once(source, design, result, hand, kit)
         steps.append(rows)
     inversion = inversion_of(source, design, kit, workers, echo)
     for row in steps[-1]:
-        row["ic"] = max(inversion[row["key"]].values())
+        row["ic"] = max(inversion[row["key"]].values()) if row["key"] in inversion else math.nan
     figures = list(source["targets"]["figures"])
-    return {"cell": cell, "source": str(source_path), "design": design, "groups": steps[-1], "steps": steps,
+    return {"cell": cell, "source": str(source_path), "design": design, "others": source.get("others", []),
+            "groups": steps[-1], "steps": steps,
             "inversion": inversion,
             "targets": source["targets"], "phase_budget_deg": source["phase"]["budget_deg"],
             "start": {figure: math.sqrt(sum(row["from_variance"][figure] for row in steps[0])) for figure in figures},
@@ -378,6 +445,8 @@ def toml_value(value):
         return repr(value)
     if isinstance(value, str):
         return json.dumps(value)
+    if isinstance(value, list):
+        return "[" + ", ".join(toml_value(item) for item in value) + "]"
     raise SizingError(f"cannot write {value!r} to a design file")
 
 
@@ -387,11 +456,41 @@ def toml_key(key):
 
 def dump(design, header):
     lines = [f"# {header}"]
+
+    def table_lines(name, table):
+        # a table that holds only tables needs no header of its own
+        values = [f"{toml_key(key)} = {toml_value(value)}" for key, value in table.items() if not isinstance(value, dict)]
+        if values or not table:
+            lines.extend(["", f"[{name}]"] + values)
+        for key, value in table.items():
+            if isinstance(value, dict):
+                table_lines(f"{name}.{toml_key(key)}", value)
+
     for section, table in design.items():
         if not isinstance(table, dict):
             raise SizingError(f"the design's {section} is not a table")
-        lines += ["", f"[{toml_key(section)}]"] + [f"{toml_key(key)} = {toml_value(value)}" for key, value in table.items()]
+        table_lines(toml_key(section), table)
     return "\n".join(lines) + "\n"
+
+
+def kept_from(design, output, others):
+    """The design with the sized tables of the source's other cells taken from the design file it replaces."""
+    if not others or not Path(output).is_file():
+        return design
+    try:
+        with open(output, "rb") as file:
+            earlier = tomllib.load(file)
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise SizingError(f"cannot read the sizes of the other cells from {output}: {error}") from None
+    merged = json.loads(json.dumps(design))
+    for key in others:
+        table = lookup(earlier, key)
+        if not isinstance(table, dict):
+            raise SizingError(f"{output} has no {key}, so the other cells' sizes cannot be kept")
+        *parents, last = key.split(".")
+        holder = lookup(merged, ".".join(parents)) if parents else merged
+        holder[last] = table
+    return merged
 
 
 def report(result):
@@ -423,19 +522,18 @@ def main(argv=None):
     parser.add_argument("--output", default=None, help="generated design file (default designs/CELL.toml)")
     parser.add_argument("--workers", type=int, default=None)
     args = parser.parse_args(argv)
-    source = Path(args.source or spice.ROOT / "designs" / f"{args.cell}.sizing.toml")
-    output = Path(args.output or spice.ROOT / "designs" / f"{args.cell}.toml")
+    stem = netlist.GENERATORS.get(args.cell, args.cell)
+    source = Path(args.source or spice.ROOT / "designs" / f"{stem}.sizing.toml")
+    output = Path(args.output or spice.ROOT / "designs" / f"{stem}.toml")
     try:
-        result = size(source, workers=args.workers)
+        result = size(source, workers=args.workers, cell=args.cell)
+        design = kept_from(result["design"], output, result["others"])
     except (SizingError, spice.SpiceError, spice.KitError, netlist.NetlistError, OSError) as error:
         print(f"ophelin size: {error}", file=sys.stderr)
         return 1
-    if result["cell"] != args.cell:
-        print(f"ophelin size: {source} sizes {result['cell']}, not {args.cell}", file=sys.stderr)
-        return 1
     relative = source.resolve().relative_to(spice.ROOT) if source.resolve().is_relative_to(spice.ROOT) else source
     result["source"] = str(relative)
-    output.write_text(dump(result["design"], f"generated by ophelin size from {relative}; do not edit"))
+    output.write_text(dump(design, f"generated by ophelin size from {relative}; do not edit"))
     record = spice.ROOT / "build" / "design" / f"{args.cell}.sizing.json"
     record.parent.mkdir(parents=True, exist_ok=True)
     record.write_text(json.dumps(result, indent=1) + "\n")

@@ -17,7 +17,7 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-from ophelin import batch, characterise, netlist, spice
+from ophelin import batch, characterise, netlist, nodeset, spice
 
 STEP = 1e-3
 # devices weighed in one ngspice session at the least, against the library's load of about 4 s
@@ -28,11 +28,15 @@ MC_SAMPLES = 40
 MC_SECTION = "{corner}_mm"
 TOLERANCE = 0.25
 
-# the bench of each cell, the instance of the cell in it, and the figures weighed;
-# a relative figure is weighed in per cent of its nominal value
+# the bench of each cell, the instance of the cell in it, the other cells that the bench places, and the
+# figures weighed; a relative figure is weighed in per cent of its nominal value
 BENCHES = {
-    "lossy_integrator": {"bench": "benches/integrator_ac.sp", "instance": "xdut",
+    "lossy_integrator": {"bench": "benches/integrator_ac.sp", "instance": "xdut", "others": (),
                          "figures": {"pole_hz": True, "gain_err_pct": False}},
+    "tl_scaler_k": {"bench": "benches/scaler_ac.sp", "instance": "xk", "others": ("tl_scaler_a",),
+                    "figures": {"k_gain_err_pct": False}},
+    "tl_scaler_a": {"bench": "benches/scaler_ac.sp", "instance": "xa", "others": ("tl_scaler_k",),
+                    "figures": {"a_gain_err_pct": False}},
 }
 
 
@@ -99,9 +103,12 @@ def sign(device):
     return 1.0 if device.startswith("pfet") else -1.0
 
 
-def weight_deck(bench, copy, instance, devices, kit, corner, temp, step=STEP):
-    """One session: the bench at the nominal point, then each gate source at plus and minus a step."""
-    deck = characterise.without_control(spice.cell_deck(bench, copy, kit=kit, corner=corner, temp=temp), bench)
+def weight_deck(bench, copy, instance, devices, kit, corner, temp, step=STEP, others=(), start=()):
+    """One session: the bench at the nominal point, then each gate source at plus and minus a step. The
+    netlists of others are included beside the copy, for a bench that places more cells than the one weighed,
+    and every op starts from the nodeset lines of start."""
+    deck = characterise.without_control(spice.cell_deck(bench, [copy, *others], kit=kit, corner=corner, temp=temp),
+                                        bench)
     body = control_body(bench)
     lines = [".control", f"echo {MARKER} nominal", body]
     for path, device in devices.items():
@@ -110,7 +117,31 @@ def weight_deck(bench, copy, instance, devices, kit, corner, temp, step=STEP):
             lines += [f"alter {source} = {sign(device) * factor * step:.6g}", f"echo {MARKER} {path} {direction}", body]
         lines.append(f"alter {source} = 0")
     lines.append(".endc")
-    return deck.replace("\n.end\n", "\n" + "\n".join(lines) + "\n.end\n")
+    return deck.replace("\n.end\n", "\n" + "\n".join([*start, *lines]) + "\n.end\n")
+
+
+def start_of(deck, kit_corner, echo, workers=None):
+    """.nodeset lines of every node at the deck's own operating point, from one op of the deck without its
+    control. ngspice reaches the op of a scaler from its own start only by gmin stepping, about 0.8 s each
+    time, and each stepped solve of a session starts from scratch."""
+    body = characterise.without_control(deck, "the weights' deck")
+    body = body.replace("\n.end\n", "\n.control\nop\nprint all > op_all.txt\n.endc\n.end\n")
+    run = batch.Run("start", body, files=("op_all.txt", "run.log"))
+    _, texts = batch.run([run], workers=workers, name=f"weights_start_{kit_corner}", echo=echo)["start"]
+    found = nodeset.UNSETTLED.search(texts["run.log"])
+    if found:
+        raise WeightError(f"the op that starts the weight runs was not settled: ngspice's log says {found.group(0)!r}")
+    nodes = nodeset.read_nodes(texts["op_all.txt"], "the op that starts the weight runs")
+    return [f".nodeset v({node})={volts:.6g}" for node, volts in sorted(nodes.items())]
+
+
+def started(deck, lines):
+    """The deck with the nodeset lines ahead of its control."""
+    if not lines:
+        return deck
+    if deck.count("\n.control\n") != 1:
+        raise WeightError("a deck to start from a nodeset must hold one control block")
+    return deck.replace("\n.control\n", "\n" + "\n".join(lines) + "\n.control\n")
 
 
 def split_runs(log):
@@ -127,10 +158,11 @@ def split_runs(log):
     return runs
 
 
-def locate_failure(bench, copy, instance, devices, kit, corner, temp, step, workers, echo):
+def locate_failure(bench, copy, instance, devices, kit, corner, temp, step, workers, echo, others=(), start=()):
     """The first device, in netlist order, whose stepped runs fail when run alone, or the nominal run."""
-    runs = [batch.Run("nominal", weight_deck(bench, copy, instance, {}, kit, corner, temp, step))]
-    runs += [batch.Run(f"device{index:03d}", weight_deck(bench, copy, instance, {path: device}, kit, corner, temp, step))
+    runs = [batch.Run("nominal", weight_deck(bench, copy, instance, {}, kit, corner, temp, step, others, start))]
+    runs += [batch.Run(f"device{index:03d}", weight_deck(bench, copy, instance, {path: device}, kit, corner, temp, step,
+                                                         others, start))
              for index, (path, device) in enumerate(devices.items())]
     try:
         batch.run(runs, workers=workers, name="weights_failure", echo=echo)
@@ -175,6 +207,25 @@ def read_weights(runs, devices, figures, step=STEP):
     return nominal, found
 
 
+def other_netlists(setup):
+    """The built netlists of the other cells that a cell's bench places."""
+    paths = [spice.ROOT / "build" / "netlist" / f"{other}.spice" for other in setup.get("others", ())]
+    for path in paths:
+        if not path.is_file():
+            raise WeightError(f"{path} is missing; run make first")
+    return paths
+
+
+def parallel_sets(found):
+    """Each transistor's representative: the first, in netlist order, of the transistors that share its model,
+    nets and parameters. Such units in parallel move every figure alike, so only one of each set is stepped."""
+    first, representative = {}, {}
+    for path, item in found.items():
+        key = (str(item["model"]), tuple(item["nets"]), tuple(sorted((name, str(value)) for name, value in item["params"].items())))
+        representative[path] = first.setdefault(key, path)
+    return representative
+
+
 def weigh(cell="lossy_integrator", corner="tt", temp=27.0, kit="sky130A", step=STEP, source=None, workers=None,
           echo=batch.to_stderr):
     if cell not in BENCHES:
@@ -184,6 +235,7 @@ def weigh(cell="lossy_integrator", corner="tt", temp=27.0, kit="sky130A", step=S
     source = Path(source) if source else spice.ROOT / "build" / "netlist" / f"{cell}.spice"
     if not source.is_file():
         raise WeightError(f"{source} is missing; run make first")
+    others = other_netlists(setup)
     found = characterise.transistors({instance: cell}, {cell: netlist.read_instances(source)})
     if not found:
         raise WeightError(f"{source} holds no transistor of the characterised kinds")
@@ -193,19 +245,23 @@ def weigh(cell="lossy_integrator", corner="tt", temp=27.0, kit="sky130A", step=S
     copy.parent.mkdir(parents=True, exist_ok=True)
     copy.write_text(gate_sources(source.read_text(), found, cell))
     # the devices are shared among sessions, one a worker, each with its own nominal run
+    representative = parallel_sets(found)
+    stepped = {path: devices[path] for path in devices if representative[path] == path}
     workers = batch.default_workers() if workers is None else workers
-    paths = list(devices)
+    paths = list(stepped)
+    start = start_of(spice.cell_deck(bench, [copy, *others], kit=kit, corner=corner, temp=temp), corner, echo, workers)
     count = max(1, min(workers, math.ceil(len(paths) / SESSION_DEVICES)))
     chunks = [paths[index::count] for index in range(count)]
     runs = [batch.Run(f"weights{index:02d}", weight_deck(bench, copy, instance, {path: devices[path] for path in chunk},
-                                                         kit, corner, temp, step), files=("run.log",))
+                                                         kit, corner, temp, step, others, start), files=("run.log",))
             for index, chunk in enumerate(chunks)]
-    echo(f"weights of {cell}: {2 * len(devices) + count} solves of {setup['bench']} in {count} sessions")
+    echo(f"weights of {cell}: {2 * len(stepped) + count} solves of {setup['bench']} in {count} sessions, "
+         f"for {len(stepped)} parallel sets of its {len(devices)} transistors")
     try:
         results = batch.run(runs, workers=workers, name=f"weights_{cell}", echo=echo)
     except spice.SpiceError as error:
         # ngspice writes its own errors to stderr, out of order with the markers, so each device runs alone
-        failed = locate_failure(bench, copy, instance, devices, kit, corner, temp, step, workers, echo)
+        failed = locate_failure(bench, copy, instance, stepped, kit, corner, temp, step, workers, echo, others, start)
         raise WeightError(failed or f"the weight sessions of {cell} failed: {error}") from None
     merged, nominals = {}, []
     for item in runs:
@@ -215,7 +271,8 @@ def weigh(cell="lossy_integrator", corner="tt", temp=27.0, kit="sky130A", step=S
     if any(nominal != nominals[0] for nominal in nominals):
         raise WeightError("the sessions' nominal runs disagree")
     merged["nominal"] = nominals[0]
-    nominal, per_volt = read_weights(merged, devices, figures, step)
+    nominal, per_volt = read_weights(merged, stepped, figures, step)
+    per_volt = {path: per_volt[representative[path]] for path in devices}
 
     coefficients = {device: characterise.mismatch_coefficient(device, kit) for device in set(devices.values())}
     weights = []
@@ -245,35 +302,65 @@ def ranked(weights, figure):
     return sorted(weights, key=lambda weight: (-weight.share(figure), weight.path))
 
 
-# what two such integrators imply for the notch
+# what the cells imply for the notch
 
-# weights of each integrator's relative pole error e_w and gain error e_g in the notch residual
-# |H(f0)| ~ |... - 2 e_w1 + 2 e_w2 + 4 e_g1 ...| and in the relative f0 error 0.5 e_w1 + 0.5 e_w2 + 0.75 e_g2
-# (lognotch architecture, "Notch depth and its sensitivities" and "Trims")
+# weights of each copy's relative errors in the real part of the numerator at f0, the residual
+# -2 e_w1 + 2 e_w2 - 4 e_g1 - 3 e_k1 - e_a1, and in the relative error of the notch frequency
+# 0.5 (e_w1 + e_w2) + e_g2 + 0.75 (e_k2 - e_k1) + 0.25 (e_a2 - e_a1), the zero of
+# 1 - (k1 + a1) H1 + (k2 + a2) H1 H2 with H = g w / (s + w); the first copy of each cell is the one on x1.
+# The damping trim moves k1 and k2 together, so the f0 after the k trim keeps e_k2 - e_k1.
 NOTCH_TERMS = {
-    "residual": ({"pole_hz": -2.0, "gain_err_pct": 4.0}, {"pole_hz": 2.0, "gain_err_pct": 0.0}),
-    "f0": ({"pole_hz": 0.5, "gain_err_pct": 0.0}, {"pole_hz": 0.5, "gain_err_pct": 0.75}),
+    "residual": {
+        "lossy_integrator": ({"pole_hz": -2.0, "gain_err_pct": -4.0}, {"pole_hz": 2.0, "gain_err_pct": 0.0}),
+        "tl_scaler_k": ({"k_gain_err_pct": -3.0}, {"k_gain_err_pct": 0.0}),
+        "tl_scaler_a": ({"a_gain_err_pct": -1.0}, {"a_gain_err_pct": 0.0}),
+    },
+    "f0": {
+        "lossy_integrator": ({"pole_hz": 0.5, "gain_err_pct": 0.0}, {"pole_hz": 0.5, "gain_err_pct": 1.0}),
+        "tl_scaler_k": ({"k_gain_err_pct": -0.75}, {"k_gain_err_pct": 0.75}),
+        "tl_scaler_a": ({"a_gain_err_pct": -0.25}, {"a_gain_err_pct": 0.25}),
+    },
 }
+# the damping trim nulls the residual by moving k1, whose weight in it is 3
+K_WEIGHT = 3.0
 
 
 def implied(weights):
-    """Sigma and PMOS variance share of the notch residual and of the relative f0 error that two integrators of
-    these weights imply, each device drawn independently in each integrator; both in per cent."""
-    if not weights:
+    """Sigma and PMOS variance share of the notch residual and of the relative f0 error that two copies of each
+    cell imply, each device drawn independently in each copy; both in per cent. weights maps a cell to its
+    weights, and a bare list is the integrator's."""
+    by_cell = {"lossy_integrator": weights} if isinstance(weights, list) else weights
+    if not by_cell or not all(by_cell.values()):
         raise WeightError("no weights to sum into the notch terms")
+    unknown = sorted(set(by_cell) - set(NOTCH_TERMS["residual"]))
+    if unknown:
+        raise WeightError(f"no notch terms for {', '.join(unknown)}")
     found = {}
-    for name, integrators in NOTCH_TERMS.items():
+    for name, cells in NOTCH_TERMS.items():
         total = pmos = 0.0
-        for terms in integrators:
-            for weight in weights:
-                try:
-                    part = sum(factor * weight.per_volt[figure] for figure, factor in terms.items()) * weight.sigma_vt
-                except KeyError as error:
-                    raise WeightError(f"the notch terms need the figure {error.args[0]}") from None
-                total += part ** 2
-                pmos += part ** 2 if weight.device.startswith("pfet") else 0.0
+        for cell, cell_weights in by_cell.items():
+            for terms in cells[cell]:
+                for weight in cell_weights:
+                    try:
+                        part = sum(factor * weight.per_volt[figure] for figure, factor in terms.items()) * weight.sigma_vt
+                    except KeyError as error:
+                        raise WeightError(f"the notch terms need the figure {error.args[0]} of {cell}") from None
+                    total += part ** 2
+                    pmos += part ** 2 if weight.device.startswith("pfet") else 0.0
         found[name] = (math.sqrt(total), pmos / total if total else 0.0)
     return found
+
+
+def block_report(results):
+    """The k of the deepest notch and the f0 after the k trim that two integrators and four scalers imply."""
+    missing = [cell for cell in NOTCH_TERMS["residual"] if cell not in results]
+    if missing:
+        raise WeightError(f"the block's terms need the weights of {', '.join(missing)}")
+    notch = implied({cell: result["weights"] for cell, result in results.items()})
+    residual, pmos = notch["residual"]
+    return (f"two integrators and four scalers: residual sigma {residual / 100:.4f} (PMOS share of its variance "
+            f"{pmos:.3f}); k of the deepest notch sigma {residual / K_WEIGHT:.3f} % of k; f0 after the k trim "
+            f"sigma {notch['f0'][0]:.3f} % (PMOS share of its variance {notch['f0'][1]:.3f})")
 
 
 # the mismatch run that the prediction is held to
@@ -286,7 +373,10 @@ def mc_run(cell="lossy_integrator", samples=MC_SAMPLES, corner="tt", temp=27.0, 
     source = spice.ROOT / "build" / "netlist" / f"{cell}.spice"
     if not source.is_file():
         raise WeightError(f"{source} is missing; run make first")
-    deck = spice.cell_deck(bench, source, kit=kit, corner=MC_SECTION.format(corner=corner), temp=temp)
+    netlists = [source, *other_netlists(setup)]
+    # every sample's op starts from the cell's nominal op at the corner
+    start = start_of(spice.cell_deck(bench, netlists, kit=kit, corner=corner, temp=temp), corner, echo, workers)
+    deck = started(spice.cell_deck(bench, netlists, kit=kit, corner=MC_SECTION.format(corner=corner), temp=temp), start)
     runs = [batch.Run(f"sample{index:02d}", deck, need=tuple(setup["figures"]), seed=seed + index)
             for index in range(samples)]
     results = batch.run(runs, workers=workers, name=f"mc_{cell}", echo=echo)
@@ -343,10 +433,28 @@ def report(result, lines=10):
     return "\n".join(text)
 
 
+def check(result, samples, args):
+    """Each figure's predicted sigma against the samples' own; the figures that miss."""
+    failed = []
+    for figure, relative in result["figures"].items():
+        sigma = predicted(result["weights"], figure)[0]
+        measured = spread(samples[figure], relative)
+        good = agrees(sigma, measured)
+        print(f"{figure}: predicted sigma {sigma:.4g}, {args.samples} samples at {MC_SECTION.format(corner=args.corner)} "
+              f"(seeds {args.seed} to {args.seed + args.samples - 1}) give {measured:.4g} "
+              f"{unit_of(figure, relative)}, ratio {sigma / measured:.3f} "
+              f"({'within' if good else 'outside'} {100 * TOLERANCE:g} %)")
+        if not good:
+            failed.append(figure)
+    return failed
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="ophelin weights",
-                                     description="threshold weights of a cell's bench figures and the sigmas they predict")
-    parser.add_argument("cell", nargs="?", default="lossy_integrator")
+                                     description="threshold weights of cells' bench figures and the sigmas they predict; "
+                                                 "with every cell, also what two integrators and four scalers imply")
+    parser.add_argument("cells", nargs="*", default=list(BENCHES), metavar="cell",
+                        help=f"cells to weigh (default all: {', '.join(BENCHES)})")
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--temp", type=float, default=27.0)
     parser.add_argument("--lines", type=int, default=10, help="devices listed for each figure")
@@ -357,33 +465,23 @@ def main(argv=None):
     parser.add_argument("--seed", type=int, default=1, help="seed of the first sample; sample i takes seed + i (default 1)")
     parser.add_argument("--workers", type=int, default=None)
     args = parser.parse_args(argv)
+    results, failed = {}, []
     try:
-        result = weigh(args.cell, args.corner, args.temp, workers=args.workers)
-        print(report(result, args.lines))
-        if not args.check:
-            return 0
-        if args.samples < 2:
+        if args.check and args.samples < 2:
             raise WeightError(f"--check needs at least 2 samples, not {args.samples}")
-        samples = mc_run(args.cell, samples=args.samples, corner=args.corner, temp=args.temp, seed=args.seed,
-                         workers=args.workers)
+        for cell in args.cells:
+            result = weigh(cell, args.corner, args.temp, workers=args.workers)
+            results[cell] = result
+            print(report(result, args.lines))
+            if args.check:
+                samples = mc_run(cell, samples=args.samples, corner=args.corner, temp=args.temp, seed=args.seed,
+                                 workers=args.workers)
+                failed += [f"{cell} {figure}" for figure in check(result, samples, args)]
+        if all(cell in results for cell in NOTCH_TERMS["residual"]):
+            print(block_report(results))
     except (spice.SpiceError, spice.KitError, netlist.NetlistError, OSError) as error:
         print(f"ophelin weights: {error}", file=sys.stderr)
         return 1
-    failed = []
-    for figure, relative in result["figures"].items():
-        try:
-            sigma = predicted(result["weights"], figure)[0]
-            measured = spread(samples[figure], relative)
-            good = agrees(sigma, measured)
-        except WeightError as error:
-            print(f"ophelin weights: {figure}: {error}", file=sys.stderr)
-            return 1
-        print(f"{figure}: predicted sigma {sigma:.4g}, {args.samples} samples at {MC_SECTION.format(corner=args.corner)} (seeds {args.seed} to "
-              f"{args.seed + args.samples - 1}) give {measured:.4g} "
-              f"{unit_of(figure, relative)}, ratio {sigma / measured:.3f} "
-              f"({'within' if good else 'outside'} {100 * TOLERANCE:g} %)")
-        if not good:
-            failed.append(figure)
     if failed:
         print(f"ophelin weights: the prediction of {', '.join(failed)} misses the mismatch run", file=sys.stderr)
         return 1

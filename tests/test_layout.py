@@ -89,9 +89,13 @@ def test_bank_without_equal_centred_rows_fails():
 def test_scaler_plan_reads_the_schematic(tmp_path):
     text = built(ROOT / "build" / "netlist" / "tl_scaler_k.spice").read_text()
     plan = layout_plans.tl_scaler("tl_scaler_k")
-    assert plan.devices["M4C"].variant == layout_plans.Variant("pfet", 5, 10)
+    design = tomllib.loads((ROOT / "designs" / "tl_scaler.toml").read_text())["cells"]["tl_scaler_k"]["loop"]
+    assert plan.devices["M4C"].variant == layout_plans.Variant("pfet", design["w"], design["l"])
     assert (plan.devices["M4C"].gate, plan.devices["M4C"].source) == ("e", "vr")
-    assert plan.groups["c_loop"] == {"D2": ["D2A", "D2B", "D2C"], "M3": ["M3A", "M3B"]}
+    # three half units of D2 and two of M3, each of the design's units in parallel
+    letters = [chr(ord("A") + index) for index in range(3 * design["units"])]
+    assert plan.groups["c_loop"] == {"D2": [f"D2{letter}" for letter in letters],
+                                     "M3": [f"M3{letter}" for letter in letters[:2 * design["units"]]]}
 
     extra = tmp_path / "tl_scaler_k.spice"
     extra.write_text(text.replace("\nxMF\n", "\nxMFX\n+ c f sf VSS \n+ sky130_fd_pr__nfet_g5v0d10v5\n+ w='0.5' l='20'\n\nxMF\n"))

@@ -1,3 +1,4 @@
+import re
 import sys
 import tomllib
 from pathlib import Path
@@ -87,9 +88,41 @@ def transistors(cell):
     return text.count("sky130_fd_pr__pfet_g5v0d10v5") + text.count("sky130_fd_pr__nfet_g5v0d10v5")
 
 
-@pytest.mark.parametrize("cell, devices", [("tl_scaler_k", 74), ("tl_scaler_a", 60), ("ftrim", 157), ("ktrim", 229)])
+@pytest.mark.parametrize("cell, devices", [("ftrim", 157), ("ktrim", 229)])
 def test_cell_netlists_have_every_device(cell, devices):
     assert transistors(cell) == devices
+
+
+def scaler_transistors(design, cell):
+    """Worked out from the design, in half units of I_DC1 and I_DC2: the NMOS bank (NREF, NE, NS, NP, the vb
+    sinks and NBP) and the input mirror, each half unit of several devices; a cascode a half unit of the copies
+    that feed the loop, and of the loop; NBN, MF, MFD, the follower's capacitors, the PMOS reference and feed,
+    PBN, two PMOS cascodes, PBP, the rail and the vb stack."""
+    first, second = design["cells"][cell]["gain"]
+    own = design["cells"][cell]
+    half = design["input"]["units"]
+    bank = half + first + second + half + design["cascode_bias"]["sinks"] * half + half
+    loop = half + half * first // second + second + first
+    feed = first + second + design["follower"]["spare"]
+    return (bank * own["nmos_unit"]["units"] + 2 * half * own["input_unit"]["units"] + loop * own["loop"]["units"]
+            + (half + first + second + half + 2 * half) + loop
+            + 3 + design["follower_cap"]["units"] + half + feed + 1 + 2 + 1 + design["rail"]["units"]
+            + design["cascode_bias"]["stack"])
+
+
+@pytest.mark.parametrize("cell", ["tl_scaler_k", "tl_scaler_a"])
+def test_scaler_device_count_follows_the_design(cell):
+    assert transistors(cell) == scaler_transistors(tomllib.loads((ROOT / "designs" / "tl_scaler.toml").read_text()), cell)
+
+
+def test_scaler_count_by_hand_of_the_cells_as_first_built():
+    # the cells as first built, before the sizing, had 74 and 60 transistors
+    design = tomllib.loads((ROOT / "designs" / "tl_scaler.toml").read_text())
+    for section in ("loop", "input_unit", "nmos_unit"):
+        for cell in ("tl_scaler_k", "tl_scaler_a"):
+            design["cells"][cell][section]["units"] = 1
+    design["cascode_bias"]["stack"] = 3
+    assert (scaler_transistors(design, "tl_scaler_k"), scaler_transistors(design, "tl_scaler_a")) == (74, 60)
 
 
 def trim_transistors(design, cell):
@@ -178,17 +211,15 @@ def test_lognotch_sums_carry_their_signs():
 
 
 @pytest.mark.parametrize("cell, core, left_out", [
-    ("lossy_integrator", "lognotch_integrator", {"xnina", "xninb", "xnoa", "xnob", "xnincas", "xnocas"}),
-    ("tl_scaler_k", "lognotch_scaler_k", {"xnina", "xninb", "xnoa", "xnob", "xnea", "xneb", "xnec",
-                                          "xnincasa", "xnincasb", "xnocasa", "xnocasb", "xnecasa", "xnecasb",
-                                          "xnecasc"}),
-    ("tl_scaler_a", "lognotch_scaler_a", {"xnina", "xninb", "xnoa", "xnob", "xnea", "xnincasa", "xnincasb",
-                                          "xnocasa", "xnocasb", "xnecasa"}),
+    ("lossy_integrator", "lognotch_integrator", r"xn(in|o)[ab]|xn(in|o)cas"),
+    ("tl_scaler_k", "lognotch_scaler_k", r"xn(in|o|e)(cas)?[a-z]{1,2}"),
+    ("tl_scaler_a", "lognotch_scaler_a", r"xn(in|o|e)(cas)?[a-z]{1,2}"),
 ])
 def test_lognotch_cores_are_the_cells_without_their_input_and_bias_sinks(cell, core, left_out):
     block = netlist.read_subcircuits(ROOT / "build" / "netlist" / "lognotch.spice")[core]
     alone = netlist.read_instances(ROOT / "build" / "netlist" / f"{cell}.spice")
-    assert set(alone) - set(block) == left_out
+    expected = {name for name in alone if re.fullmatch(left_out, name)}
+    assert expected and set(alone) - set(block) == expected
     assert set(block) <= set(alone)
     assert all(block[name]["model"] == alone[name]["model"] and block[name]["params"] == alone[name]["params"]
                for name in block)

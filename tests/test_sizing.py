@@ -9,6 +9,7 @@ from ophelin import characterise, devices, netlist, sizing, spice, weights
 
 CASES = Path(__file__).parent / "cases"
 SMALL = CASES / "sizing_small.toml"
+TWO_CELLS = CASES / "sizing_two_cells.toml"
 DESIGN_SOURCE = Path(__file__).parents[1] / "designs" / "lossy_integrator.sizing.toml"
 
 PFET, NFET = "pfet_g5v0d10v5", "nfet_g5v0d10v5"
@@ -425,8 +426,8 @@ def test_toml_values(value, text):
 
 @pytest.mark.parametrize("design, match", [
     ({"cell": "lossy_integrator"}, "cell is not a table"),
-    ({"loop": {"w": [5, 10]}}, "cannot write"),
-    ({"loop": {"corner": {"name": "tt"}}}, "cannot write"),
+    ({"loop": {"w": [5, None]}}, "cannot write"),
+    ({"loop": {"corner": [{"name": "tt"}]}}, "cannot write"),
     ({"loop": {"w": None}}, "cannot write"),
 ])
 def test_unwritable_design_fails(design, match):
@@ -516,3 +517,134 @@ def test_signal_group_without_variance_fails(order):
     idle = group("input_unit", "signal", 4, {"x": 0.0, "y": 0.0}, phase_deg=0.2)
     with pytest.raises(sizing.SizingError, match="input_unit carries no variance"):
         sizing.signal_areas([loop, idle][::order], BUDGET, 4.0)
+
+
+# a source of two cells in one design file
+
+def test_each_cell_of_a_shared_source_reads_its_own_part():
+    source = sizing.read_source(TWO_CELLS, "cell_k")
+    assert source["cell"] == "cell_k"
+    assert source["targets"] == {"margin": 0.75, "figures": {"k_gain_err_pct": 1.5}}
+    assert source["phase"] == {"reference": "designs/lossy_integrator.toml", "budget_deg": 9.0}
+    assert [item["key"] for item in source["group"]] == ["cells.cell_k.loop", "rail", "gate_cap"]
+    assert source["others"] == ["cells.cell_a.loop"]
+    other = sizing.read_source(TWO_CELLS, "cell_a")
+    assert other["targets"]["margin"] == 0.8 and other["phase"]["budget_deg"] == 4.5
+    assert other["others"] == ["cells.cell_k.loop"]
+
+
+def test_scaler_source_reads():
+    path = DESIGN_SOURCE.parent / "tl_scaler.sizing.toml"
+    for cell, figure in (("tl_scaler_k", "k_gain_err_pct"), ("tl_scaler_a", "a_gain_err_pct")):
+        source = sizing.read_source(path, cell)
+        assert list(source["targets"]["figures"]) == [figure]
+        sized = [item["key"] for item in source["group"] if item["role"] != "fixed"]
+        assert sized == [f"cells.{cell}.{key}" for key in ("loop", "input_unit", "nmos_unit")]
+
+
+@pytest.mark.parametrize("cell, match", [
+    (None, "sizes cell_k, cell_a, so the cell must be named"),
+    ("cell_b", "sizes cell_k, cell_a, not cell_b"),
+])
+def test_shared_source_needs_one_of_its_cells(cell, match):
+    with pytest.raises(sizing.SizingError, match=match):
+        sizing.read_source(TWO_CELLS, cell)
+
+
+def test_single_cell_source_refuses_another_cell():
+    with pytest.raises(sizing.SizingError, match="sizes 'lossy_integrator', not cell_k"):
+        sizing.read_source(SMALL, "cell_k")
+
+
+@pytest.mark.parametrize("old, new, match", [
+    ("[targets.cell_a]", "[targets.cell_b]", "has no targets.cell_a"),
+    ("[phase.cell_a]", "[phase.cell_b]", "has no phase.cell_a"),
+    ('cell = "cell_a"\nkey = "rail"', 'cell = "cell_b"\nkey = "rail"', "names the cell 'cell_b'"),
+    ('cells = ["cell_k", "cell_a"]', 'cells = "cell_k"', "cells must be a list"),
+    ('key = "cells.cell_a.loop"', 'key = "cells.cell_b.loop"', "is no section of the design"),
+    ("phase_weight = 0.8", "phase_weight = 0", "phase weight of 0"),
+    ("gate_capacitor = true", "gate_capacitor = true\nrole = \"bias\"", "Cannot overwrite|cannot read"),
+])
+def test_broken_shared_source_fails(tmp_path, old, new, match):
+    with pytest.raises(sizing.SizingError, match=match):
+        sizing.read_source(edited(tmp_path, old, new, TWO_CELLS), "cell_a" if "cell_a" in old else "cell_k")
+
+
+def test_gate_capacitor_must_keep_its_size(tmp_path):
+    path = edited(tmp_path, 'key = "gate_cap"\nrole = "fixed"', 'key = "gate_cap"\nrole = "bias"', TWO_CELLS)
+    with pytest.raises(sizing.SizingError, match="gate_cap is a gate capacitor, so it must keep its size"):
+        sizing.read_source(path, "cell_k")
+
+
+def test_dotted_key_names_a_table_inside_another():
+    design = {"cells": {"cell_k": {"loop": {"w": 5}}}, "rail": {"w": 10}}
+    assert sizing.lookup(design, "cells.cell_k.loop") == {"w": 5}
+    assert sizing.lookup(design, "rail") == {"w": 10}
+    assert sizing.lookup(design, "cells.cell_b.loop") is None
+    assert sizing.lookup(design, "rail.w.x") is None
+
+
+def test_phase_weight_scales_the_hand_phase():
+    source = sizing.read_source(TWO_CELLS, "cell_k")
+    found = [weights.Weight(f"x.{name}", PFET, w, 10, 1.0, 1e-3, {"k_gain_err_pct": 1.0})
+             for name, w in (("xd1a", 5), ("xd2a", 5), ("xr1", 10), ("xca", 10))]
+    loop = {group.key: group for group in sizing.groups_of(source, {"weights": found}, C_INT, C_OX, N)}["cells.cell_k.loop"]
+    plain = 2 * 50 * 1e-12 * C_OX[PFET] * (1 - 1 / N) / C_INT
+    assert loop.phase_deg == pytest.approx(0.8 * math.degrees(plain), rel=1e-12)
+
+
+def test_nested_tables_and_lists_read_back():
+    design = {"input": {"units": 2}, "cells": {"cell_k": {"gain": [3, 2], "loop": {"w": 13.0, "units": 5}}}}
+    text = sizing.dump(design, "nested")
+    assert tomllib.loads(text) == design
+    # a table that holds only tables has no header of its own
+    assert "[cells]\n" not in text and "[cells.cell_k]\ngain = [3, 2]\n" in text
+
+
+def sized_file(path, loop_w):
+    design = {"rail": {"w": 10}, "cells": {"cell_k": {"loop": {"w": 5}}, "cell_a": {"loop": {"w": loop_w}}}}
+    path.write_text(sizing.dump(design, "sizes"))
+    return path
+
+
+def test_other_cells_keep_their_sizes_from_the_file_replaced(tmp_path):
+    design = {"rail": {"w": 10}, "cells": {"cell_k": {"loop": {"w": 13}}, "cell_a": {"loop": {"w": 5}}}}
+    kept = sizing.kept_from(design, sized_file(tmp_path / "out.toml", 9.7), ["cells.cell_a.loop"])
+    assert kept["cells"] == {"cell_k": {"loop": {"w": 13}}, "cell_a": {"loop": {"w": 9.7}}}
+    assert design["cells"]["cell_a"]["loop"] == {"w": 5}
+    assert sizing.kept_from(design, tmp_path / "none.toml", ["cells.cell_a.loop"]) == design
+
+
+def test_file_replaced_without_the_other_cell_fails(tmp_path):
+    path = tmp_path / "out.toml"
+    path.write_text(sizing.dump({"rail": {"w": 10}}, "sizes"))
+    with pytest.raises(sizing.SizingError, match="has no cells.cell_a.loop"):
+        sizing.kept_from({"rail": {"w": 10}}, path, ["cells.cell_a.loop"])
+    path.write_text("[rail\nw = 10\n")
+    with pytest.raises(sizing.SizingError, match="cannot read the sizes of the other cells"):
+        sizing.kept_from({"rail": {"w": 10}}, path, ["cells.cell_a.loop"])
+
+
+def test_gate_capacitor_is_left_out_of_the_inversion_check(monkeypatch, tmp_path):
+    source = sizing.read_source(TWO_CELLS, "cell_k")
+    biased = {"xk.xd1a": characterise.Device("xk.xd1a", PFET, 5.0, 10.0, 1e-9, 0.2),
+              "xk.xr1": characterise.Device("xk.xr1", PFET, 10.0, 10.0, 2e-9, 0.9),
+              "xk.xca": characterise.Device("xk.xca", PFET, 10.0, 10.0, 1e-15, 0.0)}
+    monkeypatch.setattr(spice, "ROOT", tmp_path)
+    monkeypatch.setattr(netlist, "generate", lambda cell, design, output: output)
+    monkeypatch.setattr(characterise, "cell_bias",
+                        lambda cells, conditions, *args, **options: {condition: dict(biased) for condition in conditions})
+    seen = []
+
+    def table(wanted, *args, **options):
+        seen.extend(case for cases in wanted.values() for case in cases)
+        return {condition: {case: {"ic": 0.01} for case in cases} for condition, cases in wanted.items()}
+    monkeypatch.setattr(characterise, "characterise", table)
+    (tmp_path / "build" / "size").mkdir(parents=True)
+    found = sizing.inversion_of(source, source["design"], "sky130A", 1, lambda line: None)
+    assert set(found) == {"cells.cell_k.loop", "rail"}
+    assert all(case.bias >= 1e-12 for case in seen)
+    # without the mark, the unbiased capacitor stops the check
+    marked = dict(source, group=[dict(item, gate_capacitor=False) for item in source["group"]])
+    with pytest.raises(sizing.SizingError, match="no bias current in xk.xca"):
+        sizing.inversion_of(marked, source["design"], "sky130A", 1, lambda line: None)

@@ -1,6 +1,8 @@
 import math
 from pathlib import Path
 
+import numpy
+
 import pytest
 
 from ophelin import characterise, netlist, spice, weights
@@ -324,13 +326,13 @@ def test_notch_terms_of_two_integrators(order):
     found = [integrator_weight("x.p", "pfet_g5v0d10v5", 1000.0, 0.0),
              integrator_weight("x.n", "nfet_g5v0d10v5", 500.0, -500.0)][::order]
     notch = weights.implied(found)
-    # residual: integrator 1 -2 e_w + 4 e_g, integrator 2 +2 e_w, in per cent of one sigma of 1 mV
+    # residual: integrator 1 -2 e_w - 4 e_g, integrator 2 +2 e_w, in per cent of one sigma of 1 mV
     pmos = (-2 * 1.0) ** 2 + (2 * 1.0) ** 2
-    nmos = (-2 * 0.5 + 4 * -0.5) ** 2 + (2 * 0.5) ** 2
+    nmos = (-2 * 0.5 - 4 * -0.5) ** 2 + (2 * 0.5) ** 2
     assert notch["residual"] == pytest.approx((math.sqrt(pmos + nmos), pmos / (pmos + nmos)), rel=1e-12)
-    # f0: integrator 1 0.5 e_w, integrator 2 0.5 e_w + 0.75 e_g
+    # f0: integrator 1 0.5 e_w, integrator 2 0.5 e_w + e_g
     pmos = 0.5 ** 2 + 0.5 ** 2
-    nmos = 0.25 ** 2 + (0.25 - 0.375) ** 2
+    nmos = 0.25 ** 2 + (0.25 - 0.5) ** 2
     assert notch["f0"] == pytest.approx((math.sqrt(pmos + nmos), pmos / (pmos + nmos)), rel=1e-12)
 
 
@@ -342,3 +344,120 @@ def test_notch_terms_need_both_figures():
 def test_notch_terms_need_weights():
     with pytest.raises(weights.WeightError, match="no weights"):
         weights.implied([])
+
+
+# the notch terms against the ideal transfer function
+
+def ideal_notch(errors):
+    """The least |N| of 1 - (k1 + a1) H1 + (k2 + a2) H1 H2, H = g w / (s + w), near w = 1, as its frequency and
+    the complex N there."""
+    value = {name: 1 + errors.get(name, 0.0) for name in ("w1", "w2", "g1", "g2", "k1", "k2", "a1", "a2")}
+    frequency = numpy.linspace(0.97, 1.03, 600001)
+    h1 = value["g1"] * value["w1"] / (1j * frequency + value["w1"])
+    h2 = value["g2"] * value["w2"] / (1j * frequency + value["w2"])
+    n = 1 - (1.5 * value["k1"] + 0.5 * value["a1"]) * h1 + (1.5 * value["k2"] + 0.5 * value["a2"]) * h1 * h2
+    index = numpy.argmin(abs(n))
+    return frequency[index], n[index]
+
+
+# each copy's figure as an error of the ideal loop: the first copy of a cell is the one on x1
+COPIES = {("lossy_integrator", 0, "pole_hz"): "w1", ("lossy_integrator", 0, "gain_err_pct"): "g1",
+          ("lossy_integrator", 1, "pole_hz"): "w2", ("lossy_integrator", 1, "gain_err_pct"): "g2",
+          ("tl_scaler_k", 0, "k_gain_err_pct"): "k1", ("tl_scaler_k", 1, "k_gain_err_pct"): "k2",
+          ("tl_scaler_a", 0, "a_gain_err_pct"): "a1", ("tl_scaler_a", 1, "a_gain_err_pct"): "a2"}
+
+
+@pytest.mark.parametrize("copy", list(COPIES), ids=lambda copy: COPIES[copy])
+def test_notch_terms_are_those_of_the_ideal_loop(copy):
+    cell, index, figure = copy
+    step = 1e-3
+    frequency, n = ideal_notch({COPIES[copy]: step})
+    # the residual is four times the real part of N, in which k1 weighs 3; f0 is the least |N|
+    assert weights.NOTCH_TERMS["residual"][cell][index][figure] == pytest.approx(4 * n.real / step, abs=0.01)
+    assert weights.NOTCH_TERMS["f0"][cell][index][figure] == pytest.approx((frequency - 1) / step, abs=0.01)
+
+
+def scaler_weight(path, device, figure, per_mv):
+    return weights.Weight(path, device, 2.5, 10.0, 1.0, 1e-3, {figure: 1e3 * per_mv})
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_notch_terms_of_the_block(order):
+    found = {"lossy_integrator": [integrator_weight("x.p", "pfet_g5v0d10v5", 1000.0, 0.0)],
+             "tl_scaler_k": [scaler_weight("k.n", "nfet_g5v0d10v5", "k_gain_err_pct", 1.0)],
+             "tl_scaler_a": [scaler_weight("a.p", "pfet_g5v0d10v5", "a_gain_err_pct", 2.0)]}
+    notch = weights.implied(dict(list(found.items())[::order]))
+    pmos = 2 ** 2 + 2 ** 2 + 2 ** 2
+    assert notch["residual"] == pytest.approx((math.sqrt(pmos + 3 ** 2), pmos / (pmos + 9)), rel=1e-12)
+    pmos = 0.5 ** 2 + 0.5 ** 2 + 2 * 0.5 ** 2
+    assert notch["f0"] == pytest.approx((math.sqrt(pmos + 2 * 0.75 ** 2), pmos / (pmos + 2 * 0.75 ** 2)), rel=1e-12)
+    text = weights.block_report({cell: {"weights": items} for cell, items in found.items()})
+    assert f"k of the deepest notch sigma {math.sqrt(21) / 3:.3f} % of k" in text
+
+
+def test_block_terms_need_every_cell():
+    found = {"lossy_integrator": {"weights": [integrator_weight("x.p", "pfet_g5v0d10v5", 1000.0, 0.0)]}}
+    with pytest.raises(weights.WeightError, match="need the weights of tl_scaler_k, tl_scaler_a"):
+        weights.block_report(found)
+
+
+def test_notch_terms_of_an_unknown_cell_or_figure_fail():
+    with pytest.raises(weights.WeightError, match="no notch terms for nokit_cell"):
+        weights.implied({"nokit_cell": [integrator_weight("x.p", "pfet_g5v0d10v5", 1.0, 0.0)]})
+    with pytest.raises(weights.WeightError, match="k_gain_err_pct of tl_scaler_k"):
+        weights.implied({"tl_scaler_k": [scaler_weight("k.n", "nfet_g5v0d10v5", "a_gain_err_pct", 1.0)]})
+
+
+# one stepped device of each parallel set
+
+def item(nets, w=13.0, model="sky130_fd_pr__pfet_g5v0d10v5"):
+    return {"model": model, "nets": nets, "params": {"w": w, "l": 20.0}}
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_units_in_parallel_share_one_stepped_representative(order):
+    found = dict(list({"x.xd1a": item(("d1", "a", "vr", "vr")), "x.xd1b": item(("d1", "a", "vr", "vr")),
+                       "x.xm3a": item(("d3", "a", "c", "c")), "x.xd1w": item(("d1", "a", "vr", "vr"), w=12.95),
+                       "x.xd1n": item(("d1", "a", "vr", "vr"), model="sky130_fd_pr__nfet_g5v0d10v5")}.items())[::order])
+    representative = weights.parallel_sets(found)
+    first = "x.xd1a" if order == 1 else "x.xd1b"
+    assert representative["x.xd1a"] == representative["x.xd1b"] == first
+    assert {representative[path] for path in ("x.xm3a", "x.xd1w", "x.xd1n")} == {"x.xm3a", "x.xd1w", "x.xd1n"}
+
+
+# the start of the weight runs
+
+def test_nodeset_goes_ahead_of_the_control():
+    deck = "title\nv1 a 0 1\n.control\nop\n.endc\n.end\n"
+    assert weights.started(deck, [".nodeset v(a)=1"]) == "title\nv1 a 0 1\n.nodeset v(a)=1\n.control\nop\n.endc\n.end\n"
+    assert weights.started(deck, []) == deck
+    with pytest.raises(weights.WeightError, match="one control block"):
+        weights.started(deck.replace(".end\n", ".control\nac\n.endc\n.end\n"), [".nodeset v(a)=1"])
+
+
+@pytest.mark.parametrize("log, table, match", [
+    ("Note: Transient op started\n", "a = 1.0\n", "was not settled"),
+    ("", "a = one\n", "cannot read"),
+    ("", "", "holds no node voltage"),
+])
+def test_unsettled_or_garbled_start_fails(monkeypatch, log, table, match):
+    monkeypatch.setattr(weights.batch, "run",
+                        lambda runs, **options: {"start": ({}, {"op_all.txt": table, "run.log": log})})
+    with pytest.raises(spice.SpiceError, match=match):
+        weights.start_of("title\n.control\nop\n.endc\n.end\n", "tt", lambda line: None)
+
+
+def test_start_reads_every_node(monkeypatch):
+    monkeypatch.setattr(weights.batch, "run", lambda runs, **options: {
+        "start": ({}, {"op_all.txt": "xk.a = 1.25\nvdd#branch = -1e-08\nvr = 2.4\n", "run.log": ""})})
+    assert weights.start_of("title\n.control\nop\n.endc\n.end\n", "tt", lambda line: None) == [
+        ".nodeset v(vr)=2.4", ".nodeset v(xk.a)=1.25"]
+
+
+def test_bench_of_a_scaler_needs_the_other_cell(monkeypatch, tmp_path):
+    monkeypatch.setattr(spice, "ROOT", tmp_path)
+    with pytest.raises(weights.WeightError, match="tl_scaler_a.spice is missing"):
+        weights.other_netlists(weights.BENCHES["tl_scaler_k"])
+    (tmp_path / "build" / "netlist").mkdir(parents=True)
+    (tmp_path / "build" / "netlist" / "tl_scaler_a.spice").write_text("* stand-in\n")
+    assert weights.other_netlists(weights.BENCHES["tl_scaler_k"]) == [tmp_path / "build" / "netlist" / "tl_scaler_a.spice"]

@@ -29,8 +29,8 @@ def subcircuit_differences(first, second):
                                                for name in differences(first[cell], second[cell])]
 
 
-@pytest.mark.parametrize("cell, count", [("lossy_integrator", 232), ("tl_scaler_k", 74), ("tl_scaler_a", 60),
-                                         ("ftrim", 157), ("ktrim", 229), ("lognotch", 199)])
+@pytest.mark.parametrize("cell, count", [("lossy_integrator", 232), ("tl_scaler_k", 187), ("tl_scaler_a", 90),
+                                         ("ftrim", 157), ("ktrim", 229), ("lognotch", 237)])
 def test_writers_agree_device_by_device(cell, count, tmp_path):
     hdl21, plain = both(cell, tmp_path)
     assert len(hdl21[cell]) == count
