@@ -1,7 +1,7 @@
 Design review
 =============
 
-This table holds the findings of the design review of the lognotch plan (R1 to R12) and the findings that the project added as the design moved on (P1 onward). P1 and P2 came from ngspice runs of the integrator cell with the kit's combined models, P3 to P5 from a second review of the plan, P6 and P7 from the first sign-off runs of the integrator layout, P8 to P11 from the scaler cells and the layout check, P12 and P13 from the netlist writers and the batch runner, P14 and P15 from the device characterisation, P16 to P23 from the weights and the sizing of the integrator, P24 to P28 from the trim cells, P29 to P37 from the lognotch schematic and its benches, and P38 from running the Makefile on a machine whose python3 is 3.13. T1 to T6 are the findings of the review of the trims in the plan's own review, restated here. Each row gives the failing case, its severity, the fix and the test or run that covers it. A finding that no test covers yet names the build step that will cover it. Every later change of the lognotch architecture gets a row here.
+This table holds the findings of the design review of the lognotch plan (R1 to R12) and the findings that the project added as the design moved on (P1 onward). P1 and P2 came from ngspice runs of the integrator cell with the kit's combined models, P3 to P5 from a second review of the plan, P6 and P7 from the first sign-off runs of the integrator layout, P8 to P11 from the scaler cells and the layout check, P12 and P13 from the netlist writers and the batch runner, P14 and P15 from the device characterisation, P16 to P23 from the weights and the sizing of the integrator, P24 to P28 from the trim cells, P29 to P37 from the lognotch schematic and its benches, P38 from running the Makefile on a machine whose python3 is 3.13, and P39 to P43 from the weights and the sizing of the scalers. T1 to T6 are the findings of the review of the trims in the plan's own review, restated here. Each row gives the failing case, its severity, the fix and the test or run that covers it. A finding that no test covers yet names the build step that will cover it. Every later change of the lognotch architecture gets a row here.
 
 .. list-table::
    :header-rows: 1
@@ -163,7 +163,7 @@ This table holds the findings of the design review of the lognotch plan (R1 to R
      - The sizing aims at 0.7 of the limits at 27 C, since the spread also grows by 1.1 at 0 C; five sets of 40 samples of the sized cell give gain sigmas from 0.75 to 1.15 of the 200-sample value.
      - Rows ``integrator_gain_spread`` and ``integrator_pole_spread`` after extraction at all seven corners; the 200-sample run in Lossy integrator, section "Sizing" (not a gate).
    * - P19
-     - The PMOS share of the untrimmed residual sigma is 0.78 (0.62 of its variance) for two integrators of the sized cell, against the budget of 0.2: the loop devices are PMOS and reach the residual through 4 e_g1.
+     - The PMOS share of the untrimmed residual sigma is 0.82 (0.68 of its variance) for two integrators of the sized cell, against the budget of 0.2: the loop devices are PMOS and reach the residual through 4 e_g1. It read 0.78 (0.62) with the plan's sign of e_g1 (P39).
      - moderate (the trimmed residual drifts by about 12 % of the PMOS part from 27 C to 70 C)
      - None: cutting the PMOS variance fortyfold would need the loop devices, and so their gate load on nodes a and e, that much larger. The figure stands on ``signoff/pending`` (ophelin:budget:pmos_share), and the drift is to be measured by the mc bench with the trim (step 6).
      - ``ophelin weights lossy_integrator`` prints the share. Not covered as a gate.
@@ -225,7 +225,7 @@ This table holds the findings of the design review of the lognotch plan (R1 to R
    * - P32
      - With copies of I_f equal to 5/6 of the master diode the block's notch lay at 48.26 Hz at ftrim's centre code, so the default code would have been 35, about which ftrim_high is only 24.1 %, below its 25 %.
      - moderate
-     - Copy over master is 6/7, which puts f0 at 49.52 Hz at code 31 and the chosen default at 32, about which ftrim keeps 28 % each way (``designs/lognotch.toml``).
+     - Copy over master was 6/7, which put f0 at 49.52 Hz at code 31 and the chosen default at 32, about which ftrim kept 28 % each way (``designs/lognotch.toml``). With the sized scalers it is 8/9, and the default is 33 (P40, P42).
      - Rows ``ftrim_low`` and ``ftrim_high``, now measured about the default code after extraction at all seven corners.
    * - P33
      - The block's null needs k 3.6 % below 1.5 (KTRIM code 73 against 80): at code 80 the depth is 18.6 dB at tt and 27 C. The study with ideal copies puts the null at 0.95 of k and 15.3 dB at k = 1.5.
@@ -250,7 +250,7 @@ This table holds the findings of the design review of the lognotch plan (R1 to R
    * - P37
      - Under mismatch at tt (30 fixed-seed samples on the schematic) the gain at 0.5 Hz has a sigma of 0.43 dB, from -1.52 dB to +0.66 dB, and one sample lies outside the 1 dB of row gain_low. Neither trim moves the gain at DC, which the copies of u and the a paths set.
      - moderate
-     - None yet: the signal mirrors keep the integrator's input unit (10.8/20 um) until the sizing of the scalers and of the block's mirrors (step 5, ``ophelin:step:sizing``), and no row holds gain_low under mismatch.
+     - None yet: the signal mirrors keep the integrator's input unit (10.8/20 um). The scalers are sized (P40), the block's mirrors are not (``ophelin:step:sizing``, P41), and no row holds gain_low under mismatch.
      - ``signoff sim signoff/lognotch.toml ac --schematic --samples 30 --corner tt`` (page "lognotch", section "Mismatch"), not a gate.
    * - P38
      - On a machine whose ``python3`` is 3.13 (Debian 13's), ``make`` made the venvs with it and stopped inside pip with "No matching distribution found for hdl21==7.0.0", since hdl21 7.0.0 and sky130-hdl21 7.0.0 declare Python below 3.13; nothing chose another interpreter and the error named no need.
@@ -286,9 +286,34 @@ This table holds the findings of the design review of the lognotch plan (R1 to R
      - A trim set at 27 C drifts with temperature: the PMOS terms scale as 1/T while the NMOS ones barely move, so a large PMOS share returns at 70 C above the residual budget.
      - moderate
      - Sizing holds the PMOS share of the untrimmed residual sigma below 0.2.
-     - Unmet: the share is 0.78 for the two integrators (P19, ``ophelin:budget:pmos_share`` on ``signoff/pending``). The drift is to be measured by the depth_mc row at the hot corners (step 6). The trim cells' own ratios move little with the corner: see ``centre_ratio`` on page "Trim cells".
+     - Unmet: the share is 0.82 for the two integrators (P19, ``ophelin:budget:pmos_share`` on ``signoff/pending``). The drift is to be measured by the depth_mc row at the hot corners (step 6). The trim cells' own ratios move little with the corner: see ``centre_ratio`` on page "Trim cells".
    * - P28
      - Under mismatch (30 fixed-seed samples at tt, ``signoff sim ... --samples 30``) ktrim's gain at its centre code had a sigma of 5.3 % with 6/10 units in its two-unit turnaround and output mirrors, which the damping trim must cover on top of the 5.7 % budget of the cells around it.
      - moderate
      - The PMOS banks and ktrim's NMOS output banks are 12/20 units, and the sigma is 2.9 %. Three figures still leave the limits that the rows hold at the corners: ftrim's largest step exceeds 1 % in 19 of 30 samples (a step sigma of 0.2 of a step at its carry into the top bit, against a mean step of 0.89 %), ktrim's top code exceeds k = 1.9 in 12 of 30, and leak_lsb exceeds 0.25 in 10 of ktrim's and 2 of ftrim's. None is fixed: holding ftrim's step at three sigma would need units of about 1400 um^2, the test never chooses ktrim's top code, and leak_lsb under mismatch holds the mirrors' own change with the input level (page "Trim cells", section "Mismatch").
      - ``signoff sim signoff/lognotch.toml ftrim --schematic --samples 30`` and the same for ktrim, not a gate. The trimmed notch under mismatch comes with the mc bench (step 6).
+   * - P39
+     - The terms by which ``ophelin weights`` summed the cells into the notch were those of the plan: +4 e_g1 in the residual and 0.75 e_g2 in f0, with no a terms. The zero of the ideal numerator 1 - (k1 + a1) H1 + (k2 + a2) H1 H2 with H = g w / (s + w) gives -4 e_g1, and for f0 0.5 (e_w1 + e_w2) + e_g2 + 0.75 (e_k2 - e_k1) + 0.25 (e_a2 - e_a1); 0.75 e_g2 is the term of the pole frequency. A device that moves both the pole and the gain of integrator 1 was summed with the wrong sign.
+     - moderate
+     - The notch terms are those of the numerator. The two integrators now give a residual sigma of 0.091 and an f0 sigma of 2.28 % (0.119 and 1.73 % before), and the PMOS share of the residual sigma is 0.82. The lognotch architecture is not changed here, since it is not the project's to edit.
+     - ``tests/test_weights.py`` finds every term again from the ideal transfer function by a step of each error and the least of |N| (``test_notch_terms_are_those_of_the_ideal_loop``).
+   * - P40
+     - The scalers as first built had gain sigmas of 5.0 % and 7.6 % after extraction (30 samples at tt), against the plan's budgets of 1.5 % and 3 %, and their weights put the k of the deepest notch at 6.9 % and the f0 after the k trim at 7.0 % for the block, against 5.7 % and 4 %. Their 0.5/20 cascode-bias devices ran at IC 0.25 to 0.62.
+     - serious
+     - ``ophelin size`` sizes both cells (page "Translinear scaler", section "Sizing"): after extraction scaler_a_gain_spread holds 2.07 % to 2.44 % at the seven corners, and scaler_k_gain_spread 1.26 % to 1.46 % at five and 1.52 % and 1.62 % at tt and ss at 0 C, where one sample of 40 sets the miss (on ``signoff/pending``). The block's terms fall to 3.3 % and 2.7 %. The price is lag at 50 Hz, 6.4 and 2.7 degrees in the cells, which lowered the block's f0 by 3.6 %; the bias ratio became 8/9 from 6/7 and the default codes were chosen again. tl_scaler_k grew from 28 720 um^2 to 178 880 um^2.
+     - Rows ``scaler_k_gain_spread`` and ``scaler_a_gain_spread`` (40 fixed-seed samples, seven corners, after extraction); ``make weights`` (each predicted sigma within 25 % of 40 samples); ``make size`` (the committed design equals what ``ophelin size`` writes, every transistor below IC 0.1 at nine conditions); the rows of the ac bench on the schematic at the seven corners.
+   * - P41
+     - The block's f0 lies 7.1 % below its integrators' poles and drifts by 1.85 % from 0 C to 70 C against their 0.47 %. The lag of the block's NMOS signal mirrors (10.8/20 um units, 1.0 to 2.1 degrees each) sets 5.2 points of the offset and 1.4 of the drift, because it follows the NMOS slope factor, which falls by 15 % over the range.
+     - moderate
+     - None yet. Units of 2.7/5 um remove the extra drift but quadruple each copy's current variance, and the mc bench (step 6) is to judge which costs the trimmed notch more; a buffered diode on x1 and k1 would cut the lag without that cost. The block's mirrors stay on ``signoff/pending`` as ``ophelin:step:sizing``.
+     - The decomposition on page "lognotch", section "Notch frequency" (runs outside the repository, not kept); the rows f0_50 and f0_60 at 0 C and 70 C on the schematic.
+   * - P42
+     - With the sized scalers the code nearest 50 Hz (FTRIM 32) put the 60 Hz notch at 58.14 Hz at ss and 0 C, below the 58.2 Hz of row f0_60: the two notches stand at a ratio of 1.178, not 1.2, because the lags do not scale with the reference.
+     - serious
+     - ``ophelin codes`` chooses the FTRIM code whose 50 Hz and 60 Hz notches lie farthest inside the windows of rows f0_50 and f0_60, read from the specification, and so chose 33.
+     - ``tests/test_codes.py`` (unequal margins in both orders, a stand-in bench of ratio 1.178, a limits file without a window or garbled); rows f0_50 and f0_60 at the seven corners on the schematic.
+   * - P43
+     - With the sized scalers (187 and 90 transistors) ``ophelin weights`` stepped every unit of a parallel bank, and every op of a session reached its point only by dynamic gmin stepping, 0.8 s each: a weight run of tl_scaler_k took 42 s on 8 cores, and ``make weights`` and ``make size`` would have added about half an hour to CI on two cores.
+     - moderate
+     - One unit of each set of transistors with the same model, nets and parameters is stepped, and the others take its weights, which the symmetry of parallel units makes exact. Every op of the weight and mismatch decks starts from a nodeset of the cell's own nominal op. The run takes 20 s, with the same predicted sigma, and ``ophelin size lossy_integrator`` writes the committed design unchanged.
+     - ``tests/test_weights.py`` (parallel sets in both orders, the nodeset ahead of the control, an unsettled or garbled start); ``make size`` and ``make weights`` in CI.

@@ -150,12 +150,15 @@ of this cell, with 28 units, the full contact lowered the extracted pole to
 tl_scaler_k and tl_scaler_a
 ---------------------------
 
-tl_scaler_k is 296.2 um by 96.5 um and tl_scaler_a 288.8 um by 96.5 um, as
-``ophelin layout`` reports, and 28 720 um^2 and 28 008 um^2 as measured by
-``signoff run signoff/lognotch.toml``. Both keep the older plan of five
-bands, with one row for each matched bank and no capacitor array. The unit
-orders below are those of tl_scaler_k, and tl_scaler_a follows the same rule
-with its own counts.
+tl_scaler_k is 1407.5 um by 126.7 um and tl_scaler_a 581.5 um by 113.4 um,
+as ``ophelin layout`` reports, and 178 880 um^2 and 66 222 um^2 as measured
+by ``signoff run signoff/lognotch.toml``. Before the sizing of the scalers
+(page "Translinear scaler", section "Sizing") they were 296.2 um by 96.5 um
+and 288.8 um by 96.5 um, 28 720 um^2 and 28 008 um^2. Both keep the older plan
+of five bands, with one row for each matched bank and no capacitor array, so
+the sized tl_scaler_k is eleven times as long as it is high. A layout that
+splits its banks into several rows, as the integrator's does, comes with the
+block's layout (step 7).
 
 .. list-table::
    :header-rows: 1
@@ -164,19 +167,19 @@ with its own counts.
    * - Band
      - Segment
      - Well or substrate
-     - Unit order
+     - Members, in centred order
    * - 1
      - iref_bank
      - VSS
-     - NREF A, NS A, NE A, NP A, NE B, NP B, NE C, NS B, NREF B
+     - NREF, NS, NE, NP
    * - 1
      - iin_mirror
      - VSS
-     - NIN A, NO A, NO B, NIN B
+     - NIN, NO
    * - 2
      - iref_single
      - VSS
-     - NVB1 A, NBP A, NVB2 A, NVB2 B, NBP B, NVB1 B
+     - NVB1, NBP, NVB2
    * - 2
      - n_cascode
      - VSS
@@ -188,19 +191,19 @@ with its own counts.
    * - 3
      - vr_loop
      - vr
-     - M4 A, D1 A, M4 B, D1 B, M4 C
+     - M4, D1
    * - 3
      - vr_cascode
      - vr
-     - the cascode units of D1, M3, D2 and M4, then VB1, VB2, VB3
+     - the cascode units of D1, M3, D2 and M4, then VB1 to VB4
    * - 4
      - c_loop
      - c, inside its own ring
-     - D2 A, M3 A, D2 B, M3 B, D2 C
+     - D2, M3
    * - 5
      - p_bank
      - VDD
-     - PS A, PS B, PS C, PREF A, PREF B, PS D, PS E, PS F
+     - PS, PREF
    * - 5
      - p_rail
      - VDD
@@ -210,10 +213,14 @@ with its own counts.
      - VDD
      - PREFCAS, PSCAS, PBP
 
+A member has one unit for each device of each of its half units: in
+tl_scaler_k NE has 15 units (three half units of five), NREF, NS and NP 10
+each, NIN and NO 8 each, M4 and D2 15 each and D1 and M3 10 each.
+
 Each matched row is ordered by ``layout_plans.centred`` as in
 lossy_integrator, with the whole count of every member in one row. The one
-member with an odd count (NE, M4 or D2 in tl_scaler_k) puts its last unit at
-the centre. Node c
+member with an odd count (NE, M4 or D2 in tl_scaler_k, M4 or D2 in tl_scaler_a)
+puts its last unit at the centre. Node c
 of a scaler has no capacitor, but it is the source node of M3 and D2 and is
 held to the same guard ring as in the integrator.
 

@@ -86,18 +86,19 @@ ftrim takes I_REF at its own diode and sinks r(FTRIM) I_REF from the master
 PMOS diode gb, with r = 0.9 + code/90. Each cascoded PMOS copy on gb gives
 one I_f: into the IREF port of each of the six cells, into ktrim's IREF and
 into the NMOS diode gn; one more, without cascode, feeds the vcn diode. The
-copies have 6 units and the master diode 7 (12/20 um units, each under its
+copies have 8 units and the master diode 9 (12/20 um units, each under its
 own 12/3 um cascode), so
 
 .. code-block:: text
 
-   I_f = (6/7) r(FTRIM) I_REF
+   I_f = (8/9) r(FTRIM) I_REF
 
-which is 1.066 I_REF at ftrim's centre code 31 and 1.076 I_REF at the default
-code 32. The ratio 6/7 takes up the block's own f0 error at the trim's centre,
+which is 1.106 I_REF at ftrim's centre code 31 and 1.126 I_REF at the default
+code 33. The ratio takes up the block's own f0 error at the trim's centre,
 so the default code stays near the middle of ftrim's range and the rows
 ``ftrim_low`` and ``ftrim_high`` keep their margin about it (row P32 of the
-design review).
+design review). It was 6/7 until the sized scalers lowered f0 by 3.6 % (row
+P40).
 
 Each cell makes its own bias currents from the I_f at its IREF port, as the
 cell does on its own. ktrim makes k I_f twice from its I_f, and each output
@@ -107,7 +108,8 @@ node e sinks that scaler's I_DC1 = 0.5 I_f. The cascode gates of the block's
 own mirrors are long diodes fed by uncascoded copies: vcn a 1.2/20 um NMOS
 diode fed from gb, and vcp a 1.5/20 um PMOS diode fed by a copy of the vcn
 diode. vcp is fed from no copy under the cascodes that it biases, so the bank
-has no operating point without current (row P29 of the design review).
+has no operating point without current (row P29 of the design review). It was 6/7 until the sized scalers lowered f0 by 3.6 % (row
+P40).
 
 Signal path
 ~~~~~~~~~~~
@@ -167,15 +169,21 @@ beside I_REF0), and the trim rows ``ftrim_*`` and ``ktrim_*`` measure their
 ranges about them. Step 7 chooses them again from the extracted run.
 
 ``ophelin codes`` first runs ftrim four codes either side of the design's
-code, at its KTRIM code, draws the straight line through the two notch
-frequencies to the code that gives 50 Hz, and runs that code and two on each
-side; the code whose notch lies nearest 50 Hz is chosen. It then runs every
-eighth KTRIM code from 0 up to the last with k at most 1.7, where a notch
-still exists, and every code within seven of the deepest; the deepest is
-chosen. A best code at either end of a trim's range, or one whose neighbours
-were not run, is refused, and so is a run that printed no f0 or depth.
+code, at its KTRIM code. One code serves both the 50 Hz notch and the 60 Hz
+notch of the reference scaled by 6/5, whose frequencies lie in the windows of
+rows f0_50 (48.5 Hz to 51.5 Hz) and f0_60 (58.2 Hz to 61.8 Hz) of the
+specification, read from ``signoff/lognotch.limits.toml``. From the ratio of
+the two notch frequencies in those runs it finds the f0 that leaves both
+equally far inside their windows, draws the straight line through the two
+runs to the code that gives it, and runs that code and two on each side,
+and more outward while the best code lacks a neighbour. The code whose two
+notches lie farthest inside their windows is chosen. It then runs every eighth
+KTRIM code from 0 up to the last with k at most 1.7, where a notch still
+exists, and every code within seven of the deepest; the deepest is chosen. A
+best code at either end of a trim's range, or one whose neighbours were not
+run, is refused, and so is a run that printed no f0, f0_60 or depth.
 
-.. list-table:: ``ophelin codes --write`` at af7cf2e, tt, 27 C, 3.3 V
+.. list-table:: ``ophelin codes --write`` with the sized scalers, tt, 27 C, 3.3 V
    :header-rows: 1
    :widths: 20 20 60
 
@@ -183,25 +191,30 @@ were not run, is refused, and so is a run that printed no f0 or depth.
      - Code
      - Measured
    * - FTRIM
-     - 32
-     - f0 of 49.20 Hz, 49.61 Hz, 50.01 Hz, 50.42 Hz and 50.83 Hz at codes 30
-       to 34 (KTRIM 73), so a step of 0.41 Hz (0.8 % of f0)
+     - 33
+     - f0 of 49.41 Hz, 49.81 Hz, 50.21 Hz, 50.61 Hz and 51.01 Hz at codes 31
+       to 35 (KTRIM 74), and f0_60 of 58.22 Hz, 58.68 Hz, 59.14 Hz, 59.61 Hz
+       and 60.07 Hz, so 0.02 Hz, 0.48 Hz, 0.95 Hz, 0.89 Hz and 0.49 Hz inside
+       the windows
    * - KTRIM
-     - 73
-     - depth 34.4 dB, 48.8 dB and 38.3 dB at codes 72, 73 and 74; 18.6 dB at
+     - 74
+     - depth 35.5 dB, 58.3 dB and 36.6 dB at codes 73, 74 and 75; 19.7 dB at
        the centre code 80
 
-The first choice, on the schematic of cbeb2d0 (whose vcp diode was still fed
-from gn, row P29), gave the same two codes.
+The ratio of the two notches is 1.178, not 1.2, so the code nearest 50 Hz
+(32) put the 60 Hz notch 0.48 Hz inside its window at tt and 0.06 Hz outside
+at ss and 0 C (``signoff run`` with FTRIM 32, KTRIM 74). Balancing both
+windows moves it one step up (row P42).
 
-The KTRIM code is 7 steps below the centre, k(73) = 1.4453 against 1.5, or
-3.6 % of k. A hand count from the trim's measured step (``ktrim.step_max_pct``
-of 0.527 % at the centre) gives 3.65 / 0.527 = 6.9 steps for the k that the
-block's null needs, and 1.5 / 0.527 = 2.8 steps for the 1.5 % of the study
-with ideal copies and the integrators as first built, which the block does not
-reproduce: the same study with the sized integrators puts its null at 0.95 of
-k (9.5 steps), and the block's own copies take 1.4 points of that back (row
-P33 of the design review).
+Before the sizing of the scalers, at af7cf2e, the chooser took the code
+nearest 50 Hz: FTRIM 32 and KTRIM 73, with f0 of 50.01 Hz at code 32 and a
+step of 0.41 Hz (0.8 % of f0), and depth 34.4 dB, 48.8 dB and 38.3 dB at
+KTRIM 72, 73 and 74.
+
+The KTRIM code is 6 steps below the centre, k(74) = 1.45 against 1.5. The
+damping trim corrects the excess phase of the integrators and the block's
+copies on the x2 path, and the difference of the matched scalers' lags (page
+"Translinear scaler", section "Phase").
 
 Benches
 -------
@@ -270,11 +283,185 @@ when the earlier nodeset names a node that a changed netlist dropped, the ops
 run again from ngspice's own start. For the same reason the extracted netlist
 of step 7 needs a nodeset made from itself.
 
+Notch frequency
+---------------
+
+The notch lies 7.1 % below the poles of the block's own integrators, and it
+drifts from 0 C to 70 C by 1.85 %, four times the 0.47 % of the poles (tt,
+schematic, before the sizing of the scalers). Both come from phase lag at
+50 Hz, and mostly from the lag of the block's NMOS signal mirrors. Gain
+errors of every kind move f0 by less than 0.07 %.
+
+The sensitivities of the ideal loop show why. A lag common to every use of x1
+(integrator 1 and the copies of x1) lowers f0 by (k + a)/2, about 0.97, of
+the lag in radians, and a lag of the k1 or a1 path by k/2 or a/2 of it. A lag
+on the x2 paths fills the notch and leaves f0, and the damping trim takes it
+up. The NMOS signal mirrors are 10.8/20 um units at 0.78 nA, and their gate
+capacitance against gm gives each 1.0 to 2.1 degrees of lag. Node x1 carries
+the diode NX1D and three copies, eight units on a two-unit diode, which is
+2.09 degrees. The lag goes as C_gg / g_m, and the NMOS slope factor at this
+density falls from 2.10 at 0 C to 1.78 at 70 C, so the lag falls by 22 % and
+f0 rises. The PMOS loop's own lag of 1.0 degree hardly moves, as the PMOS
+slope factor does not.
+
+The figures come from a copy of the block's netlist with a 0 V source in
+series with every signal path, run with the ac bench at tt, 3.3 V, the codes
+FTRIM 32 and KTRIM 73, and 0 C, 27 C and 70 C, at 65d4272. The complex
+currents of the paths give each cell's and copy's response in the block, and
+the loop rebuilt from them gives f0 of 49.593 Hz, 50.011 Hz and 50.508 Hz,
+the block's own. Setting each group of parts ideal in every order, and
+averaging, splits the offset and the drift into shares that add up exactly.
+The decks and the scripts were outside the repository and are not kept.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Part
+     - Share of the offset at 27 C
+     - Share of the drift, 0 C to 70 C
+   * - integrator poles, PTAT I_f
+     - reference (53.83 Hz)
+     - +0.39 %
+   * - the bias ratio and ftrim
+     - raises the poles by 7.6 %
+     - +0.08 %
+   * - integrator 1 lag (PMOS loop)
+     - -1.74 %
+     - -0.08 %
+   * - integrator 2 lag, both DC gains
+     - -0.08 %
+     - +0.03 %
+   * - scalers' lag and gains
+     - -0.30 %
+     - -0.01 %
+   * - copies of x1 (NX1)
+     - -3.61 %
+     - +0.92 %
+   * - copy of k1 (NK1)
+     - -1.32 %
+     - +0.33 %
+   * - copy of a1 (NA1)
+     - -0.45 %
+     - +0.11 %
+   * - copies of x2 and u, copies' gains
+     - +0.13 %
+     - +0.07 %
+   * - total
+     - -7.36 %
+     - +1.83 %
+
+The study with ideal copies puts f0 4 % below the integrators' poles for the
+same reason, through the cell's own NMOS input mirror, which carries half of
+the integrator cell's 2.1 degrees of excess phase and which the block leaves
+out.
+
+The mirrors' part can be removed. With the signal NMOS units drawn at 5.4/10
+um and 2.7/5 um (same W/L, same codes), the drift falls to 0.79 % and 0.49 %,
+and with the smaller the block drifts with its poles alone. Neither is built.
+The mirrors' lag goes as their area and their current spread as one over its
+root, so each unit a quarter of the area doubles every copy's spread, from
+about 1.1 % to 2.2 % a copy, and these copies reach the k of the deepest
+notch with a weight of 1 and f0 with 0.75. Whether the drift or the spread
+costs the trimmed notch more is the question of rows f0_mc and rejection_mc,
+which the mc bench judges (step 6), so the size of the block's mirrors stays
+on ``signoff/pending`` (ophelin:step:sizing) with a buffered diode on x1 and
+k1, which would remove the lag without that cost (row P41). The rest of the
+drift, 0.47 % from the poles under a PTAT I_f and the bias chain, is the
+cell's own and stays.
+
+With the sized scalers and the codes FTRIM 33 and KTRIM 74 the drift at tt
+is 1.67 % (49.83 Hz to 50.66 Hz), and the offset from the poles is larger by
+the scalers' lag, which the bias ratio of 8/9 takes up (``signoff run``,
+section "Figures on the schematic").
+
 Figures on the schematic
 ------------------------
 
-``signoff run signoff/lognotch.toml`` at af7cf2e, on the schematic with the
-default codes FTRIM 32 and KTRIM 73, IOUT at 0.7 V and VDD at 3.3 V:
+``signoff run signoff/lognotch.toml`` in ``.ci/run`` at d7393cb, on the
+schematic with the default codes FTRIM 33 and KTRIM 74, IOUT at 0.7 V and
+VDD at 3.3 V:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 12 12 12 12 12 12 12
+
+   * - Corner
+     - f0_hz
+     - depth_db
+     - f0_60_hz
+     - depth_60_db
+     - gain_0p5_db
+     - gain_150_db
+     - idd_ua
+   * - tt
+     - 50.210
+     - 58.28
+     - 59.145
+     - 41.08
+     - +0.024
+     - +0.200
+     - 0.1289
+   * - tt_cold
+     - 49.828
+     - 49.42
+     - 58.637
+     - 43.65
+     - +0.026
+     - +0.219
+     - 0.1174
+   * - tt_hot
+     - 50.656
+     - 53.48
+     - 59.740
+     - 37.95
+     - +0.021
+     - +0.176
+     - 0.1474
+   * - ss_cold
+     - 49.796
+     - 45.54
+     - 58.600
+     - 46.59
+     - +0.025
+     - +0.219
+     - 0.1172
+   * - ss_hot
+     - 50.621
+     - 85.02
+     - 59.701
+     - 39.34
+     - +0.020
+     - +0.175
+     - 0.1472
+   * - ff_cold
+     - 49.861
+     - 56.43
+     - 58.679
+     - 41.61
+     - +0.026
+     - +0.219
+     - 0.1175
+   * - ff_hot
+     - 50.694
+     - 46.73
+     - 59.782
+     - 36.54
+     - +0.022
+     - +0.176
+     - 0.1476
+
+Every locked row holds at every corner with the one pair of codes. The
+narrowest margins are f0_60 at ss_cold, 0.40 Hz above its 58.2 Hz, and the
+depth with IOUT at 0.4 V at ss, 0 C, 3.0 V, 32.4 dB. With IOUT at 0.4 V and
+0.9 V the depth is at least 43.5 dB at the seven corners, and f0 moves by at
+most 0.01 Hz; over 3.0 V to 3.6 V the depth is at least 32.8 dB, at ss, 0 C,
+3.0 V (the same run). From 0 C to 70 C at tt, f0 moves from 49.83 Hz to
+50.66 Hz, 1.67 %, against 1.85 % before the sizing (section "Notch
+frequency").
+
+The same run before the sizing of the scalers, at af7cf2e, with the codes
+FTRIM 32 and KTRIM 73:
 
 .. list-table::
    :header-rows: 1
@@ -345,19 +532,15 @@ default codes FTRIM 32 and KTRIM 73, IOUT at 0.7 V and VDD at 3.3 V:
      - +0.107
      - 0.1425
 
-Every locked row holds at every corner with the one pair of codes. The
-narrowest margin is f0_60 at ss_cold, 0.31 Hz above its 58.2 Hz, because f0
-rises by 1.18 and not 1.2 when the reference is scaled by 6/5 (58.507 Hz over
-49.559 Hz); what takes the rest was not looked for here. With IOUT at 0.4 V
-and 0.9 V the depth is at least 41.2 dB at the seven corners and 33.3 dB at
-ss, 0 C, 3.0 V, and f0 moves by at most 0.01 Hz; over 3.0 V to 3.6 V the
-depth is at least 33.7 dB, at ss, 0 C, 3.0 V (the same run).
+With those scalers the narrowest margin was f0_60 at ss_cold, 0.31 Hz, and
+the depth was at least 41.2 dB with IOUT at 0.4 V and 0.9 V.
 
 Beside the study with ideal copies
 ----------------------------------
 
 The study ``notch_from_cells.sp`` joins the sized integrators and the scalers
-with ideal current copies. Run with ``ophelin sim`` at tt and 27 C it gives
+with ideal current copies. Run with ``ophelin sim`` at tt and 27 C at
+af7cf2e, with the scalers as first built, it gives
 15.3 dB at k = 1.5 and 49.0 dB at 0.95 of k, where the block gives 18.6 dB at
 its centre code (k = 1.5) and 48.8 dB at 0.9635 of k. Over the seven corners
 at one code the block keeps 42.8 dB or more, as the study does with 37.8 dB
@@ -366,8 +549,8 @@ or more over its nine. What the block's real copies and bias add:
 - The null moves from 0.95 to 0.9635 of k, so the copies take 1.4 points of
   the correction that the integrators' excess phase needs.
 - f0 moves by 0.91 Hz from 0 C to 70 C at tt (49.59 Hz to 50.51 Hz), against
-  0.46 Hz in the study. What adds the drift was not looked for here; the
-  sizing of the scalers takes it up.
+  0.46 Hz in the study, through the lag of the block's NMOS signal mirrors
+  (section "Notch frequency").
 - The gain at 150 Hz rises to +0.16 dB (study +0.05 dB).
 - The supply is 0.11 uA to 0.14 uA, about 80 I_f.
 
@@ -379,7 +562,8 @@ The five faults of the specification are ``[[fault]]`` entries of
 its first lines that it is a deliberate test bug. Each build makes the
 netlist (or the design) and the nodeset again, and the row is judged at the
 committed default codes, which are not chosen again under the fault.
-``signoff run signoff/lognotch.toml`` at af7cf2e caught all five:
+``signoff run signoff/lognotch.toml`` in ``.ci/run`` at d7393cb caught all
+five, each over the seven corners:
 
 .. list-table::
    :header-rows: 1
@@ -388,33 +572,29 @@ committed default codes, which are not chosen again under the fault.
    * - Fault
      - Patch
      - Row
-     - Hand figure, and the faulted block at tt (all seven corners)
+     - Hand figure, and the faulted block over the seven corners
    * - ut_without_n
      - the mapping takes UT for n UT
      - f0_50
-     - f0 near 50/n = 26.4 Hz (n = 1.893); f0 = 26.94 Hz (26.71 Hz to
-       27.20 Hz)
+     - f0 near 50/n = 26.4 Hz (n = 1.893); f0 = 26.85 Hz to 27.30 Hz
    * - missized_mirror
      - k1's 1.5 I_f bias drawn as two half units of the bank
      - depth
      - k1 = 1.0, the zeros leave the jw axis, a least gain near 0.5 (6 dB)
-       near 61 Hz; depth 7.24 dB at 59.17 Hz (7.20 dB to 7.26 dB)
+       near 61 Hz; depth 7.23 dB to 7.28 dB
    * - missized_k2_mirror
      - k2's 1.5 I_f bias drawn as two half units of the bank
      - f0_50
      - f0 near 50 sqrt(0.5) = 35.4 Hz with k1 = 1.5, 50 sqrt(1 - 1.445 + 1) =
-       37.2 Hz with the default code's k1 = 1.445; f0 = 38.46 Hz (38.26 Hz to
-       38.67 Hz)
+       37.2 Hz with the default code's k1 = 1.45; f0 = 38.30 Hz to 38.74 Hz
    * - unbalanced_scaler
      - a1's 0.5 I_f bias drawn with a unit 10 % wider
      - depth
-     - a residual near 0.1, a depth near 20 dB; depth 21.53 dB (20.95 dB to
-       21.89 dB)
+     - a residual near 0.1, a depth near 20 dB; depth 20.75 dB to 21.70 dB
    * - unbalanced_a2_scaler
      - a2's 0.5 I_f bias drawn as two half units
      - gain_low
-     - a gain at DC of 1 - 0.5 + 1.0 = 1.5, +3.5 dB; +3.63 dB (+3.58 dB to
-       +3.73 dB)
+     - a gain at DC of 1 - 0.5 + 1.0 = 1.5, +3.5 dB; +3.63 dB to +3.75 dB
 
 Every notch of a fault lies inside the sweep, so each fault is caught by its
 figure and not by a failed measure.
@@ -423,8 +603,9 @@ Mismatch
 --------
 
 ``signoff sim signoff/lognotch.toml ac --schematic --samples 30 --corner tt``
-at d4aedc5, 30 fixed-seed samples at the default
-codes, without the per-chip trim:
+at d4aedc5, before the sizing of the scalers, 30 fixed-seed samples at the
+default codes of then, without the per-chip trim. The sized block was not
+sampled here; its mc bench comes with step 6.
 
 .. list-table::
    :header-rows: 1
@@ -463,4 +644,5 @@ The untrimmed f0 sigma is 6.3 % of f0, as in the study of the cells with
 ideal copies (6.4 %), and the untrimmed depth reaches 20 dB in about half of
 the samples, also as there (15 of 40). Both are for the per-chip trim, which
 the mc bench applies (next step). The gain at 0.5 Hz is not trimmed, and one
-sample of 30 lies 1.52 dB low (row P37 of the design review).
+sample of 30 lies 1.52 dB low (row P37 of the design review). It was 6/7 until the sized scalers lowered f0 by 3.6 % (row
+P40).

@@ -674,10 +674,14 @@ What the sizes imply for lognotch
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 ``ophelin weights`` also sums each device's weights into the terms of the
-lognotch architecture ("Notch depth and its sensitivities" and "Trims"), for
-two integrators of these sizes drawn independently and with the scalers left
-out: -2 e_w1 + 4 e_g1 + 2 e_w2 for the notch residual and
-0.5 e_w1 + 0.5 e_w2 + 0.75 e_g2 for the relative f0 error.
+notch, for two integrators of these sizes drawn independently and with the
+scalers left out: -2 e_w1 - 4 e_g1 + 2 e_w2 for the notch residual and
+0.5 e_w1 + 0.5 e_w2 + e_g2 for the relative f0 error. These are the terms of
+the zero of the ideal loop's numerator, which ``tests/test_weights.py`` finds
+again from the transfer function. The lognotch architecture ("Notch depth and
+its sensitivities" and "Trims") gives +4 e_g1 and 0.75 e_g2, where the
+second is the term of its pole frequency and not of the notch (page "Design
+review", row P39). With the plan's terms the figures were 0.119 and 1.73 %.
 
 .. list-table::
    :header-rows: 1
@@ -687,25 +691,25 @@ out: -2 e_w1 + 4 e_g1 + 2 e_w2 for the notch residual and
      - PMOS share
      - budget
    * - untrimmed residual
-     - 0.119
-     - 0.62 of the variance, 0.78 of the sigma
+     - 0.091
+     - 0.68 of the variance, 0.82 of the sigma
      - PMOS share below 0.2
    * - untrimmed f0
-     - 1.73 %
+     - 2.28 %
      - 0.68 of the variance
      - below 4 %
 
-The f0 sigma is well inside its budget, so the notch-frequency trim's 25 %
-covers the MIM corners (11 %) and 3.5 sigma (6.0 %). The residual sigma
-sets the damping trim's range at 3.5 sigma / 3 = 14 % of k, or 15 % with the
-scalers at their budgets of 1.5 % and 3 %, inside the 20 % that the trim
-provides.
+(``ophelin weights`` at tt and 27 C.) The f0 sigma is inside its budget, so
+the notch-frequency trim's 25 % covers the MIM corners (11 %) and 3.5 sigma
+(8.0 %). The residual sigma sets the damping trim's range at 3.5 sigma / 3 =
+11 % of k, inside the 20 % that the trim provides. With the sized scalers the
+whole block's figures are on page "Translinear scaler".
 
 ``ophelin size`` also characterises every transistor of the sized netlist at tt, ss and ff at 0 C, 27 C and 70 C, and stops on one at an inversion coefficient of 0.1 or more. The highest are the vcp diode (0.089), the vb stack (0.073) and the vcn diode (0.057), each at its worst condition; the loop devices stay below 0.003 and the bias units below 0.001. The vcn diode was 0.5/20 until this check was widened from tt and 27 C to the nine conditions, and it then stood at IC 0.11 to 0.14 at 70 C.
 
 The PMOS share is not met. The loop devices are PMOS and reach the residual
 through 4 e_g1, and they carry half of the gain variance. A sigma share of
-0.2 would need the PMOS variance cut about fortyfold (sixfold for 0.2 of
+0.2 would need the PMOS variance cut about fiftyfold (eightfold for 0.2 of
 the variance), most of it in the loop devices, whose gate load on nodes a
 and e grows with their area; the phase would rise in proportion. The
 trimmed residual will therefore drift with temperature more than the

@@ -99,7 +99,7 @@ The output over the input follows the code c as a count of units:
      - k = 1.867
 
 The centre code gives the nominal ratio. Since lognotch commits its default
-codes (FTRIM 32 and KTRIM 73 in ``designs/notch50.toml``, page "lognotch"),
+codes (FTRIM 33 and KTRIM 74 in ``designs/notch50.toml``, page "lognotch"),
 the rows measure the range and the steps about those codes, which ``ophelin
 trims figures`` reads from the block's design. By the hand count, ftrim meets its range of 25 % each way
 and its 1 % step about any default code from 27 to 34, and ktrim its 20 % each
@@ -293,9 +293,12 @@ gave it. The leakage rows run at ff and 70 C only.
 
 All figures of this table are over the output at the centre code, as the
 rows measured them at 685a379. About the default codes the same rows give, in
-``.ci/run`` at 8cf956a at the worst corner: ftrim 28.33 % down and 27.45 % up
-with a largest step of 0.894 %, and ktrim 39.47 % down and 29.20 % up with a
-largest step of 0.547 %; the least steps, top code and leakage are as above
+``.ci/run`` at 8cf956a at the worst corner, with the codes FTRIM 32 and KTRIM
+73: ftrim 28.33 % down and 27.45 % up with a largest step of 0.894 %, and
+ktrim 39.47 % down and 29.20 % up with a largest step of 0.547 %. With FTRIM
+33 and KTRIM 74, in ``.ci/run`` at d7393cb: ftrim 28.97 % down and 26.33 % up
+with a largest step of 0.886 %, and ktrim 39.80 % down and 28.51 % up with a
+largest step of 0.544 %; the least steps, top code and leakage are as above
 within 0.02 % and 0.001 LSB. The least step of both
 cells is the carry into the most significant bit at ff and 70 C. The ratio at
 the centre code (``centre_ratio``, printed without a row) lies between 1.2452

@@ -13,7 +13,7 @@ The block lognotch joins two integrators, four scalers and both trim cells with 
 | command | what it does |
 |---|---|
 | `make` | sets up .venv (Ophelin, NumPy, KLayout and pytest) and .venv-hdl21 (Hdl21 and sky130-hdl21), runs `ophelin design designs/notch50.toml` into build/design/, then builds every netlist into build/netlist/, every layout into build/gds/ (lognotch has no layout yet) and the nodeset of lognotch's benches into build/nodeset/ |
-| `make check` | runs the tests, `ophelin paper`, `ophelin characterise` on the integrator at tt and 27 C and `ophelin noise`, `ophelin weights lossy_integrator --check` and `ophelin size lossy_integrator` (`make weights`, `make size`), `ophelin trims check` on both trim cells (`make trims`), then `signoff run signoff/lognotch.toml` whole, then prints signoff/pending; it fails when the tests, the paper case, the characterisation, the noise comparison, the weights' check, the sizing, the trims' hand count or sign-off fail, or when the committed designs/lossy_integrator.toml differs from what `ophelin size` writes |
+| `make check` | runs the tests, `ophelin paper`, `ophelin characterise` on the integrator at tt and 27 C and `ophelin noise`, `ophelin weights lossy_integrator tl_scaler_k tl_scaler_a --check` and `ophelin size` on the integrator and both scalers (`make weights`, `make size`), `ophelin trims check` on both trim cells (`make trims`), then `signoff run signoff/lognotch.toml` whole, then prints signoff/pending; it fails when the tests, the paper case, the characterisation, the noise comparison, the weights' check, the sizing, the trims' hand count or sign-off fail, or when the committed designs/lossy_integrator.toml or designs/tl_scaler.toml differs from what `ophelin size` writes |
 
 `.venv/bin/ophelin check DESIGN` prints one line for each realization condition and exits non-zero when one fails. `.venv/bin/ophelin design DESIGN` checks, synthesizes and maps a design, and writes build/design/BLOCK.json and build/design/BLOCK_params.spice.
 
@@ -25,13 +25,13 @@ The block lognotch joins two integrators, four scalers and both trim cells with 
 
 `.venv/bin/ophelin noise` forms the output noise of the lossy integrator by hand, from each transistor's densities in the device table and its own transfer to the output, and prints the sum beside a .noise run of benches/integrator_noise.sp. It exits 1 when the two differ by more than 20 %.
 
-`.venv/bin/ophelin weights CELL` finds the change of each figure of the cell's bench per volt of threshold of every transistor, by a central difference of ±1 mV with a source in series with each gate in a copy of the netlist, multiplies it by the kit's threshold sigma of that transistor, and prints the predicted sigma of each figure, the PMOS and NMOS shares and the largest shares. For the integrator it also sums the weights into the residual and f0 terms of the lognotch architecture. `--check` holds each predicted sigma to 40 fixed-seed samples at the kit's mismatch corner within 25 % and exits 1 when one misses. A device whose stepped runs fail stops it with the device's name.
+`.venv/bin/ophelin weights [CELL ...]` finds the change of each figure of the cell's bench per volt of threshold of every transistor, by a central difference of ±1 mV with a source in series with each gate in a copy of the netlist, multiplies it by the kit's threshold sigma of that transistor, and prints the predicted sigma of each figure, the PMOS and NMOS shares and the largest shares. Its cells are lossy_integrator, tl_scaler_k and tl_scaler_a (all three without a name). One unit of each set of parallel transistors is stepped, and every op starts from a nodeset of the cell's nominal op. For the integrator it also sums the weights into the residual and f0 terms of the notch, and with all three cells it prints the sigma of the k of the deepest notch and of the f0 after the damping trim for two integrators and four scalers. `--check` holds each predicted sigma to 40 fixed-seed samples at the kit's mismatch corner within 25 % and exits 1 when one misses. A device whose stepped runs fail stops it with the device's name.
 
-`.venv/bin/ophelin size CELL` sizes the cell from its sizing source designs/CELL.sizing.toml: the signal devices share a phase budget, the bias banks take the least area that holds the sigma targets, units wider than the layout allows are split, and every transistor of the result must sit below an inversion coefficient of 0.1 at tt, ss and ff at 0 C, 27 C and 70 C. It writes designs/CELL.toml, which is committed and names its generator in its first line, and build/design/CELL.sizing.json (Lossy integrator, section "Sizing").
+`.venv/bin/ophelin size CELL` sizes the cell from its sizing source, designs/CELL.sizing.toml or designs/tl_scaler.sizing.toml for both scalers: the signal devices share a phase budget, the bias banks take the least area that holds the sigma targets, units wider than the layout allows are split, and every transistor of the result must sit below an inversion coefficient of 0.1 at tt, ss and ff at 0 C, 27 C and 70 C. It writes the design file (designs/CELL.toml, or designs/tl_scaler.toml, where each scaler keeps the other's sizes from the file it replaces), which is committed and names its generator in its first line, and build/design/CELL.sizing.json (Lossy integrator and Translinear scaler, section "Sizing").
 
 `.venv/bin/ophelin trims figures CELL` is the post command of the trim benches: it reads the bench's ngspice log ($SIGNOFF_DIR/run.log, or `--log`) and prints the range, step, monotonicity, top-code and leakage figures of the cell about lognotch's default code of that cell (doc/trims.rst). It exits 2 when the log is missing, garbled or lacks a code. `.venv/bin/ophelin trims check CELL` runs the cell's bench on the schematic at tt and 27 C and compares the ratio at code 0 and at the centre code and the mean step with the hand count of the cell's units from designs/trims.toml; it exits 1 when one is more than 3 % off.
 
-`.venv/bin/ophelin codes` chooses lognotch's default trim codes from the ac bench on the schematic at tt, 27 C and 3.3 V: the FTRIM code whose notch lies nearest 50 Hz, then the KTRIM code of the deepest notch at it. A best code at either end of a trim's range, or one whose neighbours were not run, is refused, and so is a run without its figures. `--write` puts the codes into the [trims] section of designs/notch50.toml, which is committed; CI never runs it (doc/lognotch.rst, "Default codes").
+`.venv/bin/ophelin codes` chooses lognotch's default trim codes from the ac bench on the schematic at tt, 27 C and 3.3 V: the FTRIM code whose 50 Hz and 60 Hz notches lie farthest inside the windows of rows f0_50 and f0_60 of signoff/lognotch.limits.toml, then the KTRIM code of the deepest notch at it. A best code at either end of a trim's range, or one whose neighbours were not run, is refused, and so is a run without its figures. `--write` puts the codes into the [trims] section of designs/notch50.toml, which is committed; CI never runs it (doc/lognotch.rst, "Default codes").
 
 `.venv/bin/ophelin nodeset` runs lognotch's op bench on the schematic at ss and 0 C at 3.3 V and at 3.0 V (starting from the nodeset it replaces, where there is one) and writes build/nodeset/lognotch.spice, a .nodeset of every node as a straight line in the parameter vdd, which the block's benches include so that each op starts near its solution. It fails when an op was reached only by ngspice's transient fallback or a failed source stepping.
 
@@ -57,7 +57,7 @@ sky130-hdl21 writes an mf parameter on every cap_mim_m3_1, which the kit's combi
 |---|---|
 | ophelin/ | the tool: system, conditions, khn, mapping, netlist, devices, characterise, noise, weights, sizing, trims, codes, spice, batch, paper, integrator, layout and its row plans, layout_check, cli |
 | generators/ | cell generators, their builder and the Hdl21 and plain SPICE writers |
-| designs/ | design files (notch50.toml with the committed default trim codes, and the cells' and lognotch's own), the integrator's sizing source, and its design file that `ophelin size` writes |
+| designs/ | design files (notch50.toml with the committed default trim codes, and the cells' and lognotch's own), the sizing sources of the integrator and the scalers, and their design files that `ophelin size` writes |
 | benches/ | ngspice decks for sign-off and characterisation, and a Magic script for the MIM extraction check |
 | signoff/ | lognotch.toml, the locked lognotch.limits.toml, pending |
 | doc/ | cell reference pages and the design review table |
