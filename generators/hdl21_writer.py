@@ -4,8 +4,9 @@ import hdl21 as h
 import sky130_hdl21 as sky130
 from hdl21.primitives import CurrentSource, CurrentSourceParams, IdealCapacitor, IdealCapacitorParams
 from vlsirtools import SpiceType
+from vlsirtools.netlist.spice import SpiceNetlister
 
-from parts import MODELS, NMOS, NPN, PMOS, PNP, Builder
+from parts import MODELS, NMOS, NPN, NUMBER, PMOS, PNP, Builder, junctions
 
 MOS = {NMOS: sky130.primitives.NMOS_5p5V_D10_STD, PMOS: sky130.primitives.PMOS_5p5V_D10_STD}
 
@@ -31,6 +32,16 @@ BIPOLAR = {kind: h.ExternalModule(name=MODELS[kind], port_list=[h.Port(name=port
            for kind in (NPN, PNP)}
 
 
+class Netlister(SpiceNetlister):
+    """Writes a plain number as it is and quotes only an expression.
+
+    In the hsa compatibility mode that the kit asks for, ngspice reads every quoted value as an expression,
+    and a block of a thousand quoted kit transistors then takes ten times as long to load."""
+
+    def format_expression(self, expr):
+        return expr if NUMBER.fullmatch(expr) else super().format_expression(expr)
+
+
 class Cell(Builder):
     def __init__(self, name, ports):
         super().__init__(name, ports)
@@ -47,7 +58,7 @@ class Cell(Builder):
         self.module.add(instance, name=name)
 
     def mos(self, name, kind, drain, gate, source, bulk, w, l):
-        device = MOS[kind](sky130.Sky130MosParams(w=w, l=l))
+        device = MOS[kind](sky130.Sky130MosParams(w=w, l=l, **junctions(w)))
         self.add(name, device(d=self.net(drain), g=self.net(gate), s=self.net(source), b=self.net(bulk)))
 
     def cap(self, name, top, bottom, w, l):
@@ -70,4 +81,4 @@ class Cell(Builder):
     def write(self, path, note):
         with open(path, "w") as file:
             file.write(f"* {note}\n")
-            h.netlist(self.module, file, fmt="spice")
+            Netlister(dest=file).write_package(h.to_proto(self.module))

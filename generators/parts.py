@@ -2,6 +2,7 @@
 
 import importlib
 import json
+import re
 import sys
 import tomllib
 from pathlib import Path
@@ -11,6 +12,23 @@ NPN, PNP = "npn", "pnp"
 MODELS = {NMOS: "sky130_fd_pr__nfet_g5v0d10v5", PMOS: "sky130_fd_pr__pfet_g5v0d10v5",
           "mim": "sky130_fd_pr__cap_mim_m3_1", NPN: "qnpn", PNP: "qpnp"}
 WRITERS = {"hdl21": "hdl21_writer", "plain": "spice_writer"}
+# a value that ngspice reads as a number, not as an expression
+NUMBER = re.compile(r"[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?")
+# diffusion length beside the gate, in um, of sky130-hdl21's junction defaults
+DIFFUSION = 0.29
+
+
+def junctions(w, nf=1):
+    """Drain and source areas, perimeters and squares of a transistor, by sky130-hdl21's formulas.
+
+    Both writers give them as numbers of 12 digits, since ngspice evaluates a formula for every instance
+    while it expands the kit's subcircuits, and that made the expansion most of a block run."""
+    drains, sources = (nf + 1) // 2, (nf + 2) // 2
+    finger = w / nf
+    values = {"ad": drains * finger * DIFFUSION, "As": sources * finger * DIFFUSION,
+              "pd": 2 * drains * (finger + DIFFUSION), "ps": 2 * sources * (finger + DIFFUSION),
+              "nrd": DIFFUSION / w, "nrs": DIFFUSION / w}
+    return {key: float(f"{value:.12g}") for key, value in values.items()}
 
 
 class Builder:

@@ -1,13 +1,6 @@
 """Cells written as plain SPICE, with no Hdl21, in the form that sky130-hdl21 gives them."""
 
-from parts import MODELS, Builder
-
-# the source and drain geometry that sky130-hdl21 writes on every transistor
-MOS_GEOMETRY = (
-    "nf='1' ad='int((nf+1)/2) * w/nf * 0.29' As='int((nf+2)/2) * w/nf * 0.29' "
-    "pd='2*int((nf+1)/2) * (w/nf + 0.29)' ps='2*int((nf+2)/2) * (w/nf + 0.29)' "
-    "nrd='0.29 / w' nrs='0.29 / w' sa='0' sb='0' sd='0' mult='1' m='1'"
-)
+from parts import MODELS, Builder, junctions
 
 
 def number(value):
@@ -26,11 +19,13 @@ class Cell(Builder):
         self.lines.append(line)
 
     def mos(self, name, kind, drain, gate, source, bulk, w, l):
+        # the parameters that sky130-hdl21 writes on every transistor, in its order
+        geometry = " ".join(f"{key}={number(value)}" for key, value in junctions(w).items())
         self.add(name, f"x{name} {drain} {gate} {source} {bulk} {MODELS[kind]} "
-                       f"w='{number(w)}' l='{number(l)}' {MOS_GEOMETRY}")
+                       f"w={number(w)} l={number(l)} nf=1 {geometry} sa=0 sb=0 sd=0 mult=1 m=1")
 
     def cap(self, name, top, bottom, w, l):
-        self.add(name, f"x{name} {top} {bottom} {MODELS['mim']} w='{number(w)}' l='{number(l)}'")
+        self.add(name, f"x{name} {top} {bottom} {MODELS['mim']} w={number(w)} l={number(l)}")
 
     def bjt(self, name, kind, collector, base, emitter):
         self.add(name, f"q{name} {collector} {base} {emitter} {MODELS[kind]}")

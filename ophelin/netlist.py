@@ -24,6 +24,7 @@ GENERATORS = {"tl_scaler_k": "tl_scaler", "tl_scaler_a": "tl_scaler", "ftrim": "
 # a cell whose design is the mapped result of ophelin design, not a size file
 MAPPED = {"paper_notch": "paper_notch.json"}
 WRITERS = ("hdl21", "plain")
+NUMBER = re.compile(r"[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?")
 
 
 class NetlistError(RuntimeError):
@@ -65,6 +66,7 @@ def generate(cell, design=None, output=None, python=None, generator=None, writer
     if not output.exists() or output.stat().st_size == 0:
         raise NetlistError(f"generator {generator.name} wrote no netlist to {output}")
     check(output, cell)
+    check_numbers(output)
     return output
 
 
@@ -80,6 +82,25 @@ def check(path, cell, models=None):
     if not re.search(rf"^\.ends", text, re.IGNORECASE | re.MULTILINE):
         raise NetlistError(f"{path}: subcircuit {cell} is not closed")
     check_bins(path, text, models)
+
+
+def check_numbers(path):
+    """Every parameter of a kit device written as a plain number.
+
+    The kit asks ngspice for the hsa compatibility mode, in which a quoted value or a formula is evaluated
+    for each instance as the kit's subcircuits are expanded, and a block's load then takes ten times as long."""
+    text = re.sub(r"\n\+", " ", Path(path).read_text())
+    found = []
+    for line in text.splitlines():
+        device = re.match(r"\s*(x\S*)\s.*?\bsky130_fd_pr__\w+(.*)", line, re.IGNORECASE)
+        if not device:
+            continue
+        for key, value in re.findall(r"([^\s=]+)\s*=\s*('[^']*'|\{[^}]*\}|[^\s=]*)", device[2]):
+            if not NUMBER.fullmatch(value):
+                found.append(f"{device[1]}: {key}={value}")
+    if found:
+        more = f" and {len(found) - 5} more" if len(found) > 5 else ""
+        raise NetlistError(f"{path}: kit device parameters that are not plain numbers: {', '.join(found[:5])}{more}")
 
 
 def read_subcircuits(path):

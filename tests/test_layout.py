@@ -365,7 +365,7 @@ def test_matrix_rows_apart_fail(tmp_path):
 
 
 @pytest.mark.parametrize("old, new, message", [
-    ("xNBC\n+ nb IREF VSS VSS \n+ sky130_fd_pr__nfet_g5v0d10v5\n+ w='6'", "xNBC\n+ nb IREF VSS VSS \n+ sky130_fd_pr__nfet_g5v0d10v5\n+ w='5.5'",
+    ("xNBC\n+ nb IREF VSS VSS \n+ sky130_fd_pr__nfet_g5v0d10v5\n+ w=6 ", "xNBC\n+ nb IREF VSS VSS \n+ sky130_fd_pr__nfet_g5v0d10v5\n+ w=5.5 ",
      "NBD, NBE, NBF, NBG, NBH, NBI match the units of NB but do not follow on from NBB"),
     ("xSOFF3\n+ sw3 FTRIM3 VDD VDD", "xSOFF3\n+ sw3 FTRIM3 VDD VSS", "SOFF3 has its bulk on VSS"),
     ("xNSA\n", "xNXA\n", "the cascode NSCAS has no units NSA"),

@@ -223,3 +223,30 @@ def test_lognotch_cores_are_the_cells_without_their_input_and_bias_sinks(cell, c
     assert set(block) <= set(alone)
     assert all(block[name]["model"] == alone[name]["model"] and block[name]["params"] == alone[name]["params"]
                for name in block)
+
+
+@pytest.mark.parametrize("case, message", [
+    ("geometry_expression", r"xB: ad='int\(\(nf\+1\)/2\) \* w/nf \* 0.29'$"),
+    ("geometry_quoted", r"xA: w='2.5'$"),
+])
+def test_kit_parameter_that_is_no_plain_number_fails(case, message):
+    with pytest.raises(NetlistError, match=message):
+        netlist.check_numbers(CASES / f"{case}.spice")
+
+
+def test_kit_parameters_as_numbers_pass():
+    netlist.check_numbers(CASES / "geometry_numbers.spice")
+
+
+def test_missing_netlist_fails_the_number_check(tmp_path):
+    with pytest.raises(FileNotFoundError):
+        netlist.check_numbers(tmp_path / "nokit.spice")
+
+
+@pytest.mark.parametrize("cell", ["lossy_integrator", "tl_scaler_k", "tl_scaler_a", "ftrim", "ktrim", "lognotch"])
+@pytest.mark.parametrize("writer", ["hdl21", "plain"])
+def test_written_netlists_give_every_kit_parameter_as_a_number(cell, writer, tmp_path):
+    path = generate(cell, output=tmp_path / f"{cell}.spice", writer=writer)
+    text = path.read_text()
+    assert "'" not in text and "int((nf" not in text
+    netlist.check_numbers(path)

@@ -55,7 +55,7 @@ def test_plain_writer_needs_no_hdl21(tmp_path):
     assert "import hdl21" not in (ROOT / "generators" / "parts.py").read_text()
 
 
-@pytest.mark.parametrize("change", [("w='", "w='1"), (" nr IREF ", " nr IIN "),
+@pytest.mark.parametrize("change", [(" w=", " w=1"), (" nr IREF ", " nr IIN "),
                                     ("nfet_g5v0d10v5 w", "pfet_g5v0d10v5 w")])
 def test_a_changed_device_is_told_apart(change, tmp_path):
     path = netlist.generate("lossy_integrator", output=tmp_path / "plain.spice", writer="plain")
