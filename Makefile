@@ -116,9 +116,17 @@ trims: all
 signoff: all
 	signoff run signoff/lognotch.toml
 
+# the steps run one after another, since each batch takes every core, and each prints its time as it ends;
 # pending is printed whatever the verdict, and the verdict sets the exit status
-check: test paper noise weights size trims
-	@signoff run signoff/lognotch.toml; status=$$?; \
+CHECKS := test paper noise weights size trims
+
+check: all $(HDL21)/.done
+	@for step in $(CHECKS); do \
+	  start=$$(date +%s); $(MAKE) --no-print-directory $$step || exit $$?; \
+	  echo "make $$step: $$(( $$(date +%s) - start )) s"; \
+	done
+	@start=$$(date +%s); signoff run signoff/lognotch.toml; status=$$?; \
+	echo "signoff run: $$(( $$(date +%s) - start )) s"; \
 	echo "signoff/pending:"; cat signoff/pending; exit $$status
 
 clean:

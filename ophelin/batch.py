@@ -59,7 +59,8 @@ def to_stderr(line):
 
 
 def default_workers():
-    return max(1, (os.cpu_count() or 1) - 1)
+    # every core this process may run on, so that taskset or a container's share is respected
+    return max(1, len(os.sched_getaffinity(0)))
 
 
 def run(runs, workers=None, name="batch", seed=SEED, echo=to_stderr):

@@ -53,7 +53,7 @@ def main(argv=None):
     sim.add_argument("--cell", action="append", help="a cell the bench holds (default lossy_integrator); may be repeated")
     sim.add_argument("--corner", action="append", help="a model corner (default tt); may be repeated")
     sim.add_argument("--temp", type=float, action="append", help="a temperature in C (default 27); may be repeated")
-    sim.add_argument("--workers", type=int, default=None, help="ngspice runs at once (default one less than the CPUs)")
+    sim.add_argument("--workers", type=int, default=None, help="ngspice runs at once (default the cores this process may use)")
     sim.add_argument("--vdd", type=float, default=3.3)
     sim.add_argument("--param", action="append", default=[], metavar="NAME=VALUE")
     check = commands.add_parser("check", help="report the realization conditions of a design's system")

@@ -150,3 +150,11 @@ def test_progress_only_on_long_batches(capsys, count, printed):
     assert len(lines) == printed
     if printed:
         assert lines[-1].startswith("batch batch: 5 of 5 runs done (d")
+
+
+def test_default_workers_follow_the_cores_allowed(monkeypatch):
+    monkeypatch.setattr(batch.os, "sched_getaffinity", lambda pid: {0, 1})
+    monkeypatch.setattr(batch.os, "cpu_count", lambda: 8)
+    assert batch.default_workers() == 2
+    monkeypatch.setattr(batch.os, "sched_getaffinity", lambda pid: {3})
+    assert batch.default_workers() == 1

@@ -17,7 +17,7 @@ The block lognotch joins two integrators, four scalers and both trim cells with 
 
 `.venv/bin/ophelin check DESIGN` prints one line for each realization condition and exits non-zero when one fails. `.venv/bin/ophelin design DESIGN` checks, synthesizes and maps a design, and writes build/design/BLOCK.json and build/design/BLOCK_params.spice.
 
-`.venv/bin/ophelin sim BENCH --cell CELL --corner CORNER --temp T` runs a cell bench on the built schematics of the cells it names (`--cell` may be repeated; lossy_integrator by default) and prints its figures, for work between sign-off runs. `--corner` and `--temp` may be repeated too (tt and 27 C by default), and the bench then runs at every corner and temperature as one batch, with the figures under a heading such as `ss at -40 C` for each run. The batch runner (ophelin/batch.py) keeps `--workers N` ngspice runs going at once (one less than the CPU count by default), each with one thread, in a folder of its worker under build/runs/, and gives run i of a batch the fixed seed 1 + i (as `set rndseed` and `.option seed`, so that the draws of the mc corner repeat too). A failed run keeps its folder (for example build/runs/sim-*/worker-0/ss_m40/), the other runs still finish, and the command exits 1 naming it. A bad `--param` or `--workers` exits 2. `.venv/bin/ophelin layout-check build/gds/CELL.gds` exits 0 when the layout passes, 1 when a group, row or capacitor node fails, and 2 when it cannot read its inputs.
+`.venv/bin/ophelin sim BENCH --cell CELL --corner CORNER --temp T` runs a cell bench on the built schematics of the cells it names (`--cell` may be repeated; lossy_integrator by default) and prints its figures, for work between sign-off runs. `--corner` and `--temp` may be repeated too (tt and 27 C by default), and the bench then runs at every corner and temperature as one batch, with the figures under a heading such as `ss at -40 C` for each run. The batch runner (ophelin/batch.py) keeps `--workers N` ngspice runs going at once (by default one for each core that the process may use, so that `taskset` narrows it), each with one thread, in a folder of its worker under build/runs/, and gives run i of a batch the fixed seed 1 + i (as `set rndseed` and `.option seed`, so that the draws of the mc corner repeat too). A failed run keeps its folder (for example build/runs/sim-*/worker-0/ss_m40/), the other runs still finish, and the command exits 1 naming it. A bad `--param` or `--workers` exits 2. `.venv/bin/ophelin layout-check build/gds/CELL.gds` exits 0 when the layout passes, 1 when a group, row or capacitor node fails, and 2 when it cannot read its inputs.
 
 `.venv/bin/ophelin paper` reproduces the reference paper's ideal bipolar notch from designs/paper_bipolar.toml through the same reader, conditions, synthesis and mapping as notch50. It prints the recomputed f0 beside the paper's 83.6 kHz and the simulated notch, and fails when the notch lies more than 1 % from the recomputed f0 (doc/paper_case.rst).
 
