@@ -3,6 +3,23 @@
 ifndef PYTHON
 PYTHON := $(shell tools/python-for-venvs 2>/dev/null)
 endif
+HDL21_PYTHON := $(PYTHON)
+
+# the tests hold both writers' netlists equal, so check and test stop here without Hdl21
+ifneq ($(filter check test,$(MAKECMDGOALS)),)
+ifeq ($(HDL21_PYTHON),)
+$(error make $(firstword $(filter check test,$(MAKECMDGOALS))) compares the Hdl21 and plain writers and needs both. $(shell tools/python-for-venvs 2>&1))
+endif
+endif
+
+# without Hdl21, a python3 of 3.13 or later builds with the plain writer unless another writer is asked
+# for, and the chooser prints a line that says so
+ifeq ($(PYTHON)$(filter-out plain,$(WRITER)),)
+WRITER := plain
+PYTHON := $(shell tools/python-for-venvs plain 2>/dev/null)
+$(if $(PYTHON),$(shell tools/python-for-venvs plain >/dev/null))
+endif
+
 VENV := .venv
 HDL21 := .venv-hdl21
 DESIGN := designs/notch50.toml
@@ -26,17 +43,17 @@ venvs: $(VENV)/.done $(WRITER_VENV)
 
 # prints the chosen interpreter, or without one the need and the versions found, and fails
 python:
-	$(if $(PYTHON),$(info $(PYTHON)),@tools/python-for-venvs)
+	$(if $(PYTHON),$(info $(PYTHON)),@tools/python-for-venvs $(WRITER))
 
 $(VENV)/.done: pyproject.toml
-	$(if $(PYTHON),,@tools/python-for-venvs)
+	$(if $(PYTHON),,@tools/python-for-venvs $(WRITER))
 	$(PYTHON) -m venv $(VENV)
 	$(VENV)/bin/pip install -q -e '.[test]'
 	touch $@
 
 $(HDL21)/.done: generators/requirements.txt
-	$(if $(PYTHON),,@tools/python-for-venvs)
-	$(PYTHON) -m venv $(HDL21)
+	$(if $(HDL21_PYTHON),,@tools/python-for-venvs)
+	$(HDL21_PYTHON) -m venv $(HDL21)
 	$(HDL21)/bin/pip install -q -r generators/requirements.txt
 	touch $@
 
@@ -76,7 +93,7 @@ build/gds/%.gds: build/netlist/%.spice ophelin/layout.py ophelin/layout_plans.py
 	$(VENV)/bin/ophelin layout $*
 
 # the tests hold both writers' netlists equal, so they need the Hdl21 venv whatever the writer
-test: all $(HDL21)/.done
+test: $(HDL21)/.done all
 	$(VENV)/bin/python -m pytest -q
 
 paper: $(VENV)/.done $(WRITER_VENV)
