@@ -1,7 +1,7 @@
 Design review
 =============
 
-This table holds the findings of the design review of the lognotch plan (R1 to R12) and the findings that the project added as the design moved on (P1 onward). P1 and P2 came from ngspice runs of the integrator cell with the kit's combined models, P3 to P5 from a second review of the plan, P6 and P7 from the first sign-off runs of the integrator layout, P8 to P11 from the scaler cells and the layout check, P12 and P13 from the netlist writers and the batch runner, P14 and P15 from the device characterisation, P16 to P23 from the weights and the sizing of the integrator, P24 to P28 from the trim cells, P29 to P37 from the lognotch schematic and its benches, P38 from running the Makefile on a machine whose python3 is 3.13, and P39 to P43 from the weights and the sizing of the scalers. T1 to T6 are the findings of the review of the trims in the plan's own review, restated here. Each row gives the failing case, its severity, the fix and the test or run that covers it. A finding that no test covers yet names the build step that will cover it. Every later change of the lognotch architecture gets a row here.
+This table holds the findings of the design review of the lognotch plan (R1 to R12) and the findings that the project added as the design moved on (P1 onward). P1 and P2 came from ngspice runs of the integrator cell with the kit's combined models, P3 to P5 from a second review of the plan, P6 and P7 from the first sign-off runs of the integrator layout, P8 to P11 from the scaler cells and the layout check, P12 and P13 from the netlist writers and the batch runner, P14 and P15 from the device characterisation, P16 to P23 from the weights and the sizing of the integrator, P24 to P28 from the trim cells, P29 to P37 from the lognotch schematic and its benches, P38 from running the Makefile on a machine whose python3 is 3.13, P39 to P43 from the weights and the sizing of the scalers, and P44 from the plain writer on Debian 13's Python. T1 to T6 are the findings of the review of the trims in the plan's own review, restated here. Each row gives the failing case, its severity, the fix and the test or run that covers it. A finding that no test covers yet names the build step that will cover it. Every later change of the lognotch architecture gets a row here.
 
 .. list-table::
    :header-rows: 1
@@ -317,3 +317,8 @@ This table holds the findings of the design review of the lognotch plan (R1 to R
      - moderate
      - One unit of each set of transistors with the same model, nets and parameters is stepped, and the others take its weights, which the symmetry of parallel units makes exact. Every op of the weight and mismatch decks starts from a nodeset of the cell's own nominal op. The run takes 20 s, with the same predicted sigma, and ``ophelin size lossy_integrator`` writes the committed design unchanged.
      - ``tests/test_weights.py`` (parallel sets in both orders, the nodeset ahead of the control, an unsettled or garbled start); ``make size`` and ``make weights`` in CI.
+   * - P44
+     - A machine with only Debian 13's ``python3`` (3.13) could not run ``make`` at all after P38, although the plain writer needs no Hdl21 and ophelin runs on 3.13.
+     - minor
+     - Where no interpreter for Hdl21 is found, ``make`` builds with the plain writer on a ``python3`` of 3.13 or a later 3.x and prints one line naming the versions found. ``make WRITER=hdl21`` stops with the chooser's line, and ``make check`` and ``make test`` stop as the Makefile is read, because the tests compare both writers. ``.ci/run`` installs the venv package of that ``python3`` (python3.13-venv).
+     - ``tests/test_python_choice.py``: a lone 3.13 or 3.14 is taken for the plain writer, a dry run of ``make`` with 3.13 plans .venv alone and the plain writer and with 3.12 beside it Hdl21, ``make WRITER=hdl21``, ``make check`` and ``make test`` fail with the need and build nothing, 3.10, 4.0.1 and a garbled version are refused, and ``.ci/run`` installs python3.13-venv against stand-in apt tools. ``make`` on Debian 13's python3 3.13.5 built every netlist, layout and the nodeset, with netlists equal to the plain writer's on 3.11.

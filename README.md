@@ -39,13 +39,17 @@ The block lognotch joins two integrators, four scalers and both trim cells with 
 
 ## Tools
 
-The project needs ngspice, Magic, Netgen and KLayout on the PATH, the sky130A kit under $PDK_ROOT, Python 3.11 or 3.12, and `signoff`, the sign-off command of the machine. The venv takes the klayout Python module from PyPI, which the layout check and the tests use to read the built GDS. Only a last line of SIGNOFF PASS from `signoff run` means signed off. SIGNOFF OPEN means that everything that failed is on signoff/pending, which lists every unmet figure and every row, cell and fault of the specification not yet built.
+The project needs ngspice, Magic, Netgen and KLayout on the PATH, the sky130A kit under $PDK_ROOT, Python 3.11 or 3.12 (3.13 builds with the plain writer only), and `signoff`, the sign-off command of the machine. The venv takes the klayout Python module from PyPI, which the layout check and the tests use to read the built GDS. Only a last line of SIGNOFF PASS from `signoff run` means signed off. SIGNOFF OPEN means that everything that failed is on signoff/pending, which lists every unmet figure and every row, cell and fault of the specification not yet built.
 
-Both venvs are made with one interpreter, which tools/python-for-venvs chooses: python3.12 or python3.11 where one runs, else `python3` when it is 3.11 or 3.12. Python 3.13 does not work, because hdl21 7.0.0 and sky130-hdl21 7.0.0, which generators/requirements.txt pins, declare Python at least 3.7 and below 3.13 in their package metadata, so pip finds no release for it; 3.10 and older do not work, because ophelin reads TOML with tomllib. Without such an interpreter `make` stops before it makes a venv, with one line that names the need and the versions that it found. `make python` prints the choice, and `make PYTHON=...` overrides it. `.ci/run` installs the distribution's python3.12 or python3.11 venv package where the chooser finds no interpreter and the distribution serves one, and the venv package of the chosen interpreter where that interpreter cannot make a venv; otherwise it stops with the chooser's line. Debian 13's `python3` is 3.13, and its package lists of 2026-12-23 hold neither python3.12-venv nor python3.11-venv, so there Python 3.11 or 3.12 has to come from elsewhere (pyenv, for one).
+Both venvs are made with one interpreter, which tools/python-for-venvs chooses: python3.12 or python3.11 where one runs, else `python3` when it is 3.11 or 3.12. Hdl21 needs one of these, because hdl21 7.0.0 and sky130-hdl21 7.0.0 (generators/requirements.txt) declare Python below 3.13. `make python` prints the choice, and `make PYTHON=...` overrides it.
+
+On Debian's own Python (3.13), or any `python3` of 3.13 or a later 3.x where no interpreter for Hdl21 is found, `make` builds .venv alone with the plain writer and prints one line that says so and names the versions found. Its netlists are those of the plain writer on 3.11. `make WRITER=hdl21`, `make check` and `make test` need 3.11 or 3.12 and stop with the need before anything is built, because the tests compare both writers. Without a `python3` of 3.11 or later (ophelin reads TOML with tomllib), `make` stops with one line that names the need and the versions found.
+
+`.ci/run` installs python3.12-venv or python3.11-venv where no interpreter for Hdl21 is found and the distribution serves one, and the venv package of the interpreter that `make` takes where that interpreter cannot make a venv. Debian 13's package lists of 2026-12-23 hold neither of the first two, so there `.ci/run` installs python3.13-venv and `make check` stops on the need for Hdl21, which has to come from elsewhere (pyenv, for one).
 
 ## Netlist writers
 
-Every generator builds its cell once, through the builder of generators/parts.py, and one of two writers puts it out: Hdl21 with sky130-hdl21 (generators/hdl21_writer.py, in .venv-hdl21) or plain SPICE (generators/spice_writer.py, which imports no Hdl21 and runs in .venv). `make` uses Hdl21. `make WRITER=plain` (or `OPHELIN_WRITER=plain` for `ophelin netlist` and `ophelin paper`) selects the plain writer and does not build .venv-hdl21, and a change of writer rebuilds every netlist. The tests compare the two writers, so `make check` builds .venv-hdl21 with either. tests/test_writers.py holds the two outputs of every cell, of lognotch and of the paper case equal subcircuit by subcircuit and instance by instance, in nets, model and parameters.
+Every generator builds its cell once, through the builder of generators/parts.py, and one of two writers puts it out: Hdl21 with sky130-hdl21 (generators/hdl21_writer.py, in .venv-hdl21) or plain SPICE (generators/spice_writer.py, which imports no Hdl21 and runs in .venv). `make` uses Hdl21 where it finds an interpreter for it (Tools). `make WRITER=plain` (or `OPHELIN_WRITER=plain` for `ophelin netlist` and `ophelin paper`) selects the plain writer and does not build .venv-hdl21, and a change of writer rebuilds every netlist. The tests compare the two writers, so `make check` builds .venv-hdl21 with either. tests/test_writers.py holds the two outputs of every cell, of lognotch and of the paper case equal subcircuit by subcircuit and instance by instance, in nets, model and parameters.
 
 ## Hdl21 and the kit
 
