@@ -39,7 +39,7 @@ xdut VDD 0 IREF IIN IOUT KTRIM0 KTRIM1 KTRIM2 KTRIM3 KTRIM4 KTRIM5 KTRIM6
 * from the line through the least point and its lower neighbour, both complex. A least gain on an end
 * point of the sweep is no notch, and no figure is printed.
 
-* passband gain and the 50 Hz notch
+* passband gain, on the sweep of the 50 Hz notch
 ac dec 400 0.5 150
 let hm = mag(i(vout))
 meas ac g05 find hm at=0.5
@@ -49,67 +49,38 @@ let gain_0p5_db = 20*log10(g05)
 let gain_150_db = 20*log10(g150)
 let gain_50_db = 20*log10(g50)
 print gain_0p5_db gain_150_db gain_50_db
-let h = i(vout)
-let hm = mag(h)
-let f = real(frequency)
-let last = length(hm) - 1
-let best = 0
-let k = 1
-while k <= last
-  if hm[k] < hm[best]
-    let best = k
-  end
-  let k = k + 1
-end
-if best = 0 | best = last
-  echo "Error: the least gain of the 50 Hz sweep lies at an end of it, so there is no notch"
-else
-  let near = best + 1
-  if hm[best - 1] < hm[best + 1]
-    let near = best - 1
-  end
-  let slope = (h[near] - h[best])/(f[near] - f[best])
-  let sr = real(slope)
-  let si = imag(slope)
-  let hr = real(h[best])
-  let hi = imag(h[best])
-  let shift = -(sr*hr + si*hi)/(sr^2 + si^2)
-  let f0_hz = f[best] + shift
-  let depth_db = -20*log10(abs(sr*hi - si*hr)/sqrt(sr^2 + si^2))
-  print f0_hz depth_db
-end
 
-* the 60 Hz notch, with the reference scaled by 6/5
-alter vscale dc = 1.2
-ac dec 400 0.5 150
-let h = i(vout)
-let hm = mag(h)
-let f = real(frequency)
-let last = length(hm) - 1
-let best = 0
-let k = 1
-while k <= last
-  if hm[k] < hm[best]
-    let best = k
+* both notches by one search, the 60 Hz one with the reference scaled by 6/5 and its figures named _60
+foreach notch 50 60
+  set tag = ""
+  if $notch = 60
+    set tag = _60
+    alter vscale dc = 1.2
+    ac dec 400 0.5 150
   end
-  let k = k + 1
-end
-if best = 0 | best = last
-  echo "Error: the least gain of the 60 Hz sweep lies at an end of it, so there is no notch"
-else
-  let near = best + 1
-  if hm[best - 1] < hm[best + 1]
-    let near = best - 1
+  let h = i(vout)
+  let hm = mag(h)
+  let f = real(frequency)
+  let last = length(hm) - 1
+  * the least point; of equal least points the one of lowest frequency
+  let best = vecmin(vector(length(hm)) + length(hm)*(hm ne vecmin(hm)))
+  if best = 0 | best = last
+    echo "Error: the least gain of the $notch Hz sweep lies at an end of it, so there is no notch"
+  else
+    let near = best + 1
+    if hm[best - 1] < hm[best + 1]
+      let near = best - 1
+    end
+    let slope = (h[near] - h[best])/(f[near] - f[best])
+    let sr = real(slope)
+    let si = imag(slope)
+    let hr = real(h[best])
+    let hi = imag(h[best])
+    let shift = -(sr*hr + si*hi)/(sr^2 + si^2)
+    let f0{$tag}_hz = f[best] + shift
+    let depth{$tag}_db = -20*log10(abs(sr*hi - si*hr)/sqrt(sr^2 + si^2))
+    print f0{$tag}_hz depth{$tag}_db
   end
-  let slope = (h[near] - h[best])/(f[near] - f[best])
-  let sr = real(slope)
-  let si = imag(slope)
-  let hr = real(h[best])
-  let hi = imag(h[best])
-  let shift = -(sr*hr + si*hi)/(sr^2 + si^2)
-  let f0_60_hz = f[best] + shift
-  let depth_60_db = -20*log10(abs(sr*hi - si*hr)/sqrt(sr^2 + si^2))
-  print f0_60_hz depth_60_db
 end
 .endc
 .end
