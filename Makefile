@@ -84,7 +84,7 @@ build/netlist/lognotch.spice: generators/lognotch.py designs/lognotch.toml gener
 # the block's benches start every op from this nodeset, made from two ops of the schematic
 nodeset: build/nodeset/lognotch.spice
 
-build/nodeset/lognotch.spice: build/netlist/lognotch.spice build/design/lognotch.json benches/op.sp ophelin/nodeset.py
+build/nodeset/lognotch.spice: build/netlist/lognotch.spice build/design/lognotch.json benches/op.sp benches/lognotch_sources.sp ophelin/nodeset.py
 	$(VENV)/bin/ophelin nodeset lognotch
 
 layout: $(LAYOUTS)

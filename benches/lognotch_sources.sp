@@ -1,0 +1,20 @@
+* input at I_f (ptat), IOUT held at vout, and the committed default codes; the pins follow the binary digits
+* of v(kcode) and v(fcode), high at VDD
+.param vout=0.7
+bin 0 IIN i={i_f*(temper+273.15)/300.15}
+vout IOUT 0 {vout}
+vkcode kcode 0 {ktrim_code}
+vfcode fcode 0 {ftrim_code}
+bk0 KTRIM0 0 v={vdd*(floor((v(kcode)+0.5)/1)-2*floor((v(kcode)+0.5)/2))}
+bk1 KTRIM1 0 v={vdd*(floor((v(kcode)+0.5)/2)-2*floor((v(kcode)+0.5)/4))}
+bk2 KTRIM2 0 v={vdd*(floor((v(kcode)+0.5)/4)-2*floor((v(kcode)+0.5)/8))}
+bk3 KTRIM3 0 v={vdd*(floor((v(kcode)+0.5)/8)-2*floor((v(kcode)+0.5)/16))}
+bk4 KTRIM4 0 v={vdd*(floor((v(kcode)+0.5)/16)-2*floor((v(kcode)+0.5)/32))}
+bk5 KTRIM5 0 v={vdd*(floor((v(kcode)+0.5)/32)-2*floor((v(kcode)+0.5)/64))}
+bk6 KTRIM6 0 v={vdd*(floor((v(kcode)+0.5)/64)-2*floor((v(kcode)+0.5)/128))}
+bf0 FTRIM0 0 v={vdd*(floor((v(fcode)+0.5)/1)-2*floor((v(fcode)+0.5)/2))}
+bf1 FTRIM1 0 v={vdd*(floor((v(fcode)+0.5)/2)-2*floor((v(fcode)+0.5)/4))}
+bf2 FTRIM2 0 v={vdd*(floor((v(fcode)+0.5)/4)-2*floor((v(fcode)+0.5)/8))}
+bf3 FTRIM3 0 v={vdd*(floor((v(fcode)+0.5)/8)-2*floor((v(fcode)+0.5)/16))}
+bf4 FTRIM4 0 v={vdd*(floor((v(fcode)+0.5)/16)-2*floor((v(fcode)+0.5)/32))}
+bf5 FTRIM5 0 v={vdd*(floor((v(fcode)+0.5)/32)-2*floor((v(fcode)+0.5)/64))}
