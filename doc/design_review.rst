@@ -1,7 +1,7 @@
 Design review
 =============
 
-This table holds the findings of the design review of the lognotch plan (R1 to R12) and the findings that the project added as the design moved on (P1 onward). P1 and P2 came from ngspice runs of the integrator cell with the kit's combined models, P3 to P5 from a second review of the plan, P6 and P7 from the first sign-off runs of the integrator layout, P8 to P11 from the scaler cells and the layout check, P12 and P13 from the netlist writers and the batch runner, P14 and P15 from the device characterisation, P16 to P23 from the weights and the sizing of the integrator, P24 to P28 from the trim cells, P29 to P37 from the lognotch schematic and its benches, P38 from running the Makefile on a machine whose python3 is 3.13, P39 to P43 from the weights and the sizing of the scalers, and P44 from the plain writer on Debian 13's Python. T1 to T6 are the findings of the review of the trims in the plan's own review, restated here. Each row gives the failing case, its severity, the fix and the test or run that covers it. A finding that no test covers yet names the build step that will cover it. Every later change of the lognotch architecture gets a row here.
+This table holds the findings of the design review of the lognotch plan (R1 to R12) and the findings that the project added as the design moved on (P1 onward). P1 and P2 came from ngspice runs of the integrator cell with the kit's combined models, P3 to P5 from a second review of the plan, P6 and P7 from the first sign-off runs of the integrator layout, P8 to P11 from the scaler cells and the layout check, P12 and P13 from the netlist writers and the batch runner, P14 and P15 from the device characterisation, P16 to P23 from the weights and the sizing of the integrator, P24 to P28 from the trim cells, P29 to P37 from the lognotch schematic and its benches, P38 from running the Makefile on a machine whose python3 is 3.13, P39 to P43 from the weights and the sizing of the scalers, P44 from the plain writer on Debian 13's Python, and P45 and P46 from the block's benches. T1 to T6 are the findings of the review of the trims in the plan's own review, restated here. Each row gives the failing case, its severity, the fix and the test or run that covers it. A finding that no test covers yet names the build step that will cover it. Every later change of the lognotch architecture gets a row here.
 
 .. list-table::
    :header-rows: 1
@@ -322,3 +322,13 @@ This table holds the findings of the design review of the lognotch plan (R1 to R
      - minor
      - Where no interpreter for Hdl21 is found, ``make`` builds with the plain writer on a ``python3`` of 3.13 or a later 3.x and prints one line naming the versions found. ``make WRITER=hdl21`` stops with the chooser's line, and ``make check`` and ``make test`` stop as the Makefile is read, because the tests compare both writers. ``.ci/run`` installs the venv package of that ``python3`` (python3.13-venv).
      - ``tests/test_python_choice.py``: a lone 3.13 or 3.14 is taken for the plain writer, a dry run of ``make`` with 3.13 plans .venv alone and the plain writer and with 3.12 beside it Hdl21, ``make WRITER=hdl21``, ``make check`` and ``make test`` fail with the need and build nothing, 3.10, 4.0.1 and a garbled version are refused, and ``.ci/run`` installs python3.13-venv against stand-in apt tools. ``make`` on Debian 13's python3 3.13.5 built every netlist, layout and the nodeset, with netlists equal to the plain writer's on 3.11.
+   * - P45
+     - The ac bench walked each sweep of 991 points with a ``while`` loop to find its least gain, which took about two thirds of a run: 25.3 s for one ac run at tt with the loop against 8.5 s without (the fastest of eight runs of each, ``ngspice -b`` on one core of a loaded machine).
+     - minor
+     - One search serves both sweeps and finds the least point with ngspice's vector functions. Of equal least points the one of lowest frequency is taken, which is also what the loop took. The figures are unchanged to ngspice's ten digits at the seven conditions of tt.
+     - ``tests/test_ac_bench.py`` (two exactly equal least points, unequal neighbours in both orders, a notch on and next to either end, a block that sources nothing); ``signoff sim signoff/lognotch.toml ac --schematic --corner tt`` at 8835ae1 and 553935a (page "lognotch", section "Benches").
+   * - P46
+     - The figures of the block's benches move with the order in which ngspice numbers their nodes and with the nodeset, within the op's tolerance. Moving the supply or the reference in the ac bench moved the depth at tt by up to 0.009 dB, and a nodeset made again from the one of a clean build by up to 0.002 dB. A reference shared with the op bench would add the ac bench's scale node to the op and to the nodeset.
+     - minor
+     - The benches share the input, the IOUT hold and the code pins through ``benches/lognotch_sources.sp`` and keep their own supply and reference ahead of it, so the node order, the nodeset of a clean build and every figure stay as they were. The nodeset's dependence on its start is not removed.
+     - ``signoff sim signoff/lognotch.toml ac --schematic --corner tt`` and the same for op, at 553935a and a6a05c7 with the nodeset of a clean build, equal to ngspice's ten digits (page "lognotch", sections "Benches" and "Simulation").

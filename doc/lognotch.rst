@@ -222,7 +222,19 @@ Benches
 Both benches drive IREF with the PTAT I_REF0 (T / 300.15 K) and IIN with I_f
 at DC, tie the trim pins to the committed codes through B sources on the
 binary digits of v(kcode) and v(fcode), and hold IOUT at 0.7 V (``vout``),
-where the current into the source is the output.
+where the current into the source is the output. The input, the IOUT hold and
+the code pins come from ``benches/lognotch_sources.sp``, which every bench of
+the block includes, so a change of pins or of the code scheme is made there
+once.
+
+Each bench keeps its supply and reference ahead of the include. The ac bench
+scales its reference by v(scale) (``vscale``, altered to 1.2 for the 60 Hz
+notch), which the op bench does not have, and ngspice numbers the nodes in the
+order they first appear, which moves the op within its tolerance. With the
+supply after the reference, or the reference after the include, the ac bench
+at tt and 3.3 V gave a depth of 58.331 dB or 58.337 dB for 58.328 dB (copies of
+the tt run of ``signoff sim signoff/lognotch.toml ac --schematic --corner tt``
+at 553935a, run with ngspice outside the repository).
 
 .. list-table::
    :header-rows: 1
@@ -241,7 +253,8 @@ where the current into the source is the output.
      - idd_ua
      - the current out of VDD at the operating point
 
-Each notch is the least gain of its sweep. Near the notch the complex gain is
+Each notch is the least gain of its sweep, and of equal least points the one
+of lowest frequency is taken. Near the notch the complex gain is
 a straight line in frequency, so f0 and the least gain come from the line
 through the least point and the lower of its neighbours. At tt and 27 C, with
 KTRIM at 70, the line gives 49.6207 Hz and 26.261 dB where a fine sweep of
@@ -250,6 +263,20 @@ with the fine sweep added, run with ``ophelin sim`` outside the repository).
 A least gain on either end of the sweep is no notch, so the bench prints an
 error and no f0 or depth. Every notch of the faults below, from 26 Hz up,
 lies well inside the sweep.
+
+One search serves both sweeps, and it finds the least point with ngspice's
+vector functions. The ``while`` loop over the 991 points of each sweep that
+it replaced took about two thirds of a run: one ac run at tt took 25.3 s with
+the loop and 8.5 s without, with the same figures to the last of ngspice's ten
+digits (the fastest of eight alternating runs of each, ``ngspice -b`` on one
+core in copies of the tt run folder of ``signoff sim signoff/lognotch.toml ac
+--schematic --corner tt`` at 8835ae1 and at 553935a, on a machine loaded by
+other work). ``tests/test_ac_bench.py`` runs the bench on stand-ins of the
+block: an ideal notch (a known depth, a notch on the second and the last but
+one point, on an end point and outside the sweep, and a notch between two
+points nearer the upper one and nearer the lower one, so that the line takes
+each neighbour), two notches of exactly equal least gain
+(``tests/cases/ac_equal_notches.spice``) and a block that sources nothing.
 
 Simulation
 ----------
@@ -274,6 +301,16 @@ stepping. A nodeset made at tt and 27 C did the same everywhere but at ss and
 signoff/lognotch.toml ac --schematic`` at a88b300, 37 conditions in 5 min on
 8 cores). ss at 0 C is also where ngspice reaches the op worst from its own
 start, so the nodeset is made there.
+
+The figures depend on the nodeset within the op's tolerance, and the nodeset
+on where its ops start. One made from ngspice's own start, as on a clean
+build, and one made again from it differ in the sixth digit of three nodes
+(xdut.nx2d, xdut.xxk1.sf and xdut.xxk2.sf), and a third making repeats the
+second. The ac bench at tt gave a depth of 58.328 dB with the first and
+58.327 dB with the second, and 62.469 dB and 62.467 dB with IOUT at 0.9 V
+(``signoff sim signoff/lognotch.toml ac --schematic --corner tt`` at a6a05c7
+with each). Figures compared across commits must therefore come from nodesets
+made the same way.
 
 When it exists, ``ophelin nodeset`` starts its own ops from the nodeset it
 replaces, and every fault's build makes it again, so a faulted block starts

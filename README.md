@@ -6,7 +6,7 @@ A design starts from designs/notch50.toml, which holds the filter's log-domain c
 
 The cells built so far are lossy_integrator, the weak-inversion PMOS translinear lossy integrator (doc/lossy_integrator.rst), the translinear scalers tl_scaler_k (gain 1.5) and tl_scaler_a (gain 0.5) (doc/tl_scaler.rst), and the trim cells ftrim (notch frequency, 6 bits) and ktrim (damping, 7 bits) (doc/trims.rst). Their schematics come from Hdl21 generators (generators/), their layouts from a Python script that writes Magic Tcl (ophelin/layout.py, doc/layout.rst), and their sign-off benches are benches/integrator_ac.sp, benches/scaler_ac.sp, benches/ftrim.sp and benches/ktrim.sp.
 
-The block lognotch joins two integrators, four scalers and both trim cells with its own bias banks and signal mirrors (doc/lognotch.rst). Its schematic comes from generators/lognotch.py and designs/lognotch.toml, its benches are benches/ac.sp (notch frequency, depth and passband gain) and benches/op.sp (supply current), and its layout comes later, so signoff judges its rows on the schematic. The benches take I_REF0 and the committed default trim codes from build/design/lognotch_params.spice, which `ophelin design` writes. `ophelin layout-check GDS` checks a built layout for common centroids, end dummies and guard rings (doc/layout_check.rst).
+The block lognotch joins two integrators, four scalers and both trim cells with its own bias banks and signal mirrors (doc/lognotch.rst). Its schematic comes from generators/lognotch.py and designs/lognotch.toml, its benches are benches/ac.sp (notch frequency, depth and passband gain) and benches/op.sp (supply current), and its layout comes later, so signoff judges its rows on the schematic. The benches take I_REF0 and the committed default trim codes from build/design/lognotch_params.spice, which `ophelin design` writes, and include benches/lognotch_sources.sp for the input, the IOUT hold and the code pins, after their own supply and reference. `ophelin layout-check GDS` checks a built layout for common centroids, end dummies and guard rings (doc/layout_check.rst).
 
 ## Commands
 
@@ -62,7 +62,7 @@ sky130-hdl21 writes an mf parameter on every cap_mim_m3_1, which the kit's combi
 | ophelin/ | the tool: system, conditions, khn, mapping, netlist, devices, characterise, noise, weights, sizing, trims, codes, spice, batch, paper, integrator, layout and its row plans, layout_check, cli |
 | generators/ | cell generators, their builder and the Hdl21 and plain SPICE writers |
 | designs/ | design files (notch50.toml with the committed default trim codes, and the cells' and lognotch's own), the sizing sources of the integrator and the scalers, and their design files that `ophelin size` writes |
-| benches/ | ngspice decks for sign-off and characterisation, and a Magic script for the MIM extraction check |
+| benches/ | ngspice decks for sign-off and characterisation, the sources that lognotch's benches include, and a Magic script for the MIM extraction check |
 | signoff/ | lognotch.toml, the locked lognotch.limits.toml, pending |
 | doc/ | cell reference pages and the design review table |
 | tests/ | pytest files, tests/cases/ for own inputs, tests/faults/ for the patches of the specification's faults |
