@@ -116,3 +116,55 @@ def test_a_failure_with_no_earlier_nodeset_is_not_retried(tmp_path, monkeypatch)
     monkeypatch.setattr(nodeset.spice, "model_library", lambda kit, corner: "* models")
     with pytest.raises(batch.BatchError):
         nodeset.make("cell", bench=bench, output=tmp_path / "out")
+
+
+def stand_in(tmp_path, monkeypatch, logs):
+    """A stand-in of the batch runner whose op logs come from logs, keyed by whether the deck starts from the
+    earlier nodeset, and which keeps every deck that it was given."""
+    (tmp_path / "build" / "netlist").mkdir(parents=True)
+    (tmp_path / "build" / "netlist" / "cell.spice").write_text(".subckt cell a\n.ends\n")
+    (tmp_path / "cell.spice").write_text(".nodeset v(xdut.a)={1+0*(vdd-3.3)}\n")
+    bench = tmp_path / "op.sp"
+    bench.write_text("title\n.include $ROOT/build/nodeset/cell.spice\nv1 a 0 1\n.control\nop\n.endc\n.end\n")
+    decks = []
+
+    def run(runs, workers=None, name="batch"):
+        runs = list(runs)
+        decks.extend(item.deck for item in runs)
+        return {item.name: ({}, {"op_all.txt": "xdut.a = 1.5\n",
+                                 "run.log": logs["build/nodeset" in item.deck][item.name]}) for item in runs}
+
+    monkeypatch.setattr(nodeset.spice, "ROOT", tmp_path)
+    monkeypatch.setattr(nodeset, "OUTPUT", tmp_path)
+    monkeypatch.setattr(nodeset.batch, "run", run)
+    monkeypatch.setattr(nodeset.spice, "model_library", lambda kit, corner: "* models")
+    return bench, decks
+
+
+SETTLED = "Warning: Dynamic gmin stepping failed\nNote: True gmin stepping completed\n"
+STRANDED = "Warning: source stepping failed\nNote: Transient op started\n"
+
+
+@pytest.mark.parametrize("stranded", ["vdd_3p3", "vdd_3"])
+def test_an_unsettled_op_from_an_earlier_nodeset_is_run_again_from_its_own_start(tmp_path, monkeypatch, stranded):
+    earlier = {"vdd_3p3": "", "vdd_3": ""} | {stranded: STRANDED}
+    bench, decks = stand_in(tmp_path, monkeypatch, {True: earlier, False: {"vdd_3p3": SETTLED, "vdd_3": SETTLED}})
+    path = nodeset.make("cell", bench=bench, output=tmp_path)
+    assert path.read_text().splitlines()[1] == ".nodeset v(xdut.a)={1.5+0.00000*(vdd-3.3)}"
+    assert len(decks) == 3 and all("build/nodeset" in deck for deck in decks[:2])
+    supply = {"vdd_3p3": ".param vdd=3.3\n", "vdd_3": ".param vdd=3\n"}[stranded]
+    assert "build/nodeset" not in decks[2] and supply in decks[2]
+
+
+def test_an_op_unsettled_from_both_starts_fails(tmp_path, monkeypatch):
+    bench, decks = stand_in(tmp_path, monkeypatch, {True: {"vdd_3p3": "", "vdd_3": STRANDED},
+                                                     False: {"vdd_3p3": SETTLED, "vdd_3": STRANDED}})
+    with pytest.raises(NodesetError, match="at 3 V was not settled"):
+        nodeset.make("cell", bench=bench, output=tmp_path)
+    assert len(decks) == 3
+
+
+def test_settled_ops_from_an_earlier_nodeset_are_not_run_again(tmp_path, monkeypatch):
+    bench, decks = stand_in(tmp_path, monkeypatch, {True: {"vdd_3p3": SETTLED, "vdd_3": ""}, False: {}})
+    nodeset.make("cell", bench=bench, output=tmp_path)
+    assert len(decks) == 2
