@@ -96,13 +96,22 @@ def noise_analysis(bench):
     return found[0][0].lower(), found[0][1].lower()
 
 
-def transfer_deck(bench, netlist_copy, instance, found, kit, corner, temp):
+def channels(found):
+    """Each transistor's representative: the first, in netlist order, whose channel joins the same drain and
+    source nets. A test source across a channel sees only those two nets, so units in parallel share one transfer."""
+    first, representative = {}, {}
+    for path, item in found.items():
+        representative[path] = first.setdefault((item["nets"][0], item["nets"][2]), path)
+    return representative
+
+
+def transfer_deck(bench, netlist_copy, instance, found, tested, kit, corner, temp):
     deck = characterise.without_control(spice.cell_deck(bench, netlist_copy, kit=kit, corner=corner, temp=temp), bench)
     output, quiet = noise_analysis(bench)
     # the bench's own input must be quiet while each test source is driven
     lines = [".control", f"alter @{quiet}[acmag] = 0", "op", *characterise.probe_lines(found),
              "set wr_singlescale", "set wr_vecnames"]
-    for index, path in enumerate(found):
+    for index, path in enumerate(tested):
         source = f"@i.{instance}.itest_{path.split('.')[-1]}[acmag]"
         lines += [f"alter {source} = 1", f"ac {SWEEP}", f"let h{index} = mag(v({output}))",
                   f"wrdata transfer{index}.txt h{index}", f"alter {source} = 0"]
@@ -167,21 +176,24 @@ def compare(cell="lossy_integrator", corner="tt", temp=27.0, kit="sky130A", tabl
         raise spice.SpiceError(f"{source} is missing; run make first")
     found = characterise.transistors({instance: cell}, {cell: netlist.read_instances(source)})
 
+    representative = channels(found)
+    tested = {path: item for path, item in found.items() if representative[path] == path}
     copy = spice.ROOT / "build" / "noise" / f"{cell}_test_sources.spice"
     copy.parent.mkdir(parents=True, exist_ok=True)
-    copy.write_text(test_sources(source.read_text(), found, cell))
+    copy.write_text(test_sources(source.read_text(), tested, cell))
 
     runs = [
         batch.Run("noise", spice.cell_deck(bench, source, kit=kit, corner=corner, temp=temp), files=("noise.txt",)),
-        batch.Run("transfers", transfer_deck(bench, copy, instance, found, kit, corner, temp),
-                  files=tuple(f"transfer{index}.txt" for index in range(len(found)))),
+        batch.Run("transfers", transfer_deck(bench, copy, instance, found, tested, kit, corner, temp),
+                  files=tuple(f"transfer{index}.txt" for index in range(len(tested)))),
     ]
     results = batch.run(runs, workers=workers, name="noise", echo=echo)
     frequency, density, own_total, i_f = read_noise(*results["noise"])
     figures, texts = results["transfers"]
     biased = characterise.read_operating(figures, found)
     transfers = {path: read_spectrum(texts[f"transfer{index}.txt"], f"h{index}", f"transfer{index}.txt")
-                 for index, path in enumerate(found)}
+                 for index, path in enumerate(tested)}
+    transfers = {path: transfers[representative[path]] for path in found}
 
     cases = characterise.cases_of(biased)
     table_results = characterise.characterise({(corner, temp): cases}, kit, table, workers,

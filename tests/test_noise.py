@@ -1,4 +1,5 @@
 import math
+import re
 
 import numpy
 import pytest
@@ -186,3 +187,22 @@ def test_shares_cover_every_transistor(integrator):
     assert len(shares) + len(integrator["unbiased"]) == len(transistors)
     assert not integrator["unbiased"]
     assert all(first.power >= second.power for first, second in zip(shares, shares[1:]))
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_units_across_the_same_two_nets_share_one_transfer(order):
+    devices = {"xdut.xna": ("d", "g", "s", "b"), "xdut.xnb": ("d", "g2", "s", "b"),
+               "xdut.xnc": ("d", "g", "s2", "b"), "xdut.xnd": ("s", "g", "d", "b")}
+    found = {path: {"nets": nets} for path, nets in list(devices.items())[::order]}
+    representative = noise.channels(found)
+    first = "xdut.xna" if order == 1 else "xdut.xnb"
+    assert representative["xdut.xna"] == representative["xdut.xnb"] == first
+    assert representative["xdut.xnc"] == "xdut.xnc" and representative["xdut.xnd"] == "xdut.xnd"
+
+
+def test_transfers_are_run_once_for_each_pair_of_nets(integrator):
+    found = characterise.transistors({"xdut": "lossy_integrator"}, {
+        "lossy_integrator": netlist.read_instances(spice.ROOT / "build" / "netlist" / "lossy_integrator.spice")})
+    text = (spice.ROOT / "build" / "noise" / "lossy_integrator_test_sources.spice").read_text()
+    pairs = {(item["nets"][0], item["nets"][2]) for item in found.values()}
+    assert len(re.findall(r"^itest_", text, re.MULTILINE)) == len(pairs) < len(found)

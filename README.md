@@ -55,6 +55,8 @@ Every generator builds its cell once, through the builder of generators/parts.py
 
 sky130-hdl21 writes an mf parameter on every cap_mim_m3_1, which the kit's combined model does not take. The generator therefore declares the MIM capacitor as its own external module with w and l only. The kit's model also ignores mult on the MIM, so every multiplied device is written as repeated instances. The kit's transistor models are binned by length and width, and `ophelin netlist` refuses a device drawn on a bin edge, where the schematic and the extracted netlist can take different models (doc/lossy_integrator.rst).
 
+Both writers give every parameter of a kit device as a plain number, the junction areas, perimeters and squares (ad, as, pd, ps, nrd and nrs) included, which sky130-hdl21 would write as formulas of w and nf. The kit asks ngspice for the hsa compatibility mode, in which every quoted value is an expression evaluated for each instance while the kit's subcircuits are expanded. The Hdl21 writer therefore uses a netlister of its own that quotes only what is not a number. With quoted values, loading lognotch's ac bench at tt took 32.6 s, and with plain numbers 2.6 s (`ngspice -b` on one core, in a copy of the run folder of `signoff sim signoff/lognotch.toml ac --schematic --corner tt`, with its .spiceinit and an empty control section). `ophelin netlist` refuses a kit device with a parameter that is not a plain number.
+
 ## Repository
 
 | folder | contents |
