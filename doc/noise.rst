@@ -7,8 +7,11 @@ transistor contributes its drain current noise density from the device
 table (page "Device characterisation"), white plus flicker, scaled to
 its own current, times the squared magnitude of its own transfer to the
 output current. The transfer comes from an AC run of a copy of the cell
-netlist that holds a current source across every transistor's channel,
-with the bench's input quiet and one source driven at a time. The
+netlist that holds a current source across each pair of drain and source
+nets, with the bench's input quiet and one source driven at a time. A
+source sees only the two nets that it joins, so the units of a bank in
+parallel share one transfer, and the integrator's 176 transistors need 34
+runs. The
 product is integrated from 0.5 Hz to 150 Hz, exactly where the density
 is a power law between points, and the .noise spectrum is integrated the
 same way.

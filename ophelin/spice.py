@@ -57,12 +57,32 @@ def kit_file(kit, relative):
     return path
 
 
-def model_library(kit, corner):
-    library = kit_file(kit, "libs.tech/combined/sky130.lib.spice")
-    sections = re.findall(r"^\.lib\s+(\S+)\s*$", library.read_text(), re.MULTILINE)
-    if corner not in sections:
+def model_library(kit, corner, library=None):
+    """The lines of the kit's library section of a corner, with its includes as absolute paths.
+
+    ngspice took 5 s to read a block's models through `.lib FILE SECTION`, and 0.7 s through the section's
+    own parameters and includes, which is how sign-off reads them."""
+    library = Path(library) if library else kit_file(kit, "libs.tech/combined/sky130.lib.spice")
+    found = re.search(rf"^\.lib\s+{re.escape(corner)}\s*\n(.*?)^\.endl\b[^\n]*$", library.read_text(),
+                      re.MULTILINE | re.DOTALL)
+    if not found:
         raise KitError(f"corner {corner!r} is not a section of {library}")
-    return f".lib {library} {corner}"
+    lines = []
+    for line in found.group(1).splitlines():
+        words = line.split()
+        if not words or line.startswith("*"):
+            continue
+        keyword = words[0].lower()
+        if keyword == ".include" and len(words) == 2:
+            path = Path(words[1].strip("'\""))
+            lines.append(f".include {path if path.is_absolute() else library.parent / path}")
+        elif keyword == ".param":
+            lines.append(line.strip())
+        else:
+            raise KitError(f"section {corner} of {library} holds a line that is neither .param nor one .include: {line.strip()!r}")
+    if not any(line.startswith(".include") for line in lines):
+        raise KitError(f"section {corner} of {library} includes no model file")
+    return "\n".join(lines)
 
 
 def value(text):

@@ -108,10 +108,14 @@ def test_cell_deck_includes_every_netlist(tmp_path):
     first, second = tmp_path / "first.spice", tmp_path / "second.spice"
     for path in (first, second):
         path.write_text("* empty\n")
+    kit = spice.model_library("sky130A", "tt").splitlines()
+
+    def netlists(text):
+        return [line for line in text.splitlines() if line.startswith(".include ") and line not in kit]
+
     text = spice.cell_deck(CASES / "param_bench.sp", [first, second])
-    assert text.count(".include ") == 2
-    assert f".include {first.resolve()}" in text and f".include {second.resolve()}" in text
-    assert spice.cell_deck(CASES / "param_bench.sp", first).count(".include ") == 1
+    assert netlists(text) == [f".include {first.resolve()}", f".include {second.resolve()}"]
+    assert netlists(spice.cell_deck(CASES / "param_bench.sp", first)) == [f".include {first.resolve()}"]
 
 
 def test_spice_numbers():
@@ -131,3 +135,28 @@ def test_missing_pdk_root_fails(monkeypatch):
 def test_unknown_kit_fails():
     with pytest.raises(spice.KitError, match="nokit"):
         spice.model_library("nokit", "tt")
+
+
+def test_library_section_comes_with_absolute_includes():
+    library = CASES / "kit_library.spice"
+    assert spice.model_library(None, "tt", library=library).splitlines() == [
+        ".param MC_MM_SWITCH=0", ".param corner_factor=1",
+        f".include {CASES / 'continuous' / 'models_fet.spice'}", f".include {CASES / 'corners' / 'tt.spice'}"]
+    assert spice.model_library(None, "tt_mm", library=library).splitlines() == [
+        ".param MC_MM_SWITCH=1", ".include /elsewhere/models_fet.spice"]
+
+
+@pytest.mark.parametrize("corner, message", [
+    ("ss", "is not a section"), ("open", "is not a section"), ("t", "is not a section"),
+    ("nested", "neither .param nor one .include"), ("bare", "includes no model file"),
+])
+def test_library_section_missing_or_garbled_fails(corner, message):
+    with pytest.raises(spice.KitError, match=message):
+        spice.model_library(None, corner, library=CASES / "kit_library.spice")
+
+
+def test_section_of_the_kit_names_its_corner_files():
+    lines = spice.model_library("sky130A", "ss_mm").splitlines()
+    assert ".param MC_MM_SWITCH=1" in lines
+    assert any(line.endswith("/continuous/parameters_fet_ss.spice") for line in lines)
+    assert all(Path(line.split()[1]).is_file() for line in lines if line.startswith(".include"))
