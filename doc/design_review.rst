@@ -326,9 +326,9 @@ This table holds the findings of the design review of the lognotch plan (R1 to R
      - The ac bench walked each sweep of 991 points with a ``while`` loop to find its least gain, which took about two thirds of a run: 25.3 s for one ac run at tt with the loop against 8.5 s without (the fastest of eight runs of each, ``ngspice -b`` on one core of a loaded machine).
      - minor
      - One search serves both sweeps and finds the least point with ngspice's vector functions. Of equal least points the one of lowest frequency is taken, which is also what the loop took. The figures are unchanged to ngspice's ten digits at the seven conditions of tt.
-     - ``tests/test_ac_bench.py`` (two exactly equal least points, unequal neighbours in both orders, a notch on and next to either end, a block that sources nothing); ``signoff sim signoff/lognotch.toml ac --schematic --corner tt`` at 8835ae1 and 553935a (page "lognotch", section "Benches").
+     - ``tests/test_ac_bench.py`` (two exactly equal least points, unequal neighbours in both orders, a notch on and next to either end, a block that sources nothing); ``signoff sim signoff/lognotch.toml ac --schematic --corner tt`` at 8835ae1 and 83a6c3c (page "lognotch", section "Benches").
    * - P46
      - The figures of the block's benches move with the order in which ngspice numbers their nodes and with the nodeset, within the op's tolerance. Moving the supply or the reference in the ac bench moved the depth at tt by up to 0.009 dB, and a nodeset made again from the one of a clean build by up to 0.002 dB. A reference shared with the op bench would add the ac bench's scale node to the op and to the nodeset.
      - minor
      - The benches share the input, the IOUT hold and the code pins through ``benches/lognotch_sources.sp`` and keep their own supply and reference ahead of it, so the node order, the nodeset of a clean build and every figure stay as they were. The nodeset's dependence on its start is not removed.
-     - ``signoff sim signoff/lognotch.toml ac --schematic --corner tt`` and the same for op, at 553935a and a6a05c7 with the nodeset of a clean build, equal to ngspice's ten digits (page "lognotch", sections "Benches" and "Simulation").
+     - ``signoff sim signoff/lognotch.toml ac --schematic --corner tt`` and the same for op, at 83a6c3c and 3a7f4b2 with the nodeset of a clean build, equal to ngspice's ten digits (page "lognotch", sections "Benches" and "Simulation").

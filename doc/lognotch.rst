@@ -234,7 +234,7 @@ order they first appear, which moves the op within its tolerance. With the
 supply after the reference, or the reference after the include, the ac bench
 at tt and 3.3 V gave a depth of 58.331 dB or 58.337 dB for 58.328 dB (copies of
 the tt run of ``signoff sim signoff/lognotch.toml ac --schematic --corner tt``
-at 553935a, run with ngspice outside the repository).
+at 83a6c3c, run with ngspice outside the repository).
 
 .. list-table::
    :header-rows: 1
@@ -270,7 +270,7 @@ it replaced took about two thirds of a run: one ac run at tt took 25.3 s with
 the loop and 8.5 s without, with the same figures to the last of ngspice's ten
 digits (the fastest of eight alternating runs of each, ``ngspice -b`` on one
 core in copies of the tt run folder of ``signoff sim signoff/lognotch.toml ac
---schematic --corner tt`` at 8835ae1 and at 553935a, on a machine loaded by
+--schematic --corner tt`` at 8835ae1 and at 83a6c3c, on a machine loaded by
 other work). ``tests/test_ac_bench.py`` runs the bench on stand-ins of the
 block: an ideal notch (a known depth, a notch on the second and the last but
 one point, on an end point and outside the sweep, and a notch between two
@@ -308,7 +308,7 @@ build, and one made again from it differ in the sixth digit of three nodes
 (xdut.nx2d, xdut.xxk1.sf and xdut.xxk2.sf), and a third making repeats the
 second. The ac bench at tt gave a depth of 58.328 dB with the first and
 58.327 dB with the second, and 62.469 dB and 62.467 dB with IOUT at 0.9 V
-(``signoff sim signoff/lognotch.toml ac --schematic --corner tt`` at a6a05c7
+(``signoff sim signoff/lognotch.toml ac --schematic --corner tt`` at 3a7f4b2
 with each). Figures compared across commits must therefore come from nodesets
 made the same way.
 
@@ -319,6 +319,23 @@ on a node that the netlist lacks (a plain number it only warns about), so
 when the earlier nodeset names a node that a changed netlist dropped, the ops
 run again from ngspice's own start. For the same reason the extracted netlist
 of step 7 needs a nodeset made from itself.
+
+The same happens when an op that starts from the earlier nodeset is not
+settled, as an op of a faulted block can be: with the damping mirror of the
+fault ``missized_k2_mirror`` and the kit parameters written as numbers, the op
+at ss, 0 C and 3.0 V from the block's nodeset failed gmin and source stepping,
+and from ngspice's own start true gmin stepping settled it (``ophelin nodeset``
+on the faulted netlist at 3a7f4b2, and its deck run alone). ``ophelin
+nodeset`` therefore runs each op that its start left unsettled again from
+ngspice's own start, one supply at a time, and fails only when that op is not
+settled either.
+
+Since the writers give every kit parameter as a plain number (README, "Hdl21
+and the kit"), a session of the block loads in about 2.6 s, where it took 32.6 s
+with the junction geometry written as sky130-hdl21's quoted formulas. One ac
+run at tt then takes 8.5 s with its two sweeps (``ngspice -b`` in copies of the
+tt run folder of ``signoff sim signoff/lognotch.toml ac --schematic --corner
+tt``, with its .spiceinit).
 
 Notch frequency
 ---------------
