@@ -9,13 +9,17 @@ iac 0 IIN dc 0 ac 1
 vout IOUT 0 {vout}
 xdut VDD 0 IREF IIN IOUT lossy_integrator
 
+* the ac sweep keeps the plot of its own op, so the input node needs no op of its own
+.option keepopinfo
+
 .control
-op
+* i(vout) is positive for current sourced by the cell into IOUT
+ac dec 20 0.05 500
+setplot previous
 let input_v = v(xdut.vr) - v(xdut.a)
 print input_v
 
-* i(vout) is positive for current sourced by the cell into IOUT
-ac dec 20 0.05 500
+setplot next
 let h_mag = abs(i(vout))
 let h_phase = 180/pi*cph(i(vout))
 meas ac g find h_mag at=0.05

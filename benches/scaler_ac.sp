@@ -16,9 +16,14 @@ iaca 0 IINA dc 0 ac 1
 vouta IOUTA 0 {vout}
 xa VDD 0 IREFA IINA IOUTA tl_scaler_a
 
+* the ac sweep keeps the plot of its own op, so the dc ratios need no op of their own; the op costs a
+* gmin stepping each time
+.option keepopinfo
+
 .control
 * i(vout) is positive for current sourced by the cell into IOUT
-op
+ac dec 20 1 100
+setplot previous
 let k_dc = i(voutk)/i(vink)
 let a_dc = i(vouta)/i(vina)
 let k_dc_err_pct = 100*(k_dc/1.5 - 1)
@@ -26,7 +31,7 @@ let a_dc_err_pct = 100*(a_dc/0.5 - 1)
 print k_dc_err_pct
 print a_dc_err_pct
 
-ac dec 20 1 100
+setplot next
 let k_mag = abs(i(voutk))
 let a_mag = abs(i(vouta))
 let k_lag = -180/pi*cph(i(voutk))
