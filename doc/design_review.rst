@@ -1,7 +1,7 @@
 Design review
 =============
 
-This table holds the findings of the design review of the lognotch plan (R1 to R12) and the findings that the project added as the design moved on (P1 onward). P1 and P2 came from ngspice runs of the integrator cell with the kit's combined models, P3 to P5 from a second review of the plan, P6 and P7 from the first sign-off runs of the integrator layout, P8 to P11 from the scaler cells and the layout check, P12 and P13 from the netlist writers and the batch runner, P14 and P15 from the device characterisation, P16 to P23 from the weights and the sizing of the integrator, P24 to P28 from the trim cells, P29 to P37 from the lognotch schematic and its benches, P38 from running the Makefile on a machine whose python3 is 3.13, P39 to P43 from the weights and the sizing of the scalers, P44 from the plain writer on Debian 13's Python, and P45 and P46 from the block's benches. T1 to T6 are the findings of the review of the trims in the plan's own review, restated here. Each row gives the failing case, its severity, the fix and the test or run that covers it. A finding that no test covers yet names the build step that will cover it. Every later change of the lognotch architecture gets a row here.
+This table holds the findings of the design review of the lognotch plan (R1 to R12) and the findings that the project added as the design moved on (P1 onward). P1 and P2 came from ngspice runs of the integrator cell with the kit's combined models, P3 to P5 from a second review of the plan, P6 and P7 from the first sign-off runs of the integrator layout, P8 to P11 from the scaler cells and the layout check, P12 and P13 from the netlist writers and the batch runner, P14 and P15 from the device characterisation, P16 to P23 from the weights and the sizing of the integrator, P24 to P28 from the trim cells, P29 to P37 from the lognotch schematic and its benches, P38 from running the Makefile on a machine whose python3 is 3.13, P39 to P43 from the weights and the sizing of the scalers, P44 from the plain writer on Debian 13's Python, P45 and P46 from the block's benches, and P47 to P50 from timing the runs of CI. T1 to T6 are the findings of the review of the trims in the plan's own review, restated here. Each row gives the failing case, its severity, the fix and the test or run that covers it. A finding that no test covers yet names the build step that will cover it. Every later change of the lognotch architecture gets a row here.
 
 .. list-table::
    :header-rows: 1
@@ -332,3 +332,18 @@ This table holds the findings of the design review of the lognotch plan (R1 to R
      - minor
      - The benches share the input, the IOUT hold and the code pins through ``benches/lognotch_sources.sp`` and keep their own supply and reference ahead of it, so the node order, the nodeset of a clean build and every figure stay as they were. The nodeset's dependence on its start is not removed.
      - ``signoff sim signoff/lognotch.toml ac --schematic --corner tt`` and the same for op, at 83a6c3c and 3a7f4b2 with the nodeset of a clean build, equal to ngspice's ten digits (page "lognotch", sections "Benches" and "Simulation").
+   * - P47
+     - Every kit transistor carried its junction geometry as sky130-hdl21's quoted formulas of w and nf, and every other parameter quoted too. In the hsa compatibility mode that the kit asks for, ngspice evaluates each quoted value per instance as it expands the kit's subcircuits, so a session of lognotch took 32.6 s to load (the tt run of ``signoff sim signoff/lognotch.toml ac --schematic --corner tt`` at 5a05ad0 with an empty control section, ``ngspice -b`` on one core).
+     - moderate
+     - Both writers give every kit parameter as a plain number, the junction values computed by sky130-hdl21's formulas to 12 digits, and the Hdl21 writer quotes only what is not a number. The block loads in 2.6 s. The ac figures at tt moved by at most 0.044 dB (depth, 58.281 dB to 58.325 dB) and 0.00004 Hz, within the op's tolerance, and every cell passes lvs.
+     - ``tests/test_netlist.py`` (a quoted formula and a quoted number refused, plain numbers and an instance of an own subcircuit passed, every netlist of both writers checked), ``tests/test_writers.py``; ``signoff run signoff/lognotch.toml --only lvs`` at 8835ae1; ``ophelin netlist`` refuses a kit parameter that is not a number.
+   * - P48
+     - Ophelin's own decks read the kit's models through ``.lib sky130.lib.spice CORNER``, which took ngspice about 5 s a session where the section's own parameters and includes take 0.7 s. Every weight session, mismatch sample, sizing check, device case and nodeset op paid it, and ``make weights`` and ``make size`` took 338 s and 325 s on a loaded machine of 8 cores.
+     - moderate
+     - ``spice.model_library`` writes the section's parameters and its includes as absolute paths, as sign-off does, and refuses a section with any other line or without an include. ``make weights`` took 51 s and ``make size`` 54 s on the same machine, with the same predicted sigmas, samples and design files.
+     - ``tests/test_spice.py`` (a stand-in library: includes made absolute, an unknown, unclosed, nested or empty section refused); ``make weights`` and ``make size`` in CI.
+   * - P49
+     - With the kit parameters as numbers, the build of the fault ``missized_k2_mirror`` failed: the op of the faulted block at ss, 0 C and 3.0 V, started from the good block's nodeset, failed gmin and source stepping, so ``ophelin nodeset`` refused it and the fault was not judged. From ngspice's own start the same op settles by true gmin stepping.
+     - serious
+     - ``ophelin nodeset`` runs each op that the earlier nodeset left unsettled again from ngspice's own start, one supply at a time, and fails when that op is not settled either.
+     - ``tests/test_nodeset.py`` (a stranded op at either supply run again alone, an op stranded from both starts refused, settled ops not run again); the five block faults in ``signoff run``.
