@@ -1,51 +1,32 @@
 """Command line of Ophelin."""
 
 import argparse
+import importlib
 import math
 import sys
 
+# subcommands that parse their own arguments: module and help
+DELEGATED = {
+    "paper": ("paper", "reproduce the reference paper's ideal bipolar notch"),
+    "characterise": ("characterise", "characterise the cells' transistors from the kit"),
+    "noise": ("noise", "hand-formed output noise of a cell beside .noise"),
+    "size": ("sizing", "size a cell's devices from their threshold weights"),
+    "weights": ("weights", "threshold weights of a cell's figures and the sigmas they predict"),
+    "trims": ("trims", "a trim cell's figures from its bench log, and its hand count at tt"),
+    "nodeset": ("nodeset", "a .nodeset of lognotch's nodes for its benches"),
+    "codes": ("codes", "choose lognotch's default trim codes from its schematic"),
+}
 
-def main(argv=None):
-    argv = sys.argv[1:] if argv is None else list(argv)
-    if argv[:1] == ["paper"]:
-        from ophelin import paper
-        return paper.main(argv[1:])
-    if argv[:1] == ["characterise"]:
-        from ophelin import characterise
-        return characterise.main(argv[1:])
-    if argv[:1] == ["noise"]:
-        from ophelin import noise
-        return noise.main(argv[1:])
-    if argv[:1] == ["size"]:
-        from ophelin import sizing
-        return sizing.main(argv[1:])
-    if argv[:1] == ["weights"]:
-        from ophelin import weights
-        return weights.main(argv[1:])
-    if argv[:1] == ["trims"]:
-        from ophelin import trims
-        return trims.main(argv[1:])
-    if argv[:1] == ["nodeset"]:
-        from ophelin import nodeset
-        return nodeset.main(argv[1:])
-    if argv[:1] == ["codes"]:
-        from ophelin import codes
-        return codes.main(argv[1:])
 
-    parser = argparse.ArgumentParser(prog="ophelin")
-    commands = parser.add_subparsers(dest="command", required=True)
+def parser():
+    top = argparse.ArgumentParser(prog="ophelin")
+    commands = top.add_subparsers(dest="command", required=True)
     netlist = commands.add_parser("netlist", help="emit a cell's schematic with its generator")
     netlist.add_argument("cell", nargs="?", default="lossy_integrator")
     netlist.add_argument("--writer", choices=("hdl21", "plain"), default=None,
                          help="Hdl21 or plain SPICE (default $OPHELIN_WRITER, else hdl21)")
-    commands.add_parser("paper", help="reproduce the reference paper's ideal bipolar notch (see ophelin paper -h)")
-    commands.add_parser("characterise", help="characterise the cells' transistors from the kit (see ophelin characterise -h)")
-    commands.add_parser("noise", help="hand-formed output noise of a cell beside .noise (see ophelin noise -h)")
-    commands.add_parser("size", help="size a cell's devices from their threshold weights (see ophelin size -h)")
-    commands.add_parser("weights", help="threshold weights of a cell's figures and the sigmas they predict (see ophelin weights -h)")
-    commands.add_parser("trims", help="a trim cell's figures from its bench log, and its hand count at tt (see ophelin trims -h)")
-    commands.add_parser("nodeset", help="a .nodeset of lognotch's nodes for its benches (see ophelin nodeset -h)")
-    commands.add_parser("codes", help="choose lognotch's default trim codes from its schematic (see ophelin codes -h)")
+    for name, (_, text) in DELEGATED.items():
+        commands.add_parser(name, help=f"{text} (see ophelin {name} -h)")
     layout = commands.add_parser("layout", help="write and run a cell's layout script")
     layout.add_argument("cell", nargs="?", default="lossy_integrator")
     sim = commands.add_parser("sim", help="run a cell bench at every corner and temperature given and print its figures")
@@ -64,7 +45,15 @@ def main(argv=None):
     layout_check = commands.add_parser("layout-check", help="check the matched groups, end dummies and guard rings of a built GDS")
     layout_check.add_argument("gds")
     layout_check.add_argument("--groups", default=None, help="side file of the layout (default build/layout/CELL.groups.json)")
-    args = parser.parse_args(argv)
+    return top
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else list(argv)
+    if argv[:1] and argv[0] in DELEGATED:
+        module = importlib.import_module(f"ophelin.{DELEGATED[argv[0]][0]}")
+        return module.main(argv[1:])
+    args = parser().parse_args(argv)
 
     if args.command == "check":
         from ophelin import conditions

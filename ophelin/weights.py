@@ -460,7 +460,7 @@ def main(argv=None):
     parser.add_argument("--lines", type=int, default=10, help="devices listed for each figure")
     parser.add_argument("--check", action="store_true",
                         help=f"hold the predicted sigmas to fixed-seed samples of the corner's mismatch section, such as "
-                             f"{MC_SECTION.format(corner='tt')}, within {100 * TOLERANCE:g} %")
+                             f"{MC_SECTION.format(corner='tt')}, within {100 * TOLERANCE:g} %%")
     parser.add_argument("--samples", type=int, default=MC_SAMPLES, help=f"samples of --check (default {MC_SAMPLES})")
     parser.add_argument("--seed", type=int, default=1, help="seed of the first sample; sample i takes seed + i (default 1)")
     parser.add_argument("--workers", type=int, default=None)
