@@ -10,7 +10,9 @@ build/devices/table.json holds one entry for each case (device, W, L,
 current to three figures, V_DS to 10 mV, corner and temperature). A
 case is run again only when it is new, or when the kit's model files or
 the characterisation code change, because both are stamped into the
-table.
+table. A command that adds cases rereads the table and writes it whole
+under a lock, so commands that run side by side under ``make -j`` keep
+each other's cases.
 
 Method
 ------

@@ -12,7 +12,10 @@ lossy_integrator takes every size from the cell's design file in
 devices, nets and sizes from the generated schematic in ``build/netlist/``,
 so they hold no copy of the device list. ``make`` runs
 ``ophelin layout CELL`` for every cell and writes ``build/gds/CELL.gds``. The
-GDS and the Magic files stay in ``build/`` and are never committed.
+GDS and the Magic files stay in ``build/`` and are never committed. Each cell
+runs Magic in a folder of its own, ``build/layout/CELL/``, which holds its
+script, its log and its probe, so ``make -j`` can lay out several cells at
+once.
 
 Build steps
 -----------

@@ -489,8 +489,10 @@ def build_cell(plan, root, rcfile):
             raise SystemExit(f"layout: the rows of matrix {name} are not in consecutive bands")
 
     folder = root / "build" / "layout"
+    # every cell has its own Magic folder (script, log and probe), so that make -j builds cells side by side
+    work = folder / plan.cell
     gds = root / "build" / "gds" / f"{plan.cell}.gds"
-    folder.mkdir(parents=True, exist_ok=True)
+    work.mkdir(parents=True, exist_ok=True)
     gds.parent.mkdir(parents=True, exist_ok=True)
     gds.unlink(missing_ok=True)
 
@@ -498,7 +500,7 @@ def build_cell(plan, root, rcfile):
                                + [variant for band in plan.bands for segment in band.segments for variant in segment.dummies]))
     if plan.capacitor:
         parts.append(plan.capacitor)
-    shapes = probe(parts, folder / "probe", plan.prefix, rcfile)
+    shapes = probe(parts, work / "probe", plan.prefix, rcfile)
 
     script = Script()
     script.add("drc off")
@@ -569,11 +571,11 @@ def build_cell(plan, root, rcfile):
     script.add('puts "CELL [box values]"')
     script.add(f"gds write {gds}")
     script.add("quit -noprompt")
-    tcl = folder / f"{plan.cell}.tcl"
+    tcl = work / f"{plan.cell}.tcl"
     tcl.write_text(script.text())
-    output = run_magic(tcl, folder, folder / f"{plan.cell}.log", rcfile)
+    output = run_magic(tcl, work, work / f"{plan.cell}.log", rcfile)
     if not gds.exists():
-        raise SystemExit(f"layout: magic wrote no {gds}; see {folder / (plan.cell + '.log')}")
+        raise SystemExit(f"layout: magic wrote no {gds}; see {work / (plan.cell + '.log')}")
 
     groups = {
         "cell": plan.cell,

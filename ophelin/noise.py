@@ -178,9 +178,9 @@ def compare(cell="lossy_integrator", corner="tt", temp=27.0, kit="sky130A", tabl
 
     representative = channels(found)
     tested = {path: item for path, item in found.items() if representative[path] == path}
+    # the tests and make noise write this copy side by side under make -j check
     copy = spice.ROOT / "build" / "noise" / f"{cell}_test_sources.spice"
-    copy.parent.mkdir(parents=True, exist_ok=True)
-    copy.write_text(test_sources(source.read_text(), tested, cell))
+    spice.write_whole(copy, test_sources(source.read_text(), tested, cell))
 
     runs = [
         batch.Run("noise", spice.cell_deck(bench, source, kit=kit, corner=corner, temp=temp), files=("noise.txt",)),

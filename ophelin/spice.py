@@ -132,6 +132,16 @@ def time_points(deck):
     return largest
 
 
+def write_whole(path, text):
+    """Write a file that another command may be reading at the time, so the reader sees the old text or the new."""
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    handle, scratch = tempfile.mkstemp(dir=path.parent, prefix=f".{path.name}.")
+    with os.fdopen(handle, "w") as stream:
+        stream.write(text)
+    os.replace(scratch, path)
+
+
 def check_seed(seed, what="seed"):
     # ngspice ignores a seed of 0 or less and keeps its own default
     if isinstance(seed, bool) or not isinstance(seed, int) or not 0 < seed < 2**31:

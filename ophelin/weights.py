@@ -241,9 +241,9 @@ def weigh(cell="lossy_integrator", corner="tt", temp=27.0, kit="sky130A", step=S
         raise WeightError(f"{source} holds no transistor of the characterised kinds")
     devices = {path: str(item["model"]).removeprefix("sky130_fd_pr__") for path, item in found.items()}
 
-    copy = spice.ROOT / "build" / "weights" / f"{cell}_gate_sources.spice"
-    copy.parent.mkdir(parents=True, exist_ok=True)
-    copy.write_text(gate_sources(source.read_text(), found, cell))
+    # named after the source, since ophelin size weighs its own drawings of a cell while make -j weighs the built one
+    copy = spice.ROOT / "build" / "weights" / f"{source.stem}_gate_sources.spice"
+    spice.write_whole(copy, gate_sources(source.read_text(), found, cell))
     # the devices are shared among sessions, one a worker, each with its own nominal run
     representative = parallel_sets(found)
     stepped = {path: devices[path] for path in devices if representative[path] == path}

@@ -1,4 +1,6 @@
+import fcntl
 import math
+import threading
 
 import numpy
 import pytest
@@ -348,6 +350,18 @@ def test_garbled_table_file_fails(tmp_path):
     path.write_text("[]")
     with pytest.raises(spice.SpiceError, match="no cases"):
         characterise.Table(path)
+
+
+def test_table_is_written_by_one_command_at_a_time(tmp_path):
+    table = characterise.Table(tmp_path / "table.json")
+    writer = threading.Thread(target=table.put, args=({CONDITION: {LOOP: {"n": 1.9}}}, "test"))
+    with open(table.lock, "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        writer.start()
+        writer.join(0.5)
+        assert writer.is_alive() and not table.path.exists()
+    writer.join(10)
+    assert characterise.Table(table.path).get(LOOP, *CONDITION)["n"] == 1.9
 
 
 # the slope case of the design step

@@ -1,3 +1,4 @@
+import dataclasses
 import json
 import sys
 import tomllib
@@ -148,6 +149,18 @@ def test_magic_drawing_nothing_fails(tmp_path, monkeypatch):
     with pytest.raises(SystemExit, match="did not draw"):
         layout.build_cell(layout_plans.lossy_integrator(), tmp_path, startup_file(tmp_path))
     assert not (tmp_path / "build" / "gds" / "lossy_integrator.gds").exists()
+
+
+def test_cells_run_magic_in_folders_of_their_own(tmp_path, monkeypatch):
+    # make -j lays out cells side by side, so no two may share the probe's or the script's folder
+    calls = tmp_path / "calls"
+    monkeypatch.setenv("PATH", fake_magic(tmp_path / "bin", f"pwd >> {calls}"))
+    plan = layout_plans.lossy_integrator()
+    for cell in ("first", "second"):
+        with pytest.raises(SystemExit, match="did not draw"):
+            layout.build_cell(dataclasses.replace(plan, cell=cell), tmp_path, startup_file(tmp_path))
+    folders = [Path(line) for line in calls.read_text().split()]
+    assert len(folders) == 2 and not folders[0].is_relative_to(folders[1]) and not folders[1].is_relative_to(folders[0])
 
 
 def test_plan_takes_sizes_from_the_design(tmp_path):

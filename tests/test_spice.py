@@ -160,3 +160,11 @@ def test_section_of_the_kit_names_its_corner_files():
     assert ".param MC_MM_SWITCH=1" in lines
     assert any(line.endswith("/continuous/parameters_fet_ss.spice") for line in lines)
     assert all(Path(line.split()[1]).is_file() for line in lines if line.startswith(".include"))
+
+
+def test_whole_write_replaces_the_file_and_leaves_no_scratch(tmp_path):
+    path = tmp_path / "noise" / "copy.spice"
+    spice.write_whole(path, "old\n")
+    spice.write_whole(path, "new\n")
+    assert path.read_text() == "new\n"
+    assert [item.name for item in path.parent.iterdir()] == ["copy.spice"]

@@ -289,6 +289,15 @@ def test_width_given_as_an_expression_fails(tmp_path, monkeypatch):
         standin(tmp_path, monkeypatch, source=source)
 
 
+def test_each_source_has_its_own_copy(tmp_path, monkeypatch):
+    drawn = tmp_path / "nmirror_sized.spice"
+    drawn.write_text(MIRROR.read_text())
+    standin(tmp_path, monkeypatch)
+    standin(tmp_path, monkeypatch, source=drawn)
+    copies = {path.name for path in (tmp_path / "build" / "weights").iterdir()}
+    assert copies == {f"{MIRROR.stem}_gate_sources.spice", "nmirror_sized_gate_sources.spice"}
+
+
 # the mirror in weak inversion, in the kit
 
 @pytest.fixture(scope="module")
