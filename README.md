@@ -37,6 +37,14 @@ The block lognotch joins two integrators, four scalers and both trim cells with 
 
 `.ci/run` installs what it uses and calls `make check`.
 
+## Parallel make
+
+`make -jN` builds the same netlists, layouts, design and nodeset as `make`. Every cell's layout runs Magic in its own folder build/layout/CELL/, every batch of ngspice runs takes its own folder under build/runs/, the copies of a netlist that `ophelin weights` and `ophelin noise` write are named after their source and replaced whole, and the device table is rewritten under a lock. Magic stamps the GDS library and every structure in it with the time of writing, and none of its settings changes that (`gds datestamp` of Magic 8.3.629 sets only the creation date), so two builds of a layout differ in those dates alone.
+
+tests/test_parallel_build.py runs `make -j4` in a copy of the tree without build/, whose venvs are links to the tree's. It first checks that the venvs are up to date, so that make installs nothing through the links, and that the copy's .venv imports every module of ophelin from the copy. It brings the tree's own build up to date with a serial `make` (which does nothing once `make check` has built it) and compares the netlists, GDS (without the dates of writing), design and layout side files of the copy with it. The nodeset is compared with one made again in the copy from none, because `ophelin nodeset` starts from the nodeset it replaces, and a nodeset made over an earlier one was seen to differ from a clean build's in the sixth figure.
+
+Under `taskset -c 0,1`, from an empty build/ with the venvs in place, `make` took 1 min 31 s and 1 min 36 s, and `make -j4` 1 min 31 s and 1 min 38 s. Most of either is the nodeset (`ophelin nodeset lognotch` from none took 55 s), which waits for the design, so two cores gain little from -j. `taskset -c 0,1 .venv/bin/python -m pytest -q tests/test_parallel_build.py` took 2 min 46 s, about half of the 5 min 31 s of `taskset -c 0,1 make test`.
+
 ## Tools
 
 The project needs ngspice, Magic, Netgen and KLayout on the PATH, the sky130A kit under $PDK_ROOT, Python 3.11 or 3.12 (3.13 builds with the plain writer only), and `signoff`, the sign-off command of the machine. The venv takes the klayout Python module from PyPI, which the layout check and the tests use to read the built GDS. Only a last line of SIGNOFF PASS from `signoff run` means signed off. SIGNOFF OPEN means that everything that failed is on signoff/pending, which lists every unmet figure and every row, cell and fault of the specification not yet built.
