@@ -43,7 +43,7 @@ The block lognotch joins two integrators, four scalers and both trim cells with 
 
 tests/test_parallel_build.py runs `make -j4` in a copy of the tree without build/, whose venvs are links to the tree's. It first checks that the venvs are up to date, so that make installs nothing through the links, and that the copy's .venv imports every module of ophelin from the copy. It brings the tree's own build up to date with a serial `make` (which does nothing once `make check` has built it) and compares the netlists, GDS (without the dates of writing), design and layout side files of the copy with it. The nodeset is compared with one made again in the copy from none, because `ophelin nodeset` starts from the nodeset it replaces, and a nodeset made over an earlier one was seen to differ from a clean build's in the sixth figure.
 
-Under `taskset -c 0,1`, from an empty build/ with the venvs in place, `make` took 1 min 31 s and 1 min 36 s, and `make -j4` 1 min 31 s and 1 min 38 s. Most of either is the nodeset (`ophelin nodeset lognotch` from none took 55 s), which waits for the design, so two cores gain little from -j. `taskset -c 0,1 .venv/bin/python -m pytest -q tests/test_parallel_build.py` took 2 min 46 s, about half of the 5 min 31 s of `taskset -c 0,1 make test`.
+Under `taskset -c 0,1` at d16eb74, from an empty build/ with the venvs in place, `make` took 52 s and `make -j4` 39 s. The nodeset, which waits for the design and the block's netlist, is a third of either. `taskset -c 0,1 .venv/bin/python -m pytest -q tests/test_parallel_build.py` took 62 s.
 
 ## Tools
 
