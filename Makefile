@@ -81,10 +81,11 @@ build/netlist/ftrim.spice build/netlist/ktrim.spice: build/netlist/%.spice: gene
 build/netlist/lognotch.spice: generators/lognotch.py designs/lognotch.toml generators/lossy_integrator.py generators/tl_scaler.py generators/trims.py designs/lossy_integrator.toml designs/tl_scaler.toml designs/trims.toml $(GENERATED) ophelin/netlist.py $(VENV)/.done $(WRITER_VENV)
 	$(VENV)/bin/ophelin netlist lognotch
 
-# the block's benches start every op from this nodeset, made from two ops of the schematic
-nodeset: build/nodeset/lognotch.spice
+# the block's benches start every op from this nodeset, made from ops of the schematic; benches that change
+# the trim codes in a session start from lognotch_trim.spice
+nodeset: build/nodeset/lognotch.spice build/nodeset/lognotch_trim.spice
 
-build/nodeset/lognotch.spice: build/netlist/lognotch.spice build/design/lognotch.json benches/op.sp benches/lognotch_sources.sp ophelin/nodeset.py
+build/nodeset/lognotch.spice build/nodeset/lognotch_trim.spice &: build/netlist/lognotch.spice build/design/lognotch.json benches/op.sp benches/lognotch_sources.sp designs/trims.toml ophelin/nodeset.py
 	$(VENV)/bin/ophelin nodeset lognotch
 
 layout: $(LAYOUTS)

@@ -12,7 +12,7 @@ The block lognotch joins two integrators, four scalers and both trim cells with 
 
 | command | what it does |
 |---|---|
-| `make` | sets up .venv (Ophelin, NumPy, KLayout and pytest) and .venv-hdl21 (Hdl21 and sky130-hdl21), runs `ophelin design designs/notch50.toml` into build/design/, then builds every netlist into build/netlist/, every layout into build/gds/ (lognotch has no layout yet) and the nodeset of lognotch's benches into build/nodeset/ |
+| `make` | sets up .venv (Ophelin, NumPy, KLayout and pytest) and .venv-hdl21 (Hdl21 and sky130-hdl21), runs `ophelin design designs/notch50.toml` into build/design/, then builds every netlist into build/netlist/, every layout into build/gds/ (lognotch has no layout yet) and the nodesets of lognotch's benches into build/nodeset/ |
 | `make check` | runs the tests, `ophelin paper`, `ophelin characterise` on the integrator at tt and 27 C and `ophelin noise`, `ophelin weights lossy_integrator tl_scaler_k tl_scaler_a --check` and `ophelin size` on the integrator and both scalers (`make weights`, `make size`), `ophelin trims check` on both trim cells (`make trims`), then `signoff run signoff/lognotch.toml` whole, then prints signoff/pending; it fails when the tests, the paper case, the characterisation, the noise comparison, the weights' check, the sizing, the trims' hand count or sign-off fail, or when the committed designs/lossy_integrator.toml or designs/tl_scaler.toml differs from what `ophelin size` writes |
 
 `.venv/bin/ophelin check DESIGN` prints one line for each realization condition and exits non-zero when one fails. `.venv/bin/ophelin design DESIGN` checks, synthesizes and maps a design, and writes build/design/BLOCK.json and build/design/BLOCK_params.spice.
@@ -33,7 +33,7 @@ The block lognotch joins two integrators, four scalers and both trim cells with 
 
 `.venv/bin/ophelin codes` chooses lognotch's default trim codes from the ac bench on the schematic at tt, 27 C and 3.3 V: the FTRIM code whose 50 Hz and 60 Hz notches lie farthest inside the windows of rows f0_50 and f0_60 of signoff/lognotch.limits.toml, then the KTRIM code of the deepest notch at it. A best code at either end of a trim's range, or one whose neighbours were not run, is refused, and so is a run without its figures. `--write` puts the codes into the [trims] section of designs/notch50.toml, which is committed; CI never runs it (doc/lognotch.rst, "Default codes").
 
-`.venv/bin/ophelin nodeset` runs lognotch's op bench on the schematic at ss and 0 C at 3.3 V and at 3.0 V (starting from the nodeset it replaces, where there is one) and writes build/nodeset/lognotch.spice, a .nodeset of every node as a straight line in the parameter vdd, which the block's benches include so that each op starts near its solution. It fails when an op was reached only by ngspice's transient fallback or a failed source stepping.
+`.venv/bin/ophelin nodeset` runs lognotch's op bench on the schematic at ss and 0 C at 3.3 V and at 3.0 V (starting from the nodeset it replaces, where there is one) and writes build/nodeset/lognotch.spice, a .nodeset of every node as a straight line in the parameter vdd, which the block's benches include so that each op starts near its solution. It fails when an op was reached only by ngspice's transient fallback or a failed source stepping. It also runs the bench at the complement of the default codes and writes build/nodeset/lognotch_trim.spice, the same nodes without the code pins and with every trim switch node at its closed value, for benches that change the codes in a session (doc/lognotch.rst, "Changes in a session"). `--session DECK` runs a deck that marks its ops on the schematic (`--corner`, `--temp` and `--vdd`, ss, 0 C and 3.3 V by default) and prints the Newton iterations and the time of each op, and exits 1 when the log shows gmin or source stepping or the transient op, or an op takes more than `--limit` iterations.
 
 `.ci/run` installs what it uses and calls `make check`.
 
