@@ -1,7 +1,7 @@
 Design review
 =============
 
-This table holds the findings of the design review of the lognotch plan (R1 to R12) and the findings that the project added as the design moved on (P1 onward). P1 and P2 came from ngspice runs of the integrator cell with the kit's combined models, P3 to P5 from a second review of the plan, P6 and P7 from the first sign-off runs of the integrator layout, P8 to P11 from the scaler cells and the layout check, P12 and P13 from the netlist writers and the batch runner, P14 and P15 from the device characterisation, P16 to P23 from the weights and the sizing of the integrator, P24 to P28 from the trim cells, P29 to P37 from the lognotch schematic and its benches, P38 from running the Makefile on a machine whose python3 is 3.13, P39 to P43 from the weights and the sizing of the scalers, P44 from the plain writer on Debian 13's Python, P45 and P46 from the block's benches, and P47 to P50 from timing the runs of CI. T1 to T6 are the findings of the review of the trims in the plan's own review, restated here. Each row gives the failing case, its severity, the fix and the test or run that covers it. A finding that no test covers yet names the build step that will cover it. Every later change of the lognotch architecture gets a row here.
+This table holds the findings of the design review of the lognotch plan (R1 to R12) and the findings that the project added as the design moved on (P1 onward). P1 and P2 came from ngspice runs of the integrator cell with the kit's combined models, P3 to P5 from a second review of the plan, P6 and P7 from the first sign-off runs of the integrator layout, P8 to P11 from the scaler cells and the layout check, P12 and P13 from the netlist writers and the batch runner, P14 and P15 from the device characterisation, P16 to P23 from the weights and the sizing of the integrator, P24 to P28 from the trim cells, P29 to P37 from the lognotch schematic and its benches, P38 from running the Makefile on a machine whose python3 is 3.13, P39 to P43 from the weights and the sizing of the scalers, P44 from the plain writer on Debian 13's Python, P45 and P46 from the block's benches, P47 to P49 from timing the runs of CI, and P50 and P51 from the start of benches that change the codes, the temperature and the supply in one session. T1 to T6 are the findings of the review of the trims in the plan's own review, restated here. Each row gives the failing case, its severity, the fix and the test or run that covers it. A finding that no test covers yet names the build step that will cover it. Every later change of the lognotch architecture gets a row here.
 
 .. list-table::
    :header-rows: 1
@@ -347,3 +347,13 @@ This table holds the findings of the design review of the lognotch plan (R1 to R
      - serious
      - ``ophelin nodeset`` runs each op that the earlier nodeset left unsettled again from ngspice's own start, one supply at a time, and fails when that op is not settled either.
      - ``tests/test_nodeset.py`` (a stranded op at either supply run again alone, an op stranded from both starts refused, settled ops not run again); the five block faults in ``signoff run``.
+   * - P50
+     - A trim at 27 C and 3.3 V followed in the same session by ``option temp = 0`` and ``alter vdd dc = 3.0`` reached its op only by gmin stepping, in 3612 to 5314 iterations and 17 s to 30 s at tt, ss and ff (``ophelin nodeset --session tests/cases/supply_alter.sp``). ngspice evaluates the nodeset when it reads the deck, so every start stays at its 3.3 V value, and the code pins, which follow the parameter vdd, stay at 3.3 V. At tt with a mismatch sample and the MIM capacitors at their low corner, dynamic gmin, true gmin and source stepping all failed, and the transient fallback left a supply current of -13.5 uA and a gain of 4e-8 at 0.5 Hz (a copy of the ac bench's deck outside the repository). Each code that sets a bit failed in the same way from the nodeset of the default codes, whose switch nodes start at VDD where a closed switch sits 1.1 V lower (page "lognotch", section "Changes in a session").
+     - serious
+     - ``ophelin nodeset`` also writes build/nodeset/lognotch_trim.spice, with every trim switch node at its closed value and no code pins, for benches that change the codes in a session; the benches at the default codes keep their nodeset and their figures. Such a bench changes the supply by ``alterparam vdd`` and ``reset``, which evaluates the nodeset, the supply and the pins again and keeps the sample's mismatch, and sets the temperature and the codes after the ``reset``, which restores them. The op at 0 C and 3.0 V then takes 9 iterations.
+     - ``tests/test_nodeset.py`` runs ``tests/cases/trim_session.sp`` at ss: ops after code changes at 0 C (one step of each trim, FTRIM 0 and 63, KTRIM 0 and 121), a trim op at 27 C and 3.3 V and the op after the change to 0 C and 3.0 V, each of at most 12 iterations with no stepping and no transient op in the log, and the last op read back at 0 C and 3.0 V. Its checks of the log fail on a missing or garbled count and one iteration past the limit.
+   * - P51
+     - At ss and 0 C the k scalers leave regulation from KTRIM 123 up: node f of each falls from 1.29 V at KTRIM 122 to 0.20 V at 123, with the follower on it off. The same happens at tt and 0 C from KTRIM 126 and at ss and 27 C at KTRIM 127, while at 70 C and at tt and 27 C node f stays above 1.1 V at KTRIM 127 (node voltages from copies of the ac bench's deck outside the repository). No code-free start reaches both states: from the closed-switch start KTRIM 123 to 125 and 127 took 22 to 68 iterations and KTRIM 126 needed gmin stepping (``ophelin nodeset --session tests/cases/trim_sweep.sp --corner ss --temp 0``), and in the copies the ops at KTRIM 126 at ss and 27 C and at KTRIM 127 at ff and 0 C ended in the transient fallback, with supply currents of -13.5 uA and -16.7 uA.
+     - moderate
+     - None; the design is not changed for a start. A trim search that reaches the top KTRIM codes at a cold or slow corner must expect that state.
+     - ``tests/cases/trim_sweep.sp`` at ss and 0 C, not a gate; ``tests/test_nodeset.py`` stops KTRIM at 121.

@@ -337,6 +337,140 @@ run at tt then takes 8.5 s with its two sweeps (``ngspice -b`` in copies of the
 tt run folder of ``signoff sim signoff/lognotch.toml ac --schematic --corner
 tt``, with its .spiceinit).
 
+Changes in a session
+--------------------
+
+A bench that trims the block changes the codes by ``alter`` of the code
+sources, and the temperature and the supply after its trim, all in one
+session. The nodeset of the benches does not serve it. It holds every node at
+the committed default codes, and each switch node of a trim leg sits at VDD
+while its bit is low and about 1.1 V lower, a V_GS of the closed switch,
+while it is high. When a code sets a bit, the op starts that node at VDD and
+must pull it down through a source follower in weak inversion, and ngspice
+fails its direct iteration, fails dynamic gmin stepping and ends by true gmin
+stepping. A code that only clears bits converges directly, because the open
+switch's PMOS holds its node at VDD.
+
+``ophelin nodeset`` therefore writes build/nodeset/lognotch_trim.spice too,
+for benches that change the codes in a session. It holds the same nodes
+without the code pins, which the bench's sources drive, and with every switch
+node at its value with the switch closed. Two more ops at the complement
+codes (FTRIM 30, KTRIM 53), started from the new nodeset without the pins and
+the switch nodes, close every switch that the default codes leave open, and
+they also fail the command when one is not settled. A switch node that does
+not sit at least 0.5 V below its open value when closed fails it too. The
+first file is unchanged, so the benches at the default codes keep their
+start and their figures (``signoff sim signoff/lognotch.toml ac --schematic
+--corner tt`` and the same for op, every printed digit equal before and
+after).
+
+Each op below follows an ``alter`` of one code source in one session, with
+the other trim at its default. The runs are ``ophelin nodeset --session
+DECK --corner C --temp T``, one ngspice a core with four runs at once, and
+the time is ngspice's analysis time of the op.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 34 24 24
+
+   * - Start
+     - Ops (run)
+     - Iterations
+     - Time of each op
+   * - lognotch.spice
+     - FTRIM 34 and 63, KTRIM 75 and 121, and the ops of the trim at 27 C
+       and after it (``tests/cases/trim_session.sp`` at ss with its include
+       of lognotch_trim.spice replaced by lognotch.spice)
+     - 3262 to 6105, by gmin stepping
+     - 17 s to 32 s
+   * - lognotch.spice
+     - FTRIM 0 and KTRIM 0 (the same run)
+     - 11
+     - 0.8 s
+   * - lognotch_trim.spice
+     - FTRIM 0 to 63 at ss and 0 C (``tests/cases/trim_sweep.sp``)
+     - 9
+     - 0.47 s to 0.89 s
+   * - lognotch_trim.spice
+     - KTRIM 0 to 121 at ss and 0 C (the same run)
+     - 9 to 12
+     - 0.51 s to 0.86 s
+   * - lognotch_trim.spice
+     - KTRIM 122 to 127 at ss and 0 C (the same run)
+     - 19 to 68, and 3724 at KTRIM 126 by gmin stepping
+     - 0.60 s to 1.19 s, and 19 s
+   * - lognotch_trim.spice
+     - FTRIM 0 to 63 and KTRIM 0 to 127 at ff and 70 C (the same deck)
+     - 13 to 15
+     - 0.46 s to 1.03 s
+   * - lognotch_trim.spice
+     - FTRIM 0 to 63 and KTRIM 0 to 127 at tt and 27 C (the same deck)
+     - 10 to 16
+     - 0.47 s to 0.76 s
+   * - lognotch_trim.spice
+     - KTRIM 0 to 20, 123 and 126 at ss, 0 C and 3.0 V (the same deck,
+       ``--vdd 3.0``)
+     - 3634 to 6023, by gmin stepping
+     - up to 40 s
+
+At ss and 0 C the k scalers leave regulation from KTRIM 123 up: node f of
+each falls from 1.29 V at KTRIM 122 to 0.20 V at 123 and 0.11 V at 127,
+where the follower on it is off (copies of the ac bench's deck run with
+ngspice outside the repository, at 3.3 V). No code-free start tried reaches
+that state and the regulated one alike. From the closed-switch start KTRIM
+126 needed gmin stepping. With the nodes f, sf and ns of the k scalers at
+their collapsed values, or halfway, most codes below 123 needed it, and with
+f or sf left out, KTRIM 123 or 126 still did (the same copies).
+``tests/test_nodeset.py`` therefore stops KTRIM at 121.
+
+At ss, 0 C and 3.0 V the low KTRIM codes fail too, from this start and from
+the nodeset as written alike (KTRIM 0, 10 and 20 in the copies). There the
+cascode above node f of each k scaler has 27 mV across it at KTRIM 74 and
+1.6 mV at KTRIM 0, so the node rises with the falling k into a cascode in
+triode (the same copies). Every other op of that run converged directly in
+9 to 45 iterations. A bench therefore changes the codes at 3.3 V, as the
+trim does.
+
+The same copies compared the starts over FTRIM 0, 31, 32, 34 and 63 and
+KTRIM 0, 63, 64, 73, 75 and 127. With the switch nodes and the pins left out
+of the nodeset an op took 23 to 42 iterations and about 2 s at ss and 0 C,
+and 24 to 27 at ff and 70 C. The closed-switch start took 9 (23 at KTRIM 127)
+and 13 to 15. Switch nodes written as expressions of the code parameters give
+each code its exact start and took 7 to 9 (24 at KTRIM 127) and 13 to 15, but
+a code parameter changes only by ``alterparam`` and ``reset``, which reads
+the whole deck again in 0.9 s to 1.5 s, more than a whole op from the
+closed-switch start.
+
+Supply and temperature
+~~~~~~~~~~~~~~~~~~~~~~
+
+ngspice evaluates the nodeset when it reads the deck, so ``alter vdd dc =
+3.0`` leaves every start at its 3.3 V value, and the code pins, which follow
+the parameter vdd, stay at 3.3 V as well. A trim at 27 C and 3.3 V followed
+by ``option temp = 0`` and that ``alter`` reached the op only by gmin
+stepping, in 3612 to 5314 iterations and 17 s to 30 s at tt, ss and ff
+(``tests/cases/supply_alter.sp`` at 27 C). A change of temperature alone
+converged directly, in 19 iterations (a copy of the ac bench's deck outside
+the repository). A bench changes the supply by ``alterparam vdd = 3.0`` and
+``reset``, which reads the deck again at the new supply, nodeset, supply
+source and code pins alike, and keeps a sample's mismatch (a mismatch sample
+of those copies gave the same op at 27 C and 3.3 V before and after a
+``reset``). ``reset`` also restores the deck's temperature and the code
+sources' values, so the temperature and the codes are set again after it:
+
+.. code-block:: text
+
+   alterparam vdd = 3.0
+   reset
+   option temp = 0
+   alter vfcode dc = 20
+
+The op after it then takes 9 iterations at ss, 0 C and 3.0 V, after a trim
+op of 10 at 27 C (``tests/cases/trim_session.sp`` at ss, which
+``tests/test_nodeset.py`` runs). In the copies outside the repository, with
+the MIM capacitors at their low corner and FTRIM 20, it gave 44.5733 Hz and
+33.0266 dB at ss, as a session of its own at 0 C and 3.0 V did.
+
 Notch frequency
 ---------------
 
