@@ -94,14 +94,24 @@ def stand_in_ops(deck):
     return f"fcode = {int(closed)}\nftrim0 = {vdd if closed else 0}\nxdut.a = 1.5\nxdut.xxftrim.sw0 = {2.2 if closed else vdd}\n"
 
 
+def stand_in_tree(tmp_path, monkeypatch, earlier, run):
+    """A project of one cell with an earlier nodeset, whose batch runner is run; gives the op bench."""
+    (tmp_path / "build" / "netlist").mkdir(parents=True)
+    (tmp_path / "build" / "netlist" / "cell.spice").write_text(".subckt cell a\n.ends\n")
+    (tmp_path / "cell.spice").write_text(earlier)
+    bench = tmp_path / "op.sp"
+    bench.write_text("title\n.include $ROOT/build/nodeset/cell.spice\nv1 a 0 1\n.control\nop\n.endc\n.end\n")
+    monkeypatch.setattr(nodeset.spice, "ROOT", tmp_path)
+    monkeypatch.setattr(nodeset, "OUTPUT", tmp_path)
+    monkeypatch.setattr(nodeset.batch, "run", run)
+    monkeypatch.setattr(nodeset.spice, "model_library", lambda kit, corner: "* models")
+    monkeypatch.setattr(nodeset, "default_codes", lambda params: {"ftrim": (0, 1)})
+    return bench
+
+
 def test_an_earlier_nodeset_that_the_netlist_refuses_is_dropped(tmp_path, monkeypatch):
     """A stand-in of the batch runner that refuses every deck with the earlier nodeset, as ngspice does when
     that nodeset names a node the netlist lacks, and prints the stand-in block's nodes otherwise."""
-    (tmp_path / "build" / "netlist").mkdir(parents=True)
-    (tmp_path / "build" / "netlist" / "cell.spice").write_text(".subckt cell a\n.ends\n")
-    (tmp_path / "cell.spice").write_text(".nodeset v(gone)={1+0*(vdd-3.3)}\n")
-    bench = tmp_path / "op.sp"
-    bench.write_text("title\n.include $ROOT/build/nodeset/cell.spice\nv1 a 0 1\n.control\nop\n.endc\n.end\n")
     decks = []
 
     def run(runs, workers=None, name="batch"):
@@ -110,11 +120,7 @@ def test_an_earlier_nodeset_that_the_netlist_refuses_is_dropped(tmp_path, monkey
             raise batch.BatchError("batch: vdd_3p3: Error: .nodeset syntax error.")
         return {item.name: ({}, {"op_all.txt": stand_in_ops(item.deck), "run.log": ""}) for item in runs}
 
-    monkeypatch.setattr(nodeset.spice, "ROOT", tmp_path)
-    monkeypatch.setattr(nodeset, "OUTPUT", tmp_path)
-    monkeypatch.setattr(nodeset.batch, "run", run)
-    monkeypatch.setattr(nodeset.spice, "model_library", lambda kit, corner: "* models")
-    monkeypatch.setattr(nodeset, "default_codes", lambda params: {"ftrim": (0, 1)})
+    bench = stand_in_tree(tmp_path, monkeypatch, ".nodeset v(gone)={1+0*(vdd-3.3)}\n", run)
     path, trim_path = nodeset.make("cell", bench=bench, output=tmp_path)
     assert path.read_text().splitlines()[1:] == [
         ".nodeset v(fcode)={0+0.00000*(vdd-3.3)}",
@@ -320,11 +326,6 @@ def test_the_session_command_prints_each_op_and_fails_on_a_bad_one(monkeypatch, 
 def stand_in(tmp_path, monkeypatch, logs):
     """A stand-in of the batch runner whose op logs at the default codes come from logs, keyed by whether the deck
     starts from the earlier nodeset, whose ops at the complement codes settle, and which keeps every deck."""
-    (tmp_path / "build" / "netlist").mkdir(parents=True)
-    (tmp_path / "build" / "netlist" / "cell.spice").write_text(".subckt cell a\n.ends\n")
-    (tmp_path / "cell.spice").write_text(".nodeset v(xdut.a)={1+0*(vdd-3.3)}\n")
-    bench = tmp_path / "op.sp"
-    bench.write_text("title\n.include $ROOT/build/nodeset/cell.spice\nv1 a 0 1\n.control\nop\n.endc\n.end\n")
     decks = []
 
     def run(runs, workers=None, name="batch"):
@@ -334,12 +335,7 @@ def stand_in(tmp_path, monkeypatch, logs):
                                  "run.log": "" if ".param ftrim_code=1" in item.deck
                                  else logs["build/nodeset" in item.deck][item.name]}) for item in runs}
 
-    monkeypatch.setattr(nodeset.spice, "ROOT", tmp_path)
-    monkeypatch.setattr(nodeset, "OUTPUT", tmp_path)
-    monkeypatch.setattr(nodeset.batch, "run", run)
-    monkeypatch.setattr(nodeset.spice, "model_library", lambda kit, corner: "* models")
-    monkeypatch.setattr(nodeset, "default_codes", lambda params: {"ftrim": (0, 1)})
-    return bench, decks
+    return stand_in_tree(tmp_path, monkeypatch, ".nodeset v(xdut.a)={1+0*(vdd-3.3)}\n", run), decks
 
 
 SETTLED = "Warning: Dynamic gmin stepping failed\nNote: True gmin stepping completed\n"
