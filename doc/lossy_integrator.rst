@@ -486,23 +486,33 @@ closed form, and ``tests/test_weights.py`` finds both within 1 % (the errors
 are near 0.004 % and 0.16 %). ``ophelin weights lossy_integrator --check``
 holds each predicted sigma to 40 fixed-seed samples of the same bench at the
 kit's mismatch corner tt_mm, within 25 %, and ``make weights`` runs it in CI.
-On the sized cell it gives:
+On the sized cell it gives the figures below. The same seeds have given
+other samples since the writers give the kit parameters as plain numbers
+(README, "Hdl21 and the kit"), while the prediction stayed the same
+(``make weights`` at 5a05ad0 and at db95394). Why ngspice draws otherwise was
+not looked into.
 
 .. list-table::
    :header-rows: 1
 
    * - Figure
      - predicted sigma
-     - 40 samples at tt_mm
+     - 40 samples at tt_mm, 5a05ad0
+     - ratio
+     - 40 samples at tt_mm, db95394
      - ratio
    * - pole_hz
      - 1.352 %
      - 1.358 %
      - 0.995
+     - 1.460 %
+     - 0.926
    * - gain_err_pct
      - 2.472 %
      - 2.311 %
      - 1.070
+     - 2.274 %
+     - 1.087
 
 Over 200 samples of the same bench (``ophelin weights lossy_integrator --check
 --samples 200 --seed 1001``, seeds 1001 to 1200, not run in CI) the sigmas are
