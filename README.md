@@ -13,7 +13,7 @@ The block lognotch joins two integrators, four scalers and both trim cells with 
 | command | what it does |
 |---|---|
 | `make` | sets up .venv (Ophelin, NumPy, KLayout and pytest) and .venv-hdl21 (Hdl21 and sky130-hdl21), runs `ophelin design designs/notch50.toml` into build/design/, then builds every netlist into build/netlist/, every layout into build/gds/ (lognotch has no layout yet) and the nodesets of lognotch's benches into build/nodeset/ |
-| `make check` | runs the tests, `ophelin paper`, `ophelin characterise` on the integrator at tt and 27 C and `ophelin noise`, `ophelin weights lossy_integrator tl_scaler_k tl_scaler_a --check` and `ophelin size` on the integrator and both scalers (`make weights`, `make size`), `ophelin trims check` on both trim cells (`make trims`), then `signoff run signoff/lognotch.toml` whole, then prints signoff/pending; it fails when the tests, the paper case, the characterisation, the noise comparison, the weights' check, the sizing, the trims' hand count or sign-off fail, or when the committed designs/lossy_integrator.toml or designs/tl_scaler.toml differs from what `ophelin size` writes |
+| `make check` | runs the tests, `ophelin paper`, `ophelin characterise` on the integrator at tt and 27 C and `ophelin noise`, `ophelin weights lossy_integrator tl_scaler_k tl_scaler_a --check` and `ophelin size` on the integrator and both scalers (`make weights`, `make size`), `ophelin trims check` on both trim cells (`make trims`), then `signoff run signoff/lognotch.toml` whole, then prints signoff/pending; the steps run one after another, and each prints its time as it ends; it fails when the tests, the paper case, the characterisation, the noise comparison, the weights' check, the sizing, the trims' hand count or sign-off fail, or when the committed designs/lossy_integrator.toml or designs/tl_scaler.toml differs from what `ophelin size` writes |
 
 `.venv/bin/ophelin check DESIGN` prints one line for each realization condition and exits non-zero when one fails. `.venv/bin/ophelin design DESIGN` checks, synthesizes and maps a design, and writes build/design/BLOCK.json and build/design/BLOCK_params.spice.
 
