@@ -35,7 +35,28 @@ The block lognotch joins two integrators, four scalers and both trim cells with 
 
 `.venv/bin/ophelin nodeset` runs lognotch's op bench on the schematic at ss and 0 C at 3.3 V and at 3.0 V (starting from the nodeset it replaces, where there is one) and writes build/nodeset/lognotch.spice, a .nodeset of every node as a straight line in the parameter vdd, which the block's benches include so that each op starts near its solution. It fails when an op was reached only by ngspice's transient fallback or a failed source stepping. It also runs the bench at the complement of the default codes and writes build/nodeset/lognotch_trim.spice, the same nodes without the code pins and with every trim switch node at its closed value, for benches that change the codes in a session (doc/lognotch.rst, "Changes in a session"). `--session DECK` runs a deck that marks its ops on the schematic (`--corner`, `--temp` and `--vdd`, ss, 0 C and 3.3 V by default) and prints the Newton iterations and the time of each op, and exits 1 when the log shows gmin or source stepping or the transient op, or an op takes more than `--limit` iterations.
 
-`.ci/run` installs what it uses and calls `make check`.
+## CI
+
+`.ci/run` installs what it uses and calls `make check`. Its steps run one after another, because each batch of ngspice runs keeps one run going for every core that the process may use, and each step prints its time as it ends (`make weights: 83 s`). `signoff run` prints the time of each of its checks, and signoff/pending follows. CI must end within 60 minutes on a machine of two cores.
+
+The times below are those of `.ci/run` on clean clones with an empty HOME, under `taskset -c 0,1` and on all eight cores of this machine, read from the make steps and from the checks' lines of `signoff run`. The run at 5a05ad0 shared the machine with other work on its other six cores, and its batches kept seven ngspice runs going on the two cores, since the runner then counted every core of the machine. The runs at 0e43d00 had the machine to themselves. The checks of `signoff run` overlap, so their times do not add up to its own.
+
+| stage | 5a05ad0, two cores | 0e43d00, two cores | 0e43d00, eight cores |
+|---|---|---|---|
+| apt-get, venvs and `make` | 123 s | 115 s | 119 s |
+| `make test` | 184 s | 193 s | 156 s |
+| `make paper` | 1 s | 2 s | 1 s |
+| `make noise` | 72 s | 22 s | 13 s |
+| `make weights` | 689 s | 83 s | 24 s |
+| `make size` | 694 s | 137 s | 52 s |
+| `make trims` | 99 s | 30 s | 22 s |
+| drc, lvs and pex | 572 s, 471 s, 471 s | 158 s, 157 s, 157 s | 125 s, 14 s, 13 s |
+| spec | 2940 s | 842 s | 227 s |
+| faults | 1432 s | 319 s | 172 s |
+| `signoff run` | 4373 s | 1162 s | 400 s |
+| whole | 6234 s (104 min) | 1743 s (29 min) | 787 s (13 min) |
+
+The time went down for five reasons. The writers give every kit parameter as a plain number (section "Hdl21 and the kit"), which cut the load of a block session from 32.6 s to 2.6 s. Ophelin's own decks read the kit's corner section as its parameters and includes, as sign-off does, where `.lib sky130.lib.spice CORNER` took ngspice about 5 s a session (doc/design_review.rst, row P48). The ac bench finds each notch with vector functions instead of a loop over 991 points. The integrator's and the scalers' ac benches read their dc figures from the op that the ac sweep keeps (`option keepopinfo`), so each run solves one op instead of two. `ophelin noise` runs one transfer for each pair of drain and source nets, 34 for the integrator's 176 transistors. Apart from these, ophelin's batches now keep one run going for each core that the process may use, where before they kept one less than the machine's count, which is one on a machine of two cores. Of the spec's 27 core-minutes at 0e43d00 on two cores, the 37 runs of lognotch's ac bench took 9.7, the 287 of the scaler bench 8.7, the 303 of the integrator bench 4.5 and the 7 of the damping trim's bench 2.8 (from the times of the run folders).
 
 ## Parallel make
 
