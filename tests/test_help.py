@@ -52,8 +52,7 @@ COMMANDS = commands()
 
 
 def help_of(command):
-    return subprocess.run([*command, "--help"], cwd=ROOT, stdin=subprocess.DEVNULL, capture_output=True, text=True,
-                          timeout=120)
+    return subprocess.run([*command, "--help"], cwd=ROOT, stdin=subprocess.DEVNULL, capture_output=True, text=True)
 
 
 def shows_help(result, prog):

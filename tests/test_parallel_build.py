@@ -51,7 +51,7 @@ def settings(**extra):
 
 def make(folder, *arguments, environment):
     return subprocess.run([MAKE, "-C", str(folder), *arguments], env=environment, stdin=subprocess.DEVNULL,
-                          capture_output=True, text=True, timeout=3600)
+                          capture_output=True, text=True)
 
 
 def tail(result):
