@@ -338,7 +338,7 @@ This table holds the findings of the design review of the lognotch plan (R1 to R
      - Both writers give every kit parameter as a plain number, the junction values computed by sky130-hdl21's formulas to 12 digits, and the Hdl21 writer quotes only what is not a number. The block loads in 2.6 s. The ac figures at tt moved by at most 0.044 dB (depth, 58.281 dB to 58.325 dB) and 0.00004 Hz, within the op's tolerance, and every cell passes lvs.
      - ``tests/test_netlist.py`` (a quoted formula and a quoted number refused, plain numbers and an instance of an own subcircuit passed, every netlist of both writers checked), ``tests/test_writers.py``; ``signoff run signoff/lognotch.toml --only lvs`` at 8835ae1; ``ophelin netlist`` refuses a kit parameter that is not a number.
    * - P48
-     - Ophelin's own decks read the kit's models through ``.lib sky130.lib.spice CORNER``, which took ngspice about 5 s a session where the section's own parameters and includes take 0.7 s. Every weight session, mismatch sample, sizing check, device case and nodeset op paid it, and ``make weights`` and ``make size`` took 338 s and 325 s on a loaded machine of 8 cores.
+     - Ophelin's own decks read the kit's models through ``.lib sky130.lib.spice CORNER``, which took ngspice about 5 s a session where the section's own parameters and includes take 0.7 s (the deck that ``spice.cell_deck`` makes of ``benches/integrator_ac.sp`` with ``lossy_integrator`` at tt, its control emptied, ``ngspice -b`` on one core: 5.0 s and 6.3 s at 518243b, 0.68 s with the same files included one by one). Every weight session, mismatch sample, sizing check, device case and nodeset op paid it, and ``make weights`` and ``make size`` took 338 s and 325 s on a loaded machine of 8 cores.
      - moderate
      - ``spice.model_library`` writes the section's parameters and its includes as absolute paths, as sign-off does, and refuses a section with any other line or without an include. ``make weights`` took 51 s and ``make size`` 54 s on the same machine, with the same predicted sigmas, samples and design files.
      - ``tests/test_spice.py`` (a stand-in library: includes made absolute, an unknown, unclosed, nested or empty section refused); ``make weights`` and ``make size`` in CI.
