@@ -108,8 +108,7 @@ node e sinks that scaler's I_DC1 = 0.5 I_f. The cascode gates of the block's
 own mirrors are long diodes fed by uncascoded copies: vcn a 1.2/20 um NMOS
 diode fed from gb, and vcp a 1.5/20 um PMOS diode fed by a copy of the vcn
 diode. vcp is fed from no copy under the cascodes that it biases, so the bank
-has no operating point without current (row P29 of the design review). It was 6/7 until the sized scalers lowered f0 by 3.6 % (row
-P40).
+has no operating point without current (row P29 of the design review).
 
 Signal path
 ~~~~~~~~~~~
@@ -832,5 +831,4 @@ The untrimmed f0 sigma is 6.3 % of f0, as in the study of the cells with
 ideal copies (6.4 %), and the untrimmed depth reaches 20 dB in about half of
 the samples, also as there (15 of 40). Both are for the per-chip trim, which
 the mc bench applies (next step). The gain at 0.5 Hz is not trimmed, and one
-sample of 30 lies 1.52 dB low (row P37 of the design review). It was 6/7 until the sized scalers lowered f0 by 3.6 % (row
-P40).
+sample of 30 lies 1.52 dB low (row P37 of the design review).
