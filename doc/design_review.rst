@@ -1,7 +1,7 @@
 Design review
 =============
 
-This table holds the findings of the design review of the lognotch plan (R1 to R12) and the findings that the project added as the design moved on (P1 onward). P1 and P2 came from ngspice runs of the integrator cell with the kit's combined models, P3 to P5 from a second review of the plan, P6 and P7 from the first sign-off runs of the integrator layout, P8 to P11 from the scaler cells and the layout check, P12 and P13 from the netlist writers and the batch runner, P14 and P15 from the device characterisation, P16 to P23 from the weights and the sizing of the integrator, P24 to P28 from the trim cells, P29 to P37 from the lognotch schematic and its benches, P38 from running the Makefile on a machine whose python3 is 3.13, P39 to P43 from the weights and the sizing of the scalers, P44 from the plain writer on Debian 13's Python, P45 and P46 from the block's benches, P47 to P49 from timing the runs of CI, and P50 and P51 from the start of benches that change the codes, the temperature and the supply in one session. T1 to T6 are the findings of the review of the trims in the plan's own review, restated here. Each row gives the failing case, its severity, the fix and the test or run that covers it. A finding that no test covers yet names the build step that will cover it. Every later change of the lognotch architecture gets a row here.
+This table holds the findings of the design review of the lognotch plan (R1 to R12) and the findings that the project added as the design moved on (P1 onward). P1 and P2 came from ngspice runs of the integrator cell with the kit's combined models, P3 to P5 from a second review of the plan, P6 and P7 from the first sign-off runs of the integrator layout, P8 to P11 from the scaler cells and the layout check, P12 and P13 from the netlist writers and the batch runner, P14 and P15 from the device characterisation, P16 to P23 from the weights and the sizing of the integrator, P24 to P28 from the trim cells, P29 to P37 from the lognotch schematic and its benches, P38 from running the Makefile on a machine whose python3 is 3.13, P39 to P43 from the weights and the sizing of the scalers, P44 from the plain writer on Debian 13's Python, P45 and P46 from the block's benches, P47 to P49 from timing the runs of CI, P50 and P51 from the start of benches that change the codes, the temperature and the supply in one session, and P52 from the mismatch samples of the sized block. T1 to T6 are the findings of the review of the trims in the plan's own review, restated here. Each row gives the failing case, its severity, the fix and the test or run that covers it. A finding that no test covers yet names the build step that will cover it. Every later change of the lognotch architecture gets a row here.
 
 .. list-table::
    :header-rows: 1
@@ -357,3 +357,8 @@ This table holds the findings of the design review of the lognotch plan (R1 to R
      - moderate
      - None; the design is not changed for a start. A trim search that reaches the top KTRIM codes at a cold or slow corner must expect that state.
      - ``tests/cases/trim_sweep.sp`` at ss and 0 C, not a gate; ``tests/test_nodeset.py`` stops KTRIM at 121.
+   * - P52
+     - At the committed codes 23 of 40 mismatch samples reach 20 dB, against 95 % for depth_mc.
+     - serious
+     - None in the circuit; depth_mc relies on a per-chip trim of both codes, not defined yet.
+     - Page "lognotch", section "Mismatch"; step 6.

@@ -38,7 +38,9 @@ Pins
    * - IIN
      - current input
      - The Class A input, I_f at DC plus the signal, sourced into the pin,
-       which is a cascoded NMOS diode.
+       which is a cascoded NMOS diode. At f0 the sum e1 into XI1 swings
+       2Q = 4 times the input, so a mains component above I_f/4 peak cuts it
+       off and fills the notch.
    * - IOUT
      - current output
      - The Class A output, I_f at DC plus the filtered signal, sourced into a
@@ -791,8 +793,7 @@ Mismatch
 
 ``signoff sim signoff/lognotch.toml ac --schematic --samples 30 --corner tt``
 at d4aedc5, before the sizing of the scalers, 30 fixed-seed samples at the
-default codes of then, without the per-chip trim. The sized block was not
-sampled here; its mc bench comes with step 6.
+default codes of then, without the per-chip trim.
 
 .. list-table::
    :header-rows: 1
@@ -832,3 +833,7 @@ ideal copies (6.4 %), and the untrimmed depth reaches 20 dB in about half of
 the samples, also as there (15 of 40). Both are for the per-chip trim, which
 the mc bench applies (next step). The gain at 0.5 Hz is not trimmed, and one
 sample of 30 lies 1.52 dB low (row P37 of the design review).
+
+The same command with ``--samples 40`` at aa6ff98, on the sized block at the
+committed codes, put 23 of 40 samples at 20 dB or more (8.97 dB at worst), so
+without the per-chip trim the block fails depth_mc.
