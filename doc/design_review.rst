@@ -358,7 +358,7 @@ This table holds the findings of the design review of the lognotch plan (R1 to R
      - None; the design is not changed for a start. A trim search that reaches the top KTRIM codes at a cold or slow corner must expect that state.
      - ``tests/cases/trim_sweep.sp`` at ss and 0 C, not a gate; ``tests/test_nodeset.py`` stops KTRIM at 121.
    * - P52
-     - At the committed codes 23 of 40 mismatch samples reach 20 dB, against 95 % for depth_mc.
+     - At tt and the committed codes 23 of 40 mismatch samples reach 20 dB, against 95 % for depth_mc.
      - serious
-     - None in the circuit; depth_mc relies on a per-chip trim of both codes, not defined yet.
+     - None in the circuit; depth_mc relies on an undefined per-chip trim of both codes.
      - Page "lognotch", section "Mismatch"; step 6.

@@ -38,9 +38,9 @@ Pins
    * - IIN
      - current input
      - The Class A input, I_f at DC plus the signal, sourced into the pin,
-       which is a cascoded NMOS diode. At f0 the sum e1 into XI1 swings
-       2Q = 4 times the input, so a mains component above I_f/4 peak cuts it
-       off and fills the notch.
+       which is a cascoded NMOS diode. At f0 the sum e1 into XI1 swings 2Q,
+       about 4 times the input, so a mains component above about I_f/4 peak
+       cuts it off and fills the notch.
    * - IOUT
      - current output
      - The Class A output, I_f at DC plus the filtered signal, sourced into a
@@ -835,5 +835,6 @@ the mc bench applies (next step). The gain at 0.5 Hz is not trimmed, and one
 sample of 30 lies 1.52 dB low (row P37 of the design review).
 
 The same command with ``--samples 40`` at aa6ff98, on the sized block at the
-committed codes, put 23 of 40 samples at 20 dB or more (8.97 dB at worst), so
-without the per-chip trim the block fails depth_mc.
+committed codes, put 23 of 40 samples at 20 dB or more (8.97 dB at worst,
+counted from depth_db in each sample's log), so without the per-chip trim the
+block fails depth_mc.

@@ -9,8 +9,9 @@ current DACs on bias paths, with static code pins that are tied high or low
 and never switched while the filter runs (the lognotch architecture, "Trims").
 The procedure that sets both codes at test is not defined yet (step 6), and
 depth_mc relies on it. The FTRIM code nearest 50 Hz can leave the 60 Hz notch
-below its window at ss and 0 C (design review, row P42), and the deepest
-KTRIM code is a single code wide (page "lognotch", section "Default codes").
+below its window at ss and 0 C (row P42 of the design review), and the
+deepest KTRIM code is a single code wide (page "lognotch", section "Default
+codes").
 
 Both cells come from one generator, ``generators/trims.py``, with their counts
 and sizes in ``designs/trims.toml``. Every transistor is a thick-oxide
